@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# Makefile    Penlow netlists, typical run and checks
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := ota bias trim_array
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := trim hd3 func startup stab ota_char
+
+.PHONY: all netlists typical check test signoff landing absorb clean
+
+all: typical
+
+# ----------------------------------------------------------------------------
+# Netlists from the xschem leaf cells
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*; see $(@D)/$*.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Typical corner, every bench, results table
+# ----------------------------------------------------------------------------
+
+typical: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/penlow.toml $$bench --corner tt --samples 0 >build/typical.$$bench.log 2>&1 \
+	    || { cat build/typical.$$bench.log; exit 1; }; \
+	done
+	@$(PYTHON) -m penlow.table build/signoff/penlow.sim.*/spec/values.csv
+
+# ----------------------------------------------------------------------------
+# Checks run by CI
+# ----------------------------------------------------------------------------
+
+check: netlists test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Design aids
+# ----------------------------------------------------------------------------
+
+landing:
+	$(PYTHON) -m penlow.landing > doc/landing_table.md
+
+absorb: netlists
+	signoff sim signoff/penlow.toml ota_char --corner tt
+	$(PYTHON) -m penlow.absorb spice/penlow_core.spice build/signoff/penlow.sim.ota_char/spec/ota_char/tt/run.log \
+	  --cells build/netlist/ota.spice
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Review findings on the Penlow plan
+.. ---------------------------------------------------------------------------
+
+=====================
+Penlow design review
+=====================
+
+1. Findings
+===========
+
+The plan was broken by working concrete cases through it before any circuit existed. Each
+finding below names the failing case, its severity, the fix taken into the design, and the row,
+test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trimming both words together steps w0, but the rows measure the -3 dB frequency, which
+       follows C1 alone. A part at 8.44 to 8.55 MHz untrimmed at slow has no code within 9.5 to
+       10.5 MHz, and the worst landing is 5.7%.
+     - blocks f0
+     - T1 sets f0 and T2 holds Q. The search takes codes with abs(k1 - k2) <= 2 and peaking
+       <= 0.2 dB. The unit and fixed shares come from a landing table, and each switch's off
+       residual stays under 2% of its bit.
+     - f0 and f0_mismatch rows, landing table (doc/landing_table.md)
+   * - R2
+     - With the start-up branch open, the bias sits at zero current. The 2% band is taken
+       around leakage, so settle_us reads about 1 us and a dead bias passes.
+     - blocks a row
+     - The startup bench also starts from the zero-current state held by .ic with vdd up,
+       reports the later settling time, and reports the run length when the final current is
+       under 1 uA.
+     - startup row at 0 C and 85 C, planted fault bias_startup_open
+   * - R3
+     - At slow, a 100 mV trough pulls the degenerated source down with the gate and leaves
+       64 to 77 mV across a tail source, which then leaves saturation every cycle.
+     - likely blocks hd3 at slow
+     - Tail VDS of at least 0.24 V at DC (pair VGS <= 0.46 V at slow, body effect included).
+       The hd3 bench prints the least tail VDS of the four OTAs over the tone.
+     - hd3 row, hd3.tail_vds_min_mv
+   * - R4
+     - An OTA model without excess phase puts f0 4.4% under the transistors at the mid code,
+       against the 3% row.
+     - blocks model_f0
+     - ota_char prints tau_ps from the phase of Gm at 10 MHz, for a one-pole model OTA.
+     - ota_char.tau_ps now; model_f0 once the model exists (pending)
+   * - R5
+     - No matching budget. Small mirrors give sigma(g0/g2) near 2.6%, and a 20-sample run at
+       +/-5.6% fails with 44% probability.
+     - likely blocks dc_gain_mismatch
+     - sigma(Gm) <= 1.2% and sigma(g0/g2) <= 1.5%, with mirrors and tails sized from the kit's
+       mismatch data. The mirror-pole floor is 300 MHz.
+     - dc_gain_mismatch row, 20 samples
+   * - R6
+     - The 220 uVrms noise budget held no noise factor. With mirrors and tails the factor is
+       6 to 9, so thermal noise alone takes 164 to 198 uVrms.
+     - costs margin
+     - Noise factor <= 8 per OTA and an output flicker corner under 1 MHz.
+     - noise row
+   * - R7
+     - Fixed MIMs made of grid units round the absorbed value by up to 5% of C2.
+     - costs margin
+     - Each fixed MIM is one cap_cmim of the absorbed size.
+     - f0 and peaking rows; lvs once the core is drawn
+   * - R8
+     - The stab bench left the fixed MIM and the wire load off out, so it measured near 29 MHz
+       unity gain instead of the core's 24 MHz.
+     - cosmetic
+     - The bench loads the damping OTA with the 1 pF load, the fixed MIM, the wire load, a
+       trim array at code 000, and g1 and g2 as leaf instances.
+     - damping_pm row
+   * - R9
+     - A search of all 64 codes at about 1 s each, in every trimmed bench, at three corners and
+       20 samples, costs hours on a 2-core machine.
+     - costs CI time
+     - One ngspice process runs the whole AC ladder of a search, by altering the trim pin
+       sources without a reset.
+     - CI wall time, printed by .ci/run
+   * - S1
+     - At a = 0.68 and r = 0.085, a part 19% slow lands at best 4.7% off with abs(k1 - k2) <= 2
+       and peaking <= 0.2 dB, and the worst over the spread with a 2% Q error is 4.9% (landing
+       model, python3 -m penlow.landing). The stretch peaking limit was costing the binding f0 row.
+     - costs margin on f0
+     - When no code of the first tier lands within 4%, the search also takes abs(k1 - k2) = 3
+       and peaking up to 0.4 dB. The worst landing falls to 4.3% in the same model.
+     - tests/test_search.py, landing table, f0 rows

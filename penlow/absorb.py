@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# absorb.py    Parasitic absorption: fixed MIMs and damping gm
+# ----------------------------------------------------------------------------
+"""Corrected fixed capacitors and damping transconductance of the Penlow core.
+
+    C1,fixed = a C1,nom - C1,par     C1,par = Co(g0) + Co(g2) + Ci(g1) + wire(n1) + 2 array(000)
+    C2,fixed = a C2,nom - C2,par     C2,par = Co(g1) + Co(gd) + Ci(gd) + Ci(g2) + wire(out) + array(000) + load
+    gd       = g - G2 - G1 C2/C1     G1 = Go(g0) + Go(g2),  G2 = Go(g1) + Go(gd)
+
+a C,nom is the node's capacitance with its trim arrays at code 000, so the mid code 011 adds 3 r C,nom.
+array(000) is what an array still holds with every switch off, its switches' drains in series
+with the units.
+The split-tail OTA has 1/Gm = 1/gm + R/2, so the damping OTA's resistor grows by 2 (1/gd - 1/g) over
+the others', and its length by that over the rppd's resistance per metre.
+"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+SHEET_OHMS = 260.0          # rppd at typical
+CMIM_AREA = 1.5e-3          # F/m2
+CMIM_EDGE = 40e-12          # F/m
+NOMINAL = {"n1": 4e-12, "out": 2e-12}
+LOAD = 1e-12                # ADC sampling capacitor on out
+FIXED_SHARE = 0.68          # a
+ARRAY_BASE = 10.24e-15      # trim_array at code 000, typical, from its block AC run
+UNIT_SHARE = 0.085          # r
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class AbsorbError(ValueError):
+    pass
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)\w*", word.strip("{}'\"").lower())
+    if not match:
+        raise AbsorbError(f"{word!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+def _lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AbsorbError(f"netlist {path} not found")
+    text = path.read_text().replace("\n+", " ")
+    return [line.split("$")[0].split(";")[0].strip() for line in text.split("\n") if line.strip() and not line.lstrip().startswith("*")]
+
+
+def subcircuit(path, name):
+    """Element lines of one .subckt, in lower case."""
+    inside, found = False, []
+    for line in _lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+        elif words[0].startswith(".ends"):
+            if inside:
+                return found
+            inside = False
+        elif inside:
+            found.append(line.lower())
+    raise AbsorbError(f"{path} holds no complete .subckt {name}")
+
+
+def _values(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def node_parasitics(path, cell, nodes):
+    """Capacitance that wires put on each node: cparasitic wire loads (schematic) and plain C elements
+    (extraction). Designed cap_cmim devices are left out, since they are the values being set."""
+    found = dict.fromkeys(nodes, 0.0)
+    for line in subcircuit(path, cell):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        plain = [word for word in words if "=" not in word]
+        if words[0].startswith("c") and len(plain) >= 4:
+            value = number(plain[3])
+            ends = plain[1:3]
+        elif words[0].startswith("x") and plain[-1] == "cparasitic":
+            value = number(_values(words)["c"])
+            ends = plain[1:3]
+        else:
+            continue
+        for node in ends:
+            if node in found:
+                found[node] += value
+    return found
+
+
+def resistor_width(path):
+    """Width of the OTA's rppd degeneration resistor."""
+    widths = [number(_values(line.split())["w"]) for line in subcircuit(path, "ota") if " rppd " in f" {line} "]
+    if len(widths) != 1:
+        raise AbsorbError(f"expected one rppd in the OTA, found {len(widths)}")
+    return widths[0]
+
+
+def read_figures(path):
+    """The OTA figures among the 'name = number' lines of a bench's printout or log."""
+    path = Path(path)
+    if not path.is_file():
+        raise AbsorbError(f"bench figures {path} not found")
+    needed = ["gm_us", "go_us", "co_ff", "ci_ff", "ldeg_um"]
+    figures = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text()):
+        if name.lower() not in needed:
+            continue
+        try:
+            figures[name.lower()] = float(value)
+        except ValueError:
+            raise AbsorbError(f"{path}: {name} = {value} is not a number") from None
+    if missing := [name for name in needed if name not in figures or not math.isfinite(figures[name])]:
+        raise AbsorbError(f"{path} lacks {', '.join(missing)}")
+    return figures
+
+
+def cmim(capacitance):
+    """Side of a square cap_cmim of that capacitance, in metres."""
+    if capacitance <= 0:
+        raise AbsorbError(f"the parasitics already exceed the target ({capacitance * 1e15:.1f} fF left)")
+    edge = CMIM_EDGE * 4 / (2 * CMIM_AREA)
+    return -edge + math.sqrt(edge * edge + capacitance / CMIM_AREA)
+
+
+def arrays_on(path, cell, nodes):
+    """How many trim_array instances hang on each node."""
+    found = dict.fromkeys(nodes, 0)
+    for line in subcircuit(path, cell):
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].startswith("x") and words[-1] == "trim_array" and words[1] in found:
+            found[words[1]] += 1
+    return found
+
+
+def absorb(ota, wires, width, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, share=FIXED_SHARE, load=LOAD):
+    """Fixed capacitors (F), their square side (m), the damping gm (S) and its resistor length (m).
+    The damping target is the Gm that the bench measured, so that Q holds with the g1 and g2 drawn."""
+    co, ci, go = ota["co_ff"] * 1e-15, ota["ci_ff"] * 1e-15, ota["go_us"] * 1e-6
+    measured = ota["gm_us"] * 1e-6
+    arrays = arrays or {"n1": 2, "out": 1}
+    parasitic = {
+        "n1": 2 * co + ci + wires["n1"] + arrays["n1"] * base,
+        "out": 2 * co + 2 * ci + wires["out"] + arrays["out"] * base + load,
+    }
+    fixed = {node: share * nominal[node] - parasitic[node] for node in ("n1", "out")}
+    loss_n1, loss_out = 2 * go, 2 * go
+    gd = measured - loss_out - loss_n1 * nominal["out"] / nominal["n1"]
+
+    # Split tail: 1/Gm = 1/gm_pair + R/2
+    extra = 2 * (1 / gd - 1 / measured)
+    length = ota["ldeg_um"] * 1e-6 + extra * width / SHEET_OHMS
+    return {
+        "c1_par": parasitic["n1"], "c2_par": parasitic["out"],
+        "c1_fixed": fixed["n1"], "c2_fixed": fixed["out"],
+        "c1_side": cmim(fixed["n1"]), "c2_side": cmim(fixed["out"]),
+        "gd": gd, "ldeg_gd": length,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m penlow.absorb", description=__doc__.split("\n")[0])
+    parser.add_argument("netlist", help="core netlist with the nodes n1 and out (schematic or extracted)")
+    parser.add_argument("figures", help="printout of the ota_char bench at the same corner")
+    parser.add_argument("--cells", required=True, help="netlist holding .subckt ota")
+    parser.add_argument("--cell", default="penlow_core")
+    args = parser.parse_args(argv)
+    try:
+        ota = read_figures(args.figures)
+        wires = node_parasitics(args.netlist, args.cell, ["n1", "out"])
+        arrays = arrays_on(args.netlist, args.cell, ["n1", "out"])
+        result = absorb(ota, wires, resistor_width(args.cells), arrays)
+    except AbsorbError as error:
+        print(f"absorb: {error}", file=sys.stderr)
+        return 2
+    print(f"wire_n1_ff   = {wires['n1'] * 1e15:.2f}")
+    print(f"wire_out_ff  = {wires['out'] * 1e15:.2f}")
+    print(f"arrays_n1    = {arrays['n1']}")
+    print(f"arrays_out   = {arrays['out']}")
+    print(f"c1_par_ff    = {result['c1_par'] * 1e15:.2f}")
+    print(f"c2_par_ff    = {result['c2_par'] * 1e15:.2f}")
+    print(f"c1_fixed_ff  = {result['c1_fixed'] * 1e15:.2f}")
+    print(f"c2_fixed_ff  = {result['c2_fixed'] * 1e15:.2f}")
+    print(f"c1_side_um   = {result['c1_side'] * 1e6:.3f}")
+    print(f"c2_side_um   = {result['c2_side'] * 1e6:.3f}")
+    print(f"gd_us        = {result['gd'] * 1e6:.2f}")
+    print(f"ldeg_gd_um   = {result['ldeg_gd'] * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# fixture.py    Testbench around the whole filter
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PINS = ["t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
+LOAD = "xload out 0 cap_cmim w=25.75u l=25.75u"  # ADC sampling capacitor, 1.0 pF at typical
+
+
+def levels(code, vdd):
+    """Pin voltages of a trim code (k1, k2): binary words, bit 0 first, 1 = capacitor in."""
+    first, second = code
+    if not (0 <= first <= 7 and 0 <= second <= 7):
+        raise ValueError(f"trim code {code} is outside 0..7")
+    bits = [(first >> bit) & 1 for bit in range(3)] + [(second >> bit) & 1 for bit in range(3)]
+    return {pin: vdd * bit for pin, bit in zip(PINS, bits)}
+
+
+def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench"):
+    """The filter from its pins: 0.7 V source through 200 ohm on vin and vref, trim pins through
+    1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first."""
+    vdd = float(environment["SIGNOFF_VDD"])
+    supply = supply or f"dc {vdd}"
+    lines = [
+        f"* {title}",
+        f'.include "{environment["SIGNOFF_HEADER"]}"',
+        f'.include "{environment["SIGNOFF_NETLIST"]}"',
+        f'.include "{ROOT / "spice" / "penlow.spice"}"',
+        ".options method=gear reltol=1e-4",
+        "",
+        "* supply and source",
+        f"vdd vdd 0 {supply}",
+        "vcm cm 0 dc 0.7",
+        f"vsig sig cm {signal}",
+        "rsig sig vin 200",
+        "rref cm vref 200",
+        "",
+        "* trim pins",
+    ]
+    for pin, volts in levels(code, vdd).items():
+        lines += [f"v{pin} {pin}_drive 0 dc {volts:g}", f"r{pin} {pin}_drive {pin} 1k"]
+    lines += [
+        "",
+        "* filter and ADC load",
+        "xdut vin vref out " + " ".join(PINS) + " vdd 0 penlow",
+        LOAD,
+        "",
+        body,
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def alter_code(code, vdd):
+    """Control lines that move the trim pins to another code without a reset."""
+    return [f"alter v{pin} dc = {volts:g}" for pin, volts in levels(code, vdd).items()]

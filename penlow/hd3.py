@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# hd3.py    Linearity bench: 100 mV peak at 2 MHz
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fixture, measure, ngspice, search
+
+TONE_HZ = 2e6
+PEAK_V = 0.1
+SETTLE_PERIODS = 4
+PERIODS = 4
+INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
+
+
+def tail_nets(netlist):
+    """Drain nets of the OTA's tail sources: the NMOS devices whose gate is vbn."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends", text)
+    if not body:
+        raise ngspice.SimulationError("the cells hold no .subckt ota")
+    nets = []
+    for line in body[0].replace("\n+", " ").split("\n"):
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xXmM" and words[5].lower() == "sg13_lv_nmos" and words[2].lower() == "vbn":
+            nets.append(words[1])
+    if len(nets) != 2:
+        raise ngspice.SimulationError(f"expected two tail sources on vbn in the OTA, found {len(nets)}")
+    return nets
+
+
+def main():
+    environment = ngspice.environment()
+    chosen, _, _ = search.search(environment)
+    period = 1 / TONE_HZ
+    start = SETTLE_PERIODS * period
+    stop = start + PERIODS * period
+    tails = [f"v(xdut.xcore.{instance}.{net})" for instance in INSTANCES for net in tail_nets(environment["SIGNOFF_NETLIST"])]
+    control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(tails),
+               f"tran 0.5n {stop:g} 0 0.5n", "wrdata tone.txt v(out)", "wrdata tails.txt " + " ".join(tails), ".endc"]
+    signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"
+    deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=signal, title="penlow hd3")
+    ngspice.run(deck, environment["SIGNOFF_DIR"], "hd3")
+    time, out = ngspice.read_real(f"{environment['SIGNOFF_DIR']}/tone.txt")
+    columns = ngspice.read_columns(f"{environment['SIGNOFF_DIR']}/tails.txt", 2 * len(tails))
+    inside = (columns[0] >= start) & (columns[0] <= stop)
+    figures = {
+        "code": search.code_number(chosen.code),
+        "hd3_dbc": measure.hd3_dbc(time, out, start, TONE_HZ, PERIODS),
+        "tail_vds_min_mv": 1e3 * float(np.min(columns[1::2][:, inside])),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"hd3 bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# measure.py    Figures from AC, noise and transient data
+# ----------------------------------------------------------------------------
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(*arrays):
+    arrays = [np.asarray(array) for array in arrays]
+    size = len(arrays[0])
+    if size < 3 or any(len(array) != size for array in arrays):
+        raise MeasureError("too few points, or columns of unequal length")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("data holds nan or inf")
+    return arrays
+
+
+def _frequencies(frequency):
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequencies must rise and be positive")
+
+
+# ----------------------------------------------------------------------------
+# AC response
+# ----------------------------------------------------------------------------
+
+def gain_db(response):
+    """Magnitude in dB of a complex transfer function."""
+    magnitude = np.abs(np.asarray(response))
+    if np.any(magnitude <= 0):
+        raise MeasureError("a zero gain has no dB value")
+    return 20 * np.log10(magnitude)
+
+
+def gain_at(frequency, response, at):
+    """Gain in dB at one frequency, interpolated on a log frequency axis."""
+    frequency, response = _checked(frequency, response)
+    _frequencies(frequency)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(np.log(at), np.log(frequency), gain_db(response)))
+
+
+def f3db(frequency, response, reference=None):
+    """First frequency where the gain falls 3.0103 dB under the gain at the first point (or the reference)."""
+    frequency, response = _checked(frequency, response)
+    _frequencies(frequency)
+    level = gain_db(response)
+    target = (level[0] if reference is None else reference) - 10 * np.log10(2)
+    below = np.nonzero(level < target)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("the gain never crosses its -3 dB level inside the sweep")
+    upper = below[0]
+    lower = upper - 1
+    share = (level[lower] - target) / (level[lower] - level[upper])
+    return float(np.exp(np.log(frequency[lower]) + share * (np.log(frequency[upper]) - np.log(frequency[lower]))))
+
+
+def peaking_db(frequency, response):
+    """Largest gain above the gain at the first point, in dB (0 when the response never rises)."""
+    frequency, response = _checked(frequency, response)
+    _frequencies(frequency)
+    level = gain_db(response)
+    top = int(np.argmax(level))
+    peak = level[top]
+
+    # Parabola through the top three points, on a log axis
+    if 0 < top < len(level) - 1:
+        x = np.log(frequency[top - 1:top + 2])
+        y = level[top - 1:top + 2]
+        a, b, c = np.polyfit(x, y, 2)
+        if a < 0:
+            peak = max(peak, c - b * b / (4 * a))
+    return float(max(peak - level[0], 0.0))
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def integrated_noise(frequency, density, low, high):
+    """RMS of a noise density (V/sqrt(Hz)) integrated from low to high, in V."""
+    frequency, density = _checked(frequency, density)
+    _frequencies(frequency)
+    if np.any(density < 0):
+        raise MeasureError("a noise density can't be negative")
+    if low < frequency[0] * (1 - 1e-6) or high > frequency[-1] * (1 + 1e-6) or low >= high:
+        raise MeasureError("the band is not inside the noise sweep")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    return float(np.sqrt(trapezoid(power, grid)))
+
+
+# ----------------------------------------------------------------------------
+# Transient spectra
+# ----------------------------------------------------------------------------
+
+def coherent_spectrum(time, value, start, period, periods, points_per_period=256):
+    """Complex amplitudes of harmonics 0..N of 1/period over whole periods from start.
+
+    The waveform is resampled on an even grid, so that each bin holds one harmonic
+    of the fundamental with no leakage (harmonic k is index k * periods).
+    """
+    time, value = _checked(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    stop = start + periods * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the window is not inside the run")
+    count = periods * points_per_period
+    grid = start + np.arange(count) * (period / points_per_period)
+    samples = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(samples) / count
+    spectrum[1:] *= 2
+    return spectrum
+
+
+def harmonic_amplitude(time, value, start, period, periods, harmonic):
+    spectrum = coherent_spectrum(time, value, start, period, periods)
+    return float(np.abs(spectrum[harmonic * periods]))
+
+
+def hd3_dbc(time, value, start, frequency, periods):
+    """Third harmonic against the fundamental, in dBc."""
+    period = 1 / frequency
+    spectrum = coherent_spectrum(time, value, start, period, periods)
+    first = np.abs(spectrum[periods])
+    third = np.abs(spectrum[3 * periods])
+    if first <= 0 or third <= 0:
+        raise MeasureError("no fundamental or no third harmonic in the window")
+    return float(20 * np.log10(third / first))
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settle_time(time, value, band=0.02, floor=1e-6):
+    """Last time the waveform lies outside +/-band of its final value.
+
+    A waveform that ends under floor never started, and gets the run's length.
+    """
+    time, value = _checked(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    final = value[-1]
+    if abs(final) < floor:
+        return float(time[-1])
+    outside = np.nonzero(np.abs(value - final) > band * abs(final))[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(value) - 1:
+        return float(time[-1])
+
+    # Interpolate the crossing into the band
+    edge = final + np.sign(value[last] - final) * band * abs(final)
+    share = (value[last] - edge) / (value[last] - value[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# test_landing.py    Landing model against hand-worked codes
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from penlow import landing
+
+
+def test_equal_words_keep_butterworth():
+    # (2, 2) at a = 0.68, r = 0.085 for a part 19% slow: 8.1 MHz / 0.85 = 9.53 MHz, no peaking
+    f3db, peaking = landing.response(0.81, (2, 2), 0.68, 0.085)
+    assert f3db == pytest.approx(9.53e6, rel=1e-3)
+    assert peaking == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unequal_words_move_f0_and_peaking():
+    # (1, 3): w0 = 8.1 MHz / sqrt(0.765 * 0.935), Q = sqrt(0.935 / 1.53) = 0.782, 0.146 dB;
+    # 2% more Q gives 0.797 and 0.20 dB
+    f3db, peaking = landing.response(0.81, (1, 3), 0.68, 0.085)
+    assert f3db == pytest.approx(10.48e6, rel=2e-3)
+    assert peaking == pytest.approx(0.146, abs=0.003)
+    assert landing.response(0.81, (1, 3), 0.68, 0.085, 0.02)[1] == pytest.approx(0.20, abs=0.005)
+
+
+def test_swapped_words_lower_q():
+    _, peaking = landing.response(0.81, (3, 1), 0.68, 0.085)
+    assert peaking == 0.0
+
+
+def test_nineteen_percent_slow_part_lands_within_four_percent():
+    chosen = landing.land(0.81, 0.68, 0.085)
+    assert chosen.error < 0.04
+    assert chosen.code == (1, 4)
+
+
+def test_trim_ranges_of_plan_fractions():
+    # 3 r / a = 37.5% up; 4 r / (a + 7 r) = 26.7% down
+    up, down = landing.ranges(0.68, 0.085)
+    assert up == pytest.approx(0.375, abs=1e-3)
+    assert down == pytest.approx(0.2667, abs=1e-3)

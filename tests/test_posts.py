@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_posts.py    Phase margin and data file reading
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from penlow import measure, ngspice, tian
+
+FREQUENCY = np.logspace(5, np.log10(2e9), 300)
+
+
+def loop(dc, pole_one, pole_two):
+    s = 2j * np.pi * FREQUENCY
+    return dc / ((1 + s / (2 * np.pi * pole_one)) * (1 + s / (2 * np.pi * pole_two)))
+
+
+def test_phase_margin_of_two_pole_loop():
+    # |T| = 1 at 23.37 MHz, so PM = 180 - atan(23.37 / 0.4) - atan(23.37 / 100) = 77.83 degrees
+    crossing, margin = tian.phase_margin(FREQUENCY, loop(60, 0.4e6, 100e6))
+    assert crossing == pytest.approx(23.37e6, rel=0.005)
+    assert margin == pytest.approx(77.83, abs=0.1)
+
+
+def test_lower_second_pole_lowers_margin():
+    _, high = tian.phase_margin(FREQUENCY, loop(60, 0.4e6, 100e6))
+    _, low = tian.phase_margin(FREQUENCY, loop(60, 0.4e6, 25e6))
+    assert low < high - 20
+
+
+def test_loop_under_unity_fails():
+    with pytest.raises(measure.MeasureError):
+        tian.phase_margin(FREQUENCY, loop(0.5, 1e6, 100e6))
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(measure.MeasureError):
+        tian.phase_margin(FREQUENCY[:50], loop(1000, 100e6, 1e9)[:50])
+
+
+def test_missing_and_garbled_data_files_fail(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="not written"):
+        ngspice.read_complex(tmp_path / "loop.txt")
+    (tmp_path / "loop.txt").write_text("1e5 1.0 0.0\n1e6 0.5\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_complex(tmp_path / "loop.txt")
+    (tmp_path / "short.txt").write_text("1e5 1.0 0.0\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_complex(tmp_path / "short.txt")
+
+
+def test_real_columns_drop_repeated_scale(tmp_path):
+    rows = "\n".join(f"{t:e} {t * 2:e} {t:e} {t * 3:e}" for t in (0.0, 1.0, 2.0, 3.0))
+    (tmp_path / "wave.txt").write_text(rows + "\n")
+    time, first, second = ngspice.read_real(tmp_path / "wave.txt", 2)
+    assert list(first) == [0, 2, 4, 6] and list(second) == [0, 3, 6, 9]
