@@ -2,6 +2,7 @@ v {xschem version=3.4.8RC file_version=1.3
 *------------------------------------------------------------
 * bias.sch    constant-gm bias with start-up
 *------------------------------------------------------------
+* Typed out by cells/bias_sch.py; edit the size table there.
 }
 G {}
 K {}
@@ -102,7 +103,7 @@ C {lab_pin.sym} 670 -150 0 1 {name=l23 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 670 -90 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 630 -120 0 0 {name=l25 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 670 -120 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {kick diode} 590 -70 0 0 0.25 0.25 {}
+T {kick diode, unit for ms3 and ms5} 590 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=MS2
 l=1u
 w=2u
@@ -115,8 +116,8 @@ C {lab_pin.sym} 920 -150 0 1 {name=l27 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 920 -90 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 -120 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 -120 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {takes the pull-up current} 840 -70 0 0 0.25 0.25 {}
-T {once vbn is up} 840 -50 0 0 0.25 0.25 {}
+T {one unit finger, takes the} 840 -70 0 0 0.25 0.25 {}
+T {pull-up current once vbn is up} 840 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -120 0 0 {name=MS3
 l=2u
 w=10u
@@ -143,5 +144,5 @@ C {lab_pin.sym} 1420 -90 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 -120 0 0 {name=l37 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1420 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {hold-off sink, 8x ms4} 1340 -70 0 0 0.25 0.25 {}
-T {ms5 holds vbn at zero while the core is off, because leakage alone starts the core} 590 10 0 0 0.25 0.25 {}
-T {at ff 85 C. It stays well below the injector current, so it cannot trap the start.} 590 30 0 0 0.25 0.25 {}
+T {ms5 holds vbn at zero while the core is off, because leakage alone starts the bare} 590 10 0 0 0.25 0.25 {}
+T {core within microseconds at most corners. It sinks 8x and ms3 injects 20x the kick current.} 590 30 0 0 0.25 0.25 {}

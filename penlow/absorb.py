@@ -92,12 +92,16 @@ def node_parasitics(path, cell, nodes):
     return found
 
 
-def resistor_width(path):
-    """Width of the OTA's rppd degeneration resistor."""
+def resistor(path):
+    """Width of the OTA's rppd degeneration resistor, and the cell's default length."""
     widths = [number(_values(line.split())["w"]) for line in subcircuit(path, "ota") if " rppd " in f" {line} "]
     if len(widths) != 1:
         raise AbsorbError(f"expected one rppd in the OTA, found {len(widths)}")
-    return widths[0]
+    head = [line for line in _lines(path) if re.match(r"(?i)\.subckt\s+ota\s", line)]
+    length = _values(re.sub(r"\s*=\s*", "=", head[0]).split()).get("ldeg") if head else None
+    if length is None:
+        raise AbsorbError(f"{path}: .subckt ota has no default ldeg")
+    return widths[0], number(length)
 
 
 def read_figures(path):
@@ -105,7 +109,7 @@ def read_figures(path):
     path = Path(path)
     if not path.is_file():
         raise AbsorbError(f"bench figures {path} not found")
-    needed = ["gm_us", "go_us", "co_ff", "ci_ff", "ldeg_um"]
+    needed = ["gm_us", "go_us", "co_ff", "ci_ff"]
     figures = {}
     for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text()):
         if name.lower() not in needed:
@@ -137,9 +141,10 @@ def arrays_on(path, cell, nodes):
     return found
 
 
-def absorb(ota, wires, width, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, share=FIXED_SHARE, load=LOAD):
+def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, share=FIXED_SHARE, load=LOAD):
     """Fixed capacitors (F), their square side (m), the damping gm (S) and its resistor length (m).
     The damping target is the Gm that the bench measured, so that Q holds with the g1 and g2 drawn."""
+    width, default = resistor_size
     co, ci, go = ota["co_ff"] * 1e-15, ota["ci_ff"] * 1e-15, ota["go_us"] * 1e-6
     measured = ota["gm_us"] * 1e-6
     arrays = arrays or {"n1": 2, "out": 1}
@@ -153,7 +158,7 @@ def absorb(ota, wires, width, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, sha
 
     # Split tail: 1/Gm = 1/gm_pair + R/2
     extra = 2 * (1 / gd - 1 / measured)
-    length = ota["ldeg_um"] * 1e-6 + extra * width / SHEET_OHMS
+    length = default + extra * width / SHEET_OHMS
     return {
         "c1_par": parasitic["n1"], "c2_par": parasitic["out"],
         "c1_fixed": fixed["n1"], "c2_fixed": fixed["out"],
@@ -173,7 +178,7 @@ def main(argv=None):
         ota = read_figures(args.figures)
         wires = node_parasitics(args.netlist, args.cell, ["n1", "out"])
         arrays = arrays_on(args.netlist, args.cell, ["n1", "out"])
-        result = absorb(ota, wires, resistor_width(args.cells), arrays)
+        result = absorb(ota, wires, resistor(args.cells), arrays)
     except AbsorbError as error:
         print(f"absorb: {error}", file=sys.stderr)
         return 2

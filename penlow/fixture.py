@@ -2,6 +2,7 @@
 # fixture.py    Testbench around the whole filter
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +19,7 @@ def levels(code, vdd):
     return {pin: vdd * bit for pin, bit in zip(PINS, bits)}
 
 
-def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench"):
+def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=()):
     """The filter from its pins: 0.7 V source through 200 ohm on vin and vref, trim pins through
     1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first."""
     vdd = float(environment["SIGNOFF_VDD"])
@@ -47,6 +48,7 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
         "xdut vin vref out " + " ".join(PINS) + " vdd 0 penlow",
         LOAD,
         "",
+        *guess,
         body,
         ".end",
         "",
@@ -57,3 +59,19 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
 def alter_code(code, vdd):
     """Control lines that move the trim pins to another code without a reset."""
     return [f"alter v{pin} dc = {volts:g}" for pin, volts in levels(code, vdd).items()]
+
+
+def operating_point(environment, code=(0, 0), name="op"):
+    """Node voltages of the live operating point, as .nodeset lines for the runs that follow.
+
+    From zero, every operating point of the filter needs gmin stepping (about 0.5 s). Seeded
+    with these, each code of a trim ladder converges in a few iterations."""
+    from . import ngspice
+    folder = environment["SIGNOFF_DIR"]
+    control = "\n".join([".control", "set num_threads=1", "set width=1000", "op", f"print all > {name}.txt", ".endc"])
+    ngspice.run(deck(environment, control, code=code, title="penlow operating point"), folder, name)
+    values = ngspice.read_print(f"{folder}/{name}.txt")
+    nodes = {node: value for node, value in values.items() if re.fullmatch(r"[a-z][\w.]*", node) and not node.startswith("n.")}
+    if "out" not in nodes or "xdut.vbn" not in nodes:
+        raise ngspice.SimulationError(f"{name}.txt holds no node voltages of the filter")
+    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodes.items())]

@@ -21,7 +21,7 @@ STOP = WINDOW + PERIODS * PERIOD
 
 def main():
     environment = ngspice.environment()
-    chosen, _, _ = search.search(environment)
+    chosen, _, _, guess = search.search(environment)
     vdd = float(environment["SIGNOFF_VDD"])
 
     # The 40 MHz tone rides in series with the 2 MHz one, both from the same 200 ohm source

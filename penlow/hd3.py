@@ -18,24 +18,24 @@ INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
 
 
 def tail_nets(netlist):
-    """Drain nets of the OTA's tail sources: the NMOS devices whose gate is vbn."""
+    """Drain nets of the OTA's two tail sources: NMOS devices with their gate on vbn and their drain
+    on an end of the degeneration resistor."""
     text = Path(netlist).read_text()
     body = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends", text)
     if not body:
         raise ngspice.SimulationError("the cells hold no .subckt ota")
-    nets = []
-    for line in body[0].replace("\n+", " ").split("\n"):
-        words = line.split()
-        if len(words) >= 6 and words[0][0] in "xXmM" and words[5].lower() == "sg13_lv_nmos" and words[2].lower() == "vbn":
-            nets.append(words[1])
+    lines = [line.split() for line in body[0].replace("\n+", " ").lower().split("\n")]
+    ends = {node for words in lines if len(words) >= 5 and words[0][0] in "xr" and "rppd" in words for node in words[1:3]}
+    nets = [words[1] for words in lines
+            if len(words) >= 6 and words[0][0] in "xm" and words[5] == "sg13_lv_nmos" and words[2] == "vbn" and words[1] in ends]
     if len(nets) != 2:
-        raise ngspice.SimulationError(f"expected two tail sources on vbn in the OTA, found {len(nets)}")
+        raise ngspice.SimulationError(f"expected two tail sources on vbn at the degeneration resistor, found {len(nets)}")
     return nets
 
 
 def main():
     environment = ngspice.environment()
-    chosen, _, _ = search.search(environment)
+    chosen, _, _, guess = search.search(environment)
     period = 1 / TONE_HZ
     start = SETTLE_PERIODS * period
     stop = start + PERIODS * period
@@ -43,7 +43,7 @@ def main():
     control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(tails),
                f"tran 0.5n {stop:g} 0 0.5n", "wrdata tone.txt v(out)", "wrdata tails.txt " + " ".join(tails), ".endc"]
     signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"
-    deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=signal, title="penlow hd3")
+    deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=signal, title="penlow hd3", guess=guess)
     ngspice.run(deck, environment["SIGNOFF_DIR"], "hd3")
     time, out = ngspice.read_real(f"{environment['SIGNOFF_DIR']}/tone.txt")
     columns = ngspice.read_columns(f"{environment['SIGNOFF_DIR']}/tails.txt", 2 * len(tails))

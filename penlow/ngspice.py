@@ -73,3 +73,21 @@ def read_real(path, vectors=1):
     """A wrdata file of real vectors: the scale, then each vector (wrdata repeats the scale)."""
     columns = read_columns(path, 2 * vectors)
     return columns[0], *columns[1::2]
+
+
+def read_print(path):
+    """The 'name = value' lines that ngspice's print writes, as {name: value}."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    values = {}
+    for line in path.read_text().split("\n"):
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"{path.name}: {line.strip()} is garbled") from None
+    if not values:
+        raise SimulationError(f"{path.name} holds no values")
+    return values

@@ -62,7 +62,7 @@ def landing(code, frequency, response):
                    measure.gain_at(frequency, response, frequency[0]))
 
 
-def ladder(environment, codes, name="search"):
+def ladder(environment, codes, guess, name="search"):
     """One ngspice run: the AC response of every code. Returns {code: (frequency, response)}."""
     vdd = float(environment["SIGNOFF_VDD"])
     folder = environment["SIGNOFF_DIR"]
@@ -71,7 +71,7 @@ def ladder(environment, codes, name="search"):
         control += fixture.alter_code(code, vdd)
         control += [SWEEP, "let h = v(out)/v(vin)", f"wrdata {name}_{code[0]}{code[1]}.txt h", "destroy all"]
     control.append(".endc")
-    ngspice.run(fixture.deck(environment, "\n".join(control), title=f"penlow {name}"), folder, name)
+    ngspice.run(fixture.deck(environment, "\n".join(control), title=f"penlow {name}", guess=guess), folder, name)
     found = {}
     for code in codes:
         found[code] = ngspice.read_complex(f"{folder}/{name}_{code[0]}{code[1]}.txt")
@@ -81,9 +81,10 @@ def ladder(environment, codes, name="search"):
 def search(environment, extra=()):
     """Measure every candidate code (and any extra codes) in one run; return the chosen landing and all."""
     codes = list(dict.fromkeys([*candidates(), *extra]))
-    responses = ladder(environment, codes)
+    guess = fixture.operating_point(environment)
+    responses = ladder(environment, codes, guess)
     landings = {code: landing(code, *responses[code]) for code in codes}
     for one in landings.values():
         if not all(map(math.isfinite, (one.f0, one.peak_db, one.dc_gain_db))):
             raise ngspice.SimulationError(f"code {one.code} gave no finite figures")
-    return choose([landings[code] for code in candidates()]), landings, responses
+    return choose([landings[code] for code in candidates()]), landings, responses, guess

@@ -1,12 +1,14 @@
 * ----------------------------------------------------------------------------
 * penlow_core.spice    Penlow biquad core, four OTAs and trim arrays
 * ----------------------------------------------------------------------------
-* Fixed MIMs and the damping resistor length come from parasitic absorption at
-* typical: ABSORB_RUN
+* The fixed MIMs and the damping resistor length are the output of
+* `make absorb`: the ota_char bench at tt on the schematic (Gm 178.1 uS,
+* Go 0.84 uS, Co 17.0 fF, Ci 27.4 fF) and the wire loads below, through
+* python3 -m penlow.absorb. C1 fixed 2606 fF, C2 fixed 229 fF, gd 175.6 uS.
 
-.param ldeg_gd = 12u
-.param c1_side = 41.6u
-.param c2_side = 12.2u
+.param ldeg_gd = 24.27u
+.param c1_side = 41.63u
+.param c2_side = 12.30u
 
 .subckt penlow_core vin vref out t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 vbn vdd vss
 

@@ -17,7 +17,7 @@ FIGURES = CASES / "absorb_figures.txt"
 def result():
     wires = absorb.node_parasitics(CORE, "penlow_core", ["n1", "out"])
     arrays = absorb.arrays_on(CORE, "penlow_core", ["n1", "out"])
-    return wires, absorb.absorb(absorb.read_figures(FIGURES), wires, absorb.resistor_width(OTA), arrays, base=10e-15)
+    return wires, absorb.absorb(absorb.read_figures(FIGURES), wires, absorb.resistor(OTA), arrays, base=10e-15)
 
 
 def test_wire_loads_per_node():
@@ -64,7 +64,7 @@ def test_garbled_figures_fail(tmp_path):
     broken.write_text("gm_us = 180\ngo_us = two\n")
     with pytest.raises(absorb.AbsorbError):
         absorb.read_figures(broken)
-    broken.write_text("gm_us = 180\n")
+    broken.write_text("gm_us = 180\ngo_us = 2\n")
     with pytest.raises(absorb.AbsorbError, match="lacks"):
         absorb.read_figures(broken)
 
@@ -79,3 +79,7 @@ def test_command_prints_the_results(capsys):
     printed = capsys.readouterr().out
     assert "c2_fixed_ff  = 207.76" in printed
     assert "gd_us        = 174.00" in printed
+
+
+def test_resistor_size_from_the_cell():
+    assert absorb.resistor(OTA) == (pytest.approx(1e-6), pytest.approx(10e-6))
