@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := trim hd3 func startup stab ota_char
 
-.PHONY: all netlists typical check test signoff landing absorb clean
+.PHONY: all netlists schematics typical check test signoff landing absorb clean
 
 all: typical
 
@@ -56,6 +56,11 @@ signoff: netlists
 
 landing:
 	$(PYTHON) -m penlow.landing > doc/landing_table.md
+
+# The OTA and bias schematics are typed out from their size tables
+schematics:
+	$(PYTHON) cells/ota_sch.py
+	$(PYTHON) cells/bias_sch.py cells/bias.sch
 
 absorb: netlists
 	signoff sim signoff/penlow.toml ota_char --corner tt

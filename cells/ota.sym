@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @ldeg=23.65u @symname ldeg=@ldeg"
-template="name=x1 ldeg=23.65u"
+format="@name @pinlist @ldeg=21.23u @symname ldeg=@ldeg"
+template="name=x1 ldeg=21.23u"
 extra="ldeg"
 }
 V {}

@@ -25,9 +25,9 @@ CMIM_AREA = 1.5e-3          # F/m2
 CMIM_EDGE = 40e-12          # F/m
 NOMINAL = {"n1": 4e-12, "out": 2e-12}
 LOAD = 1e-12                # ADC sampling capacitor on out
-FIXED_SHARE = 0.68          # a
+FIXED_SHARE = 0.74          # a, from the landing table
+UNIT_SHARE = 0.095          # r, one trim unit of the out node
 ARRAY_BASE = 10.24e-15      # trim_array at code 000, typical, from its block AC run
-UNIT_SHARE = 0.085          # r
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -93,10 +93,11 @@ def node_parasitics(path, cell, nodes):
 
 
 def resistor(path):
-    """Width of the OTA's rppd degeneration resistor, and the cell's default length."""
-    widths = [number(_values(line.split())["w"]) for line in subcircuit(path, "ota") if " rppd " in f" {line} "]
+    """Width of the OTA's degeneration resistor (the rppd of length ldeg), and the default ldeg."""
+    widths = [number(_values(line.split())["w"]) for line in subcircuit(path, "ota")
+              if " rppd " in f" {line} " and _values(line.split()).get("l", "").strip("{}' ") == "ldeg"]
     if len(widths) != 1:
-        raise AbsorbError(f"expected one rppd in the OTA, found {len(widths)}")
+        raise AbsorbError(f"expected one rppd of length ldeg in the OTA, found {len(widths)}")
     head = [line for line in _lines(path) if re.match(r"(?i)\.subckt\s+ota\s", line)]
     length = _values(re.sub(r"\s*=\s*", "=", head[0]).split()).get("ldeg") if head else None
     if length is None:
@@ -141,7 +142,8 @@ def arrays_on(path, cell, nodes):
     return found
 
 
-def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, share=FIXED_SHARE, load=LOAD):
+def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, share=FIXED_SHARE,
+           unit_share=UNIT_SHARE, load=LOAD):
     """Fixed capacitors (F), their square side (m), the damping gm (S) and its resistor length (m).
     The damping target is the Gm that the bench measured, so that Q holds with the g1 and g2 drawn."""
     width, default = resistor_size
@@ -153,6 +155,7 @@ def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMI
         "out": 2 * co + 2 * ci + wires["out"] + arrays["out"] * base + load,
     }
     fixed = {node: share * nominal[node] - parasitic[node] for node in ("n1", "out")}
+    unit = unit_share * nominal["out"]
     loss_n1, loss_out = 2 * go, 2 * go
     gd = measured - loss_out - loss_n1 * nominal["out"] / nominal["n1"]
 
@@ -164,6 +167,7 @@ def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMI
         "c1_fixed": fixed["n1"], "c2_fixed": fixed["out"],
         "c1_side": cmim(fixed["n1"]), "c2_side": cmim(fixed["out"]),
         "gd": gd, "ldeg_gd": length,
+        "unit": unit, "unit_side": cmim(unit),
     }
 
 
@@ -192,6 +196,8 @@ def main(argv=None):
     print(f"c2_fixed_ff  = {result['c2_fixed'] * 1e15:.2f}")
     print(f"c1_side_um   = {result['c1_side'] * 1e6:.3f}")
     print(f"c2_side_um   = {result['c2_side'] * 1e6:.3f}")
+    print(f"unit_ff      = {result['unit'] * 1e15:.2f}")
+    print(f"unit_side_um = {result['unit_side'] * 1e6:.3f}")
     print(f"gd_us        = {result['gd'] * 1e6:.2f}")
     print(f"ldeg_gd_um   = {result['ldeg_gd'] * 1e6:.3f}")
     return 0

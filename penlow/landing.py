@@ -20,7 +20,9 @@ import sys
 from . import search
 
 NOMINAL_HZ = 10e6
-SPREAD = (-0.24, 0.32)        # untrimmed f0, measured spread widened by 3% each way
+# Untrimmed spread: f0 at the mid code from the trim bench at slow and fast (9.32 and 14.60 MHz with
+# a = 0.68, r = 0.085, that is 0.872 and 1.365 of the ideal design), widened by 3% each way.
+SPREAD = (-0.155, 0.406)
 Q_ERRORS = (-0.02, 0.0, 0.02)
 STEP = 0.005
 
@@ -80,8 +82,8 @@ def table(fixed, unit, spread, out):
 def choice(spread, out):
     out.write("| a | r | range up | range down | worst landing | at f0, Q error |\n")
     out.write("|---:|---:|---:|---:|---:|---:|\n")
-    for fixed in (0.62, 0.65, 0.68, 0.71, 0.74):
-        for unit in (0.075, 0.08, 0.085, 0.09, 0.095):
+    for fixed in (0.66, 0.68, 0.70, 0.72, 0.74, 0.76, 0.78):
+        for unit in (0.085, 0.09, 0.095, 0.10, 0.105):
             up, down = ranges(fixed, unit)
             error, scale, q_error = worst(fixed, unit, spread)
             out.write(f"| {fixed:.2f} | {unit:.3f} | {100 * up:.1f}% | {100 * down:.1f}% | {100 * error:.2f}% "
@@ -90,8 +92,8 @@ def choice(spread, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m penlow.landing", description="Trim landing tables.")
-    parser.add_argument("--fixed", type=float, default=0.68, help="a, the fixed share of each node")
-    parser.add_argument("--unit", type=float, default=0.085, help="r, one trim unit's share")
+    parser.add_argument("--fixed", type=float, default=0.74, help="a, the fixed share of each node")
+    parser.add_argument("--unit", type=float, default=0.095, help="r, one trim unit's share")
     parser.add_argument("--low", type=float, default=SPREAD[0], help="lowest untrimmed f0, as a fraction")
     parser.add_argument("--high", type=float, default=SPREAD[1], help="highest untrimmed f0, as a fraction")
     parser.add_argument("--worst", action="store_true", help="print only the worst landing, as a figure")

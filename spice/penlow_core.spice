@@ -2,13 +2,14 @@
 * penlow_core.spice    Penlow biquad core, four OTAs and trim arrays
 * ----------------------------------------------------------------------------
 * The fixed MIMs and the damping resistor length are the output of
-* `make absorb`: the ota_char bench at tt on the schematic (Gm 178.1 uS,
-* Go 0.84 uS, Co 17.0 fF, Ci 27.4 fF) and the wire loads below, through
-* python3 -m penlow.absorb. C1 fixed 2606 fF, C2 fixed 229 fF, gd 175.6 uS.
+* `make absorb`: the ota_char bench at tt on the schematic (Gm 177.9 uS,
+* Go 0.41 uS, Co 11.1 fF, Ci 32.2 fF) and the wire loads below, through
+* python3 -m penlow.absorb with a = 0.74 and r = 0.095 from the landing
+* table. C1 fixed 2853 fF, C2 fixed 351 fF, gd 176.7 uS.
 
-.param ldeg_gd = 24.27u
-.param c1_side = 41.63u
-.param c2_side = 12.30u
+.param ldeg_gd = 21.528u
+.param c1_side = 43.560u
+.param c2_side = 15.249u
 
 .subckt penlow_core vin vref out t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 vbn vdd vss
 
@@ -26,7 +27,7 @@ xgd vref out  out vbn vdd vss ota ldeg={ldeg_gd}
 * ----------------------------------------------------------------------------
 * a C1 less Co(g0), Co(g2), Ci(g1) and wire
 xc1  n1 vss cap_cmim w={c1_side} l={c1_side}
-* two arrays on T1 make a unit of 2 x 170 fF
+* two arrays on T1 make a unit of 2 x 190 fF
 xa1a n1 t1_0 t1_1 t1_2 vss trim_array
 xa1b n1 t1_0 t1_1 t1_2 vss trim_array
 

@@ -17,7 +17,7 @@ FIGURES = CASES / "absorb_figures.txt"
 def result():
     wires = absorb.node_parasitics(CORE, "penlow_core", ["n1", "out"])
     arrays = absorb.arrays_on(CORE, "penlow_core", ["n1", "out"])
-    return wires, absorb.absorb(absorb.read_figures(FIGURES), wires, absorb.resistor(OTA), arrays, base=10e-15)
+    return wires, absorb.absorb(absorb.read_figures(FIGURES), wires, absorb.resistor(OTA), arrays, base=10e-15, share=0.68)
 
 
 def test_wire_loads_per_node():
@@ -75,9 +75,11 @@ def test_parasitics_over_target_fail():
 
 
 def test_command_prints_the_results(capsys):
+    # Design shares a = 0.74, r = 0.095: out holds 1480 fF at code 000, less 1152.24 fF of load and parasitics
     assert absorb.main([str(CORE), str(FIGURES), "--cells", str(OTA)]) == 0
     printed = capsys.readouterr().out
-    assert "c2_fixed_ff  = 207.76" in printed
+    assert "c2_fixed_ff  = 327.76" in printed
+    assert "unit_ff      = 190.00" in printed
     assert "gd_us        = 174.00" in printed
 
 
