@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota bias trim_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := trim hd3 func startup stab ota_char
+BENCHES  := trim hd3 func startup stab ota_char landing
 
 .PHONY: all netlists schematics typical check test signoff landing absorb clean
 

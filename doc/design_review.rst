@@ -11,7 +11,8 @@ Penlow design review
 
 The plan was broken by working concrete cases through it before any circuit existed. Each
 finding below names the failing case, its severity, the fix taken into the design, and the row,
-test or run that covers it now.
+test or run that covers it now. R1 to R9 come from the first review of the plan. S1 comes from a
+second review, and was checked here with the landing model before the fix went in.
 
 .. list-table::
    :header-rows: 1
@@ -83,12 +84,14 @@ test or run that covers it now.
      - costs CI time
      - One ngspice process runs the whole AC ladder of a search, by altering the trim pin
        sources without a reset.
-     - CI wall time, printed by .ci/run
+     - CI wall time, printed by .ci/run; a search takes about 3 s at tt
    * - S1
      - At a = 0.68 and r = 0.085, a part 19% slow lands at best 4.7% off with abs(k1 - k2) <= 2
        and peaking <= 0.2 dB, and the worst over the spread with a 2% Q error is 4.9% (landing
        model, python3 -m penlow.landing). The stretch peaking limit was costing the binding f0 row.
      - costs margin on f0
      - When no code of the first tier lands within 4%, the search also takes abs(k1 - k2) = 3
-       and peaking up to 0.4 dB. The worst landing falls to 4.3% in the same model.
-     - tests/test_search.py, landing table, f0 rows
+       and peaking up to 0.4 dB. The worst landing falls to 4.3% in the same model. With the
+       design's a = 0.74 and r = 0.095 over the measured spread it is 4.6%.
+     - tests/test_search.py, tests/test_landing.py, the project row trim_landing (landing
+       model, at most 5%), f0 and f0_mismatch rows

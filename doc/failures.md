@@ -13,6 +13,12 @@ run that showed them; all of them come from the schematic.
 | 1.4 | A longer cascode bias device pushed the PMOS mirror into triode at fast (tau 2.5 ns) | less bias current in the vcp branch | XMPB re-tuned to l = 3.3 um |
 | 1.5 | `l={ldeg}` in an xschem property cut the attribute list short | unescaped braces | braces escaped; the parameter is written on the .subckt line by a format token |
 | 1.6 | Mismatch spread of Gm dominated by the bench's own vbn reference | a single reference device shared by the bench | the block bench now takes vbn from the bias cell, as the filter does |
+| 1.7 | First cut: noise factor 11.6 to 13.3 and flicker corner 1.2 to 1.6 MHz against a budget of 8 and under 1 MHz, so the filter's noise row missed at fast (see 5.1) | the PMOS mirrors carried the whole 30 uA at low overdrive, since only 0.44 V sits between vdd and out at slow; they gave about 60% of the OTA's noise, the small NMOS mirror 14% | PMOS bleeds take half of each side's pair current, and every mirror device has an rppd source resistor; noise factor 6.6 to 7.0, flicker corner 0.60 to 0.73 MHz |
+| 1.8 | Bleeds gave 11 uA instead of 15 | w was taken as the width of one finger, but it is the total | w doubled |
+| 1.9 | Gm fell to 5 uS with 8u/1u loads | the degeneration drop plus VSG pulled the pair drains to 0.31 V and put the pair in triode | short, wide loads (10u/0.3u) |
+| 1.10 | Without PMOS cascodes, Go was 1.7 to 2.4 uS at fast | see 1.1 | short PMOS cascodes kept, vcp retuned |
+| 1.11 | 16u/0.5u loads put the mirror poles at 170 to 270 MHz and tau at 1.1 to 1.8 ns | source degeneration does not bootstrap the gate-to-bulk capacitance | smaller loads; PMOS mirror pole 384 to 426 MHz |
+| 1.12 | HD3 of the OTA at slow was -42.7 dBc with 20 um load resistors | the pair drain swing against the pair's headroom | 16 um resistors; -44.9 dBc at slow |
 
 ## 2. Bias
 
@@ -28,10 +34,33 @@ run that showed them; all of them come from the schematic.
 No failure in the cell. A 4 um switch gave an off residual of 1.88% at fast, too near the 2% budget, so
 the unit switch is 2 um wide in two fingers (0.95% at fast, Ron Cbit w of 0.018 at slow).
 
-## 4. Benches and search
+## 4. Benches, search and absorption
 
 | # | failure | cause | fix |
 |---|---|---|---|
 | 4.1 | The trim search took 29 s at tt against the 10 s budget of the plan | every code's operating point started from zero and needed dynamic gmin stepping (0.55 s each) | one operating-point run first, whose node voltages seed every code of the ladder as .nodeset; the search now takes about 2.6 s |
 | 4.2 | The noise integral failed with "band not inside the sweep" | a dec sweep to 20 MHz stops at 19.95 MHz | the noise sweep runs to 21 MHz and is integrated to 20 MHz |
 | 4.3 | The hd3 bench found three tail sources in the OTA | the cascode bias device XMTB also has its gate on vbn | tails are found as the vbn-gated NMOS whose drains are the ends of the degeneration resistor |
+| 4.4 | The absorption script stopped with "expected one rppd in the OTA, found 10" on the second OTA | the mirrors and bleeds now have rppd resistors too | the script takes the rppd whose length is ldeg |
+| 4.5 | After the OTA change, fast trimmed out of range (11.35 MHz at code 77) | the core still held the damping length and MIMs absorbed for the first OTA | `make absorb` rerun; every OTA change needs it |
+| 4.6 | The mid-code f0 at tt was 11.5 MHz where the plan expected 10.7 MHz, and fast needed T1 = 7 to reach 10.4 MHz | the OTA's excess delay (tau 633 to 876 ps) raises f0 above the ideal biquad's | a and r re-chosen from the landing table over the measured spread (5.2) |
+
+## 5. Rows missed and their attempts
+
+### 5.1 Output noise (300 uVrms at every corner)
+
+| attempt | change | tt | slow | fast | result |
+|---|---|---:|---:|---:|---|
+| 1 | first-cut OTA, noise factor 12.5 at tt | 296 | 289 | 327 | missed at fast |
+| 2 | bleeds and degenerated mirrors in the OTA (1.7), core re-absorbed | 198 | 197 | 215 | met |
+
+The figures of both attempts are from the trim bench on the schematic (`signoff sim
+signoff/penlow.toml trim --corner C --samples 0`). After the trim fractions changed (5.2) the full
+sign-off run gave 198, 196 and 210 uVrms.
+
+### 5.2 Trim landing
+
+With a = 0.68 and r = 0.085 the second OTA gave a mid-code f0 of 9.32, 11.64 and 14.60 MHz at
+slow, tt and fast (trim bench). The landing table over that spread, widened by 3%, showed a worst
+landing of 11.5% at those fractions, because the fastest parts ran out of code at T1 = 7. a = 0.74
+and r = 0.095 bring it to 4.6%, and the f0 rows now land at 9.61, 10.30 and 10.12 MHz.
