@@ -2,12 +2,10 @@
 # func.py    Whole-circuit bench from a supply ramp
 # ----------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 from scipy.integrate import trapezoid
 
-from . import fixture, measure, ngspice, search
+from . import bench, fixture, measure, ngspice, search
 
 RAMP = 1e-6
 QUIET = (5.5e-6, 6.5e-6)   # idle current window, after the bias has settled
@@ -49,13 +47,8 @@ def main():
         "rej_40m_db": gain_low - gain_high,
         "idd_ma": 1e3 * idd,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"func bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry("func", main)

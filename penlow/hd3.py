@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import fixture, measure, ngspice, search
+from . import bench, fixture, measure, ngspice, search
 
 TONE_HZ = 2e6
 PEAK_V = 0.1
@@ -53,13 +52,8 @@ def main():
         "hd3_dbc": measure.hd3_dbc(time, out, start, TONE_HZ, PERIODS),
         "tail_vds_min_mv": 1e3 * float(np.min(columns[1::2][:, inside])),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"hd3 bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry("hd3", main)

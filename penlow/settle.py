@@ -3,9 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 
-from . import measure, ngspice
+from . import bench, measure, ngspice
 
 
 def main():
@@ -15,15 +14,13 @@ def main():
         "ramp": measure.settle_time(time, ramp),
         "held": measure.settle_time(time, held),
     }
-    print(f"settle_ramp_us = {times['ramp'] * 1e6:.6g}")
-    print(f"settle_held_us = {times['held'] * 1e6:.6g}")
-    print(f"bias_ua = {ramp[-1] * 1e6:.6g}")
-    print(f"settle_us = {max(times.values()) * 1e6:.6g}")
+    return {
+        "settle_ramp_us": times["ramp"] * 1e6,
+        "settle_held_us": times["held"] * 1e6,
+        "bias_ua": ramp[-1] * 1e6,
+        "settle_us": max(times.values()) * 1e6,
+    }
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"startup bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry("startup", main)

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 
 import numpy as np
 
-from . import measure, ngspice
+from . import bench, measure, ngspice
 
 
 def phase_margin(frequency, loop):
@@ -15,6 +14,8 @@ def phase_margin(frequency, loop):
     frequency, loop = measure._checked(frequency, loop)
     measure._frequencies(frequency)
     level = measure.gain_db(loop)
+    if loop[0].real <= 0:
+        raise measure.MeasureError("the loop gain is not positive at the first frequency, so the feedback is not negative")
     if level[0] <= 0:
         raise measure.MeasureError("the loop gain is under 1 at the first frequency")
     below = np.nonzero(level <= 0)[0]
@@ -34,13 +35,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     frequency, loop = ngspice.read_complex(f"{folder}/loop.txt")
     crossing, margin = phase_margin(frequency, loop)
-    print(f"unity_mhz = {crossing / 1e6:.6g}")
-    print(f"pm_deg = {margin:.6g}")
+    return {"unity_mhz": crossing / 1e6, "pm_deg": margin}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"stab bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry("stab", main)

@@ -2,9 +2,7 @@
 # trim.py    Trim bench: search, response, noise and range
 # ----------------------------------------------------------------------------
 
-import sys
-
-from . import fixture, measure, ngspice, search
+from . import bench, fixture, measure, ngspice, search
 
 MID = (3, 3)
 LOWEST = (0, 0)
@@ -37,13 +35,8 @@ def main():
         "range_up_pct": 100 * (landings[LOWEST].f0 / mid - 1),
         "range_down_pct": 100 * (1 - landings[HIGHEST].f0 / mid),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry("trim", main)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from penlow import measure, ngspice, tian
+from penlow import bench, measure, ngspice, tian
 
 FREQUENCY = np.logspace(5, np.log10(2e9), 300)
 
@@ -26,6 +26,11 @@ def test_lower_second_pole_lowers_margin():
     _, high = tian.phase_margin(FREQUENCY, loop(60, 0.4e6, 100e6))
     _, low = tian.phase_margin(FREQUENCY, loop(60, 0.4e6, 25e6))
     assert low < high - 20
+
+
+def test_swapped_sign_fails():
+    with pytest.raises(measure.MeasureError, match="not negative"):
+        tian.phase_margin(FREQUENCY, -loop(60, 0.4e6, 100e6))
 
 
 def test_loop_under_unity_fails():
@@ -54,3 +59,17 @@ def test_real_columns_drop_repeated_scale(tmp_path):
     (tmp_path / "wave.txt").write_text(rows + "\n")
     time, first, second = ngspice.read_real(tmp_path / "wave.txt", 2)
     assert list(first) == [0, 2, 4, 6] and list(second) == [0, 3, 6, 9]
+
+
+def test_bench_prints_figures(capsys):
+    bench.entry("trim", lambda: {"f0_mhz": 9.6088, "code": 43})
+    assert capsys.readouterr().out == "f0_mhz = 9.6088\ncode = 43\n"
+
+
+def test_bench_failure_exits_non_zero(capsys):
+    def broken():
+        raise ngspice.SimulationError("search.log: Error: timestep too small")
+    with pytest.raises(SystemExit) as stop:
+        bench.entry("trim", broken)
+    assert stop.value.code == 1
+    assert "trim bench failed" in capsys.readouterr().err

@@ -56,6 +56,14 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and MIM +10%) and 
 | peaking, stretch (dB) | <= 0.2 | 0.00 | 0.31 | 0.08 | schematic |
 | f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 10.54 | 8.45 | 13.22 | schematic |
 
+The project adds rows of its own, which gate CI like the specification's.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---:|---:|---:|---|
+| OTA output conductance, ota_char (uS) | <= 1.5 | 0.41 | 0.34 | 0.55 | schematic |
+| OTA output capacitance, ota_char (fF) | <= 40 | 11.1 | 11.5 | 11.0 | schematic |
+| worst trim landing over the untrimmed spread (%) | <= 5 | 4.56 | | | landing model |
+
 The stretch rows gate nothing. The untrimmed row cannot hold at slow and fast, because rppd and
 cap_cmim each move 10% there. Slow lands with 0.31 dB of peaking because no code with 0.2 dB or
 less comes within 4% of 10 MHz (section 3.2).
@@ -119,6 +127,9 @@ The following table lists the blocks, each in its own file.
 | trim_array | cells/trim_array.sch | seven 190 fF cap_cmim units (1, 2, 4), one sg13_lv switch per unit |
 | penlow_core | spice/penlow_core.spice | four OTAs, three arrays, two fixed MIMs, estimated wire loads |
 | penlow | spice/penlow.spice | core and bias |
+
+The noise of the rppd resistors was checked by hand in .noise at tt: a lone 6.15 kohm rppd gave
+10.09 nV/sqrt(Hz), its 4kTR value. That run is not part of CI.
 
 The OTA and bias schematics are typed out from size tables by cells/ota_sch.py and
 cells/bias_sch.py (`make schematics`). The trim array schematic is written by hand.
