@@ -27,7 +27,7 @@ NOMINAL = {"n1": 4e-12, "out": 2e-12}
 LOAD = 1e-12                # ADC sampling capacitor on out
 FIXED_SHARE = 0.74          # a, from the landing table
 UNIT_SHARE = 0.095          # r, one trim unit of the out node
-ARRAY_BASE = 10.24e-15      # trim_array at code 000, typical, from its block AC run
+ARRAY_BASE = 10.24e-15      # trim_array at code 000, typical, block AC run; set by the switches, not the units
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 

@@ -5,6 +5,8 @@
 import re
 from pathlib import Path
 
+from . import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 PINS = ["t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
 LOAD = "xload out 0 cap_cmim w=25.75u l=25.75u"  # ADC sampling capacitor, 1.0 pF at typical
@@ -66,7 +68,6 @@ def operating_point(environment, code=(0, 0), name="op"):
 
     From zero, every operating point of the filter needs gmin stepping (about 0.5 s). Seeded
     with these, each code of a trim ladder converges in a few iterations."""
-    from . import ngspice
     folder = environment["SIGNOFF_DIR"]
     control = "\n".join([".control", "set num_threads=1", "set width=1000", "op", f"print all > {name}.txt", ".endc"])
     ngspice.run(deck(environment, control, code=code, title="penlow operating point"), folder, name)
