@@ -1,25 +1,25 @@
 * penlow ota_char: block testbench of one OTA
-*==============================================================================
+* ----------------------------------------------------------------------------
 * ota_char.sp    Block characterization of the ota cell
-*==============================================================================
+* ----------------------------------------------------------------------------
 
 .param vdd=1.2
 
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Supplies
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 vdd   vdd  0  {vdd}
 vss   vss  0  0
 
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Bias, as in the filter
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 vsense vdd  bias_supply  dc 0
 xbias  vbn  bias_supply  vss  bias
 
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Device under test
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 vinp  inp  0  dc 0.7  ac 1
 vinn  inn  0  dc 0.7
 vout  out  0  dc 0.7
