@@ -95,3 +95,27 @@ second review, and was checked here with the landing model before the fix went i
        design's a = 0.74 and r = 0.095 over the measured spread it is 4.6%.
      - tests/test_search.py, tests/test_landing.py, the project row trim_landing (landing
        model, at most 5%), f0 and f0_mismatch rows
+
+2. Changes since the review
+===========================
+
+The first cut moved from the reviewed plan in the points below. None of them has been through an
+independent review yet, and each is listed so that the next review can take it up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason and evidence
+   * - OTA mirrors carry wide-swing cascodes, rppd source resistors, and PMOS bleeds that take
+       half of each side's pair current
+     - Go of a single sg13_lv output device was 3 to 13 uS, and the plain mirrors gave a noise
+       factor of 12.5 and an output noise of 327 uVrms at fast. The second OTA gives 6.6 to 7.0
+       and 210 uVrms (doc/failures.md, section 5.1).
+   * - Trim fractions a = 0.74 and r = 0.095 (190 fF unit) in place of 0.68 and 0.085
+     - The OTA's excess delay of 0.75 to 0.88 ns raised the mid-code f0 to 11.6 MHz at tt, and
+       the landing table over the measured spread chose the new fractions
+       (doc/landing_table.md).
+   * - The search's second tier (S1)
+     - As in section 1.
