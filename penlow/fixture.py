@@ -21,9 +21,10 @@ def levels(code, vdd):
     return {pin: vdd * bit for pin, bit in zip(PINS, bits)}
 
 
-def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=()):
+def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=(), signal_return="cm"):
     """The filter from its pins: 0.7 V source through 200 ohm on vin and vref, trim pins through
-    1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first."""
+    1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first. A second source can
+    sit in series with vsig between signal_return and cm."""
     vdd = float(environment["SIGNOFF_VDD"])
     supply = supply or f"dc {vdd}"
     lines = [
@@ -36,7 +37,7 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
         "* supply and source",
         f"vdd vdd 0 {supply}",
         "vcm cm 0 dc 0.7",
-        f"vsig sig cm {signal}",
+        f"vsig sig {signal_return} {signal}",
         "rsig sig vin 200",
         "rref cm vref 200",
         "",

@@ -29,8 +29,8 @@ def main():
         ".control", "set num_threads=1", "save v(out) v(vin) i(vdd)",
         f"tran 0.25n {STOP:g} 0 0.25n", "wrdata wave.txt v(out) v(vin) i(vdd)", ".endc",
     ])
-    deck = fixture.deck(environment, body, code=chosen.code, signal=signal, supply=f"pwl(0 0 {RAMP:g} {vdd})", title="penlow func")
-    deck = deck.replace("vsig sig cm", "vsig sig sig_high", 1)
+    deck = fixture.deck(environment, body, code=chosen.code, signal=signal, supply=f"pwl(0 0 {RAMP:g} {vdd})",
+                        title="penlow func", signal_return="sig_high")
     ngspice.run(deck, environment["SIGNOFF_DIR"], "func")
     time, out, vin, supply = ngspice.read_real(f"{environment['SIGNOFF_DIR']}/wave.txt", 3)
 
@@ -41,13 +41,12 @@ def main():
     low, high = PERIODS * 1, PERIODS * 20
     gain_low = 20 * np.log10(abs(output[low]) / abs(source[low]))
     gain_high = 20 * np.log10(abs(output[high]) / abs(source[high]))
-    figures = {
+    return {
         "code": search.code_number(chosen.code),
         "gain_2m_db": gain_low,
         "rej_40m_db": gain_low - gain_high,
         "idd_ma": 1e3 * idd,
     }
-    return figures
 
 
 if __name__ == "__main__":

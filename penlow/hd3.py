@@ -2,12 +2,9 @@
 # hd3.py    Linearity bench: 100 mV peak at 2 MHz
 # ----------------------------------------------------------------------------
 
-import re
-from pathlib import Path
-
 import numpy as np
 
-from . import bench, fixture, measure, ngspice, search
+from . import absorb, bench, fixture, measure, ngspice, search
 
 TONE_HZ = 2e6
 PEAK_V = 0.1
@@ -19,11 +16,10 @@ INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
 def tail_nets(netlist):
     """Drain nets of the OTA's two tail sources: NMOS devices with their gate on vbn and their drain
     on an end of the degeneration resistor."""
-    text = Path(netlist).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends", text)
-    if not body:
-        raise ngspice.SimulationError("the cells hold no .subckt ota")
-    lines = [line.split() for line in body[0].replace("\n+", " ").lower().split("\n")]
+    try:
+        lines = [line.split() for line in absorb.subcircuit(netlist, "ota")]
+    except absorb.AbsorbError as error:
+        raise ngspice.SimulationError(str(error)) from None
     ends = {node for words in lines if len(words) >= 5 and words[0][0] in "xr" and "rppd" in words for node in words[1:3]}
     nets = [words[1] for words in lines
             if len(words) >= 6 and words[0][0] in "xm" and words[5] == "sg13_lv_nmos" and words[2] == "vbn" and words[1] in ends]
@@ -39,7 +35,7 @@ def main():
     start = SETTLE_PERIODS * period
     stop = start + PERIODS * period
     tails = [f"v(xdut.xcore.{instance}.{net})" for instance in INSTANCES for net in tail_nets(environment["SIGNOFF_NETLIST"])]
-    control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(tails),
+    control = [".control", "set num_threads=1", "save v(out) " + " ".join(tails),
                f"tran 0.5n {stop:g} 0 0.5n", "wrdata tone.txt v(out)", "wrdata tails.txt " + " ".join(tails), ".endc"]
     signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"
     deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=signal, title="penlow hd3", guess=guess)
@@ -47,12 +43,11 @@ def main():
     time, out = ngspice.read_real(f"{environment['SIGNOFF_DIR']}/tone.txt")
     columns = ngspice.read_columns(f"{environment['SIGNOFF_DIR']}/tails.txt", 2 * len(tails))
     inside = (columns[0] >= start) & (columns[0] <= stop)
-    figures = {
+    return {
         "code": search.code_number(chosen.code),
         "hd3_dbc": measure.hd3_dbc(time, out, start, TONE_HZ, PERIODS),
         "tail_vds_min_mv": 1e3 * float(np.min(columns[1::2][:, inside])),
     }
-    return figures
 
 
 if __name__ == "__main__":

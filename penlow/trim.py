@@ -24,7 +24,7 @@ def main():
     chosen, landings, responses, guess = search.search(environment, extra=[MID, LOWEST, HIGHEST])
     frequency, response = responses[chosen.code]
     mid = landings[MID].f0
-    figures = {
+    return {
         "code": search.code_number(chosen.code),
         "f0_mhz": chosen.f0 / 1e6,
         "peak_db": chosen.peak_db,
@@ -35,7 +35,6 @@ def main():
         "range_up_pct": 100 * (landings[LOWEST].f0 / mid - 1),
         "range_down_pct": 100 * (1 - landings[HIGHEST].f0 / mid),
     }
-    return figures
 
 
 if __name__ == "__main__":
