@@ -5,13 +5,23 @@
 
     C1,fixed = a C1,nom - C1,par     C1,par = Co(g0) + Co(g2) + Ci(g1) + wire(n1) + 2 array(000)
     C2,fixed = a C2,nom - C2,par     C2,par = Co(g1) + Co(gd) + Ci(gd) + Ci(g2) + wire(out) + array(000) + load
-    gd       = g - G2 - G1 C2/C1     G1 = Go(g0) + Go(g2),  G2 = Go(g1) + Go(gd)
 
 a C,nom is the node's capacitance with its trim arrays at code 000, so the mid code 011 adds 3 r C,nom.
 array(000) is what an array still holds with every switch off, its switches' drains in series
 with the units.
-The split-tail OTA has 1/Gm = 1/gm + R/2, so the damping OTA's resistor grows by 2 (1/gd - 1/g) over
-the others', and its length by that over the rppd's resistance per metre.
+
+Each OTA is g exp(-s tau). To first order in tau the damping OTA, a delayed resistor, takes tau gd
+off C2, and the loop of g1 and g2 takes 2 tau g^2 off the damping. With G1 = Go(g0) + Go(g2) and
+G2 = Go(g1) + Go(gd), the denominator of H(s) is
+
+    a2 = C1 (C2 - tau gd)
+    a1 = (gd + G2) C1 + G1 (C2 - tau gd) - 2 tau g^2
+    a0 = g^2 + (gd + G2) G1
+
+and gd is solved for Q = sqrt(a0 a2) / a1 = 1/sqrt(2) with both nodes at the mid code. Without the
+delay, and with C1 = 2 C2, this is gd = sqrt(g^2 - G1^2/4) - G2. The split-tail OTA has 1/Gm = 1/gm + R/2, so the damping
+OTA's resistor grows by 2 (1/gd - 1/g) over the others', and its length by that over the rppd's
+resistance per metre.
 """
 
 import argparse
@@ -19,6 +29,8 @@ import math
 import re
 import sys
 from pathlib import Path
+
+from scipy.optimize import brentq
 
 SHEET_OHMS = 260.0          # rppd at typical
 CMIM_AREA = 1.5e-3          # F/m2
@@ -110,7 +122,7 @@ def read_figures(path):
     path = Path(path)
     if not path.is_file():
         raise AbsorbError(f"bench figures {path} not found")
-    needed = ["gm_us", "go_us", "co_ff", "ci_ff"]
+    needed = ["gm_us", "go_us", "co_ff", "ci_ff", "tau_ps"]
     figures = {}
     for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text()):
         if name.lower() not in needed:
@@ -142,12 +154,35 @@ def arrays_on(path, cell, nodes):
     return found
 
 
+def quality(gd, g, tau, c1, c2, loss_n1, loss_out):
+    """Q of the core's denominator, delay to first order."""
+    shifted = c2 - tau * gd
+    a2 = c1 * shifted
+    a1 = (gd + loss_out) * c1 + loss_n1 * shifted - 2 * tau * g * g
+    a0 = g * g + (gd + loss_out) * loss_n1
+    if a2 <= 0 or a1 <= 0:
+        raise AbsorbError("the delay leaves the core with no damping")
+    return math.sqrt(a0 * a2) / a1
+
+
+def damping(g, tau, c1, c2, loss_n1, loss_out, target=1 / math.sqrt(2)):
+    """Damping gm that gives the core its target Q."""
+    def error(gd):
+        return quality(gd, g, tau, c1, c2, loss_n1, loss_out) - target
+    low, high = 0.5 * g, min(1.5 * g, 0.9 * c2 / tau) if tau > 0 else 1.5 * g
+    try:
+        return brentq(error, low, high, xtol=1e-12)
+    except ValueError:
+        raise AbsorbError(f"no damping gm between {low * 1e6:.0f} and {high * 1e6:.0f} uS gives Q = {target:.4f}") from None
+
+
 def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, share=FIXED_SHARE,
            unit_share=UNIT_SHARE, load=LOAD):
     """Fixed capacitors (F), their square side (m), the damping gm (S) and its resistor length (m).
-    The damping target is the Gm that the bench measured, so that Q holds with the g1 and g2 drawn."""
+    g is the Gm that the bench measured, so that Q holds with the g1 and g2 drawn."""
     width, default = resistor_size
     co, ci, go = ota["co_ff"] * 1e-15, ota["ci_ff"] * 1e-15, ota["go_us"] * 1e-6
+    tau = ota["tau_ps"] * 1e-12
     measured = ota["gm_us"] * 1e-6
     arrays = arrays or {"n1": 2, "out": 1}
     parasitic = {
@@ -156,8 +191,8 @@ def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMI
     }
     fixed = {node: share * nominal[node] - parasitic[node] for node in ("n1", "out")}
     unit = unit_share * nominal["out"]
-    loss_n1, loss_out = 2 * go, 2 * go
-    gd = measured - loss_out - loss_n1 * nominal["out"] / nominal["n1"]
+    mid = {node: (share + 3 * unit_share) * nominal[node] for node in ("n1", "out")}
+    gd = damping(measured, tau, mid["n1"], mid["out"], 2 * go, 2 * go)
 
     # Split tail: 1/Gm = 1/gm_pair + R/2
     extra = 2 * (1 / gd - 1 / measured)

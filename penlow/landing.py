@@ -27,12 +27,24 @@ Q_ERRORS = (-0.02, 0.0, 0.02)
 STEP = 0.005
 
 
-def response(scale, code, fixed, unit, q_error=0.0):
-    """-3 dB frequency and peaking of a part at one code."""
+def pole(scale, code, fixed, unit, q_error=0.0):
+    """w0 and Q of a part at one code."""
     first = fixed + unit * code[0]
     second = fixed + unit * code[1]
     w0 = 2 * math.pi * NOMINAL_HZ * scale / math.sqrt(first * second)
-    q = math.sqrt(second / (2 * first)) * (1 + q_error)
+    return w0, math.sqrt(second / (2 * first)) * (1 + q_error)
+
+
+def attenuation_db(scale, code, fixed, unit, q_error=0.0, frequency=search.ATTEN_HZ):
+    """Gain at DC over the gain at a frequency, 10 log10((1 - x^2)^2 + (x/Q)^2) with x = w/w0."""
+    w0, q = pole(scale, code, fixed, unit, q_error)
+    x = 2 * math.pi * frequency / w0
+    return 10 * math.log10((1 - x * x) ** 2 + (x / q) ** 2)
+
+
+def response(scale, code, fixed, unit, q_error=0.0):
+    """-3 dB frequency and peaking of a part at one code."""
+    w0, q = pole(scale, code, fixed, unit, q_error)
     term = 1 - 1 / (2 * q * q)
     f3db = w0 * math.sqrt(term + math.sqrt(term * term + 1)) / (2 * math.pi)
     peaking = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q))) if q > 1 / math.sqrt(2) else 0.0
@@ -43,7 +55,7 @@ def land(scale, fixed, unit, q_error=0.0):
     landings = []
     for code in search.candidates():
         f3db, peaking = response(scale, code, fixed, unit, q_error)
-        landings.append(search.Landing(code, f3db, peaking, 0.0))
+        landings.append(search.Landing(code, f3db, peaking, 0.0, attenuation_db(scale, code, fixed, unit, q_error)))
     return search.choose(landings)
 
 

@@ -6,6 +6,9 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 
+FIT_RESIDUAL = 0.01   # rms relative misfit of a second-order lowpass
+
+
 class MeasureError(ValueError):
     pass
 
@@ -77,6 +80,34 @@ def peaking_db(frequency, response):
         if a < 0:
             peak = max(peak, c - b * b / (4 * a))
     return float(max(peak - level[0], 0.0))
+
+
+def biquad_fit(frequency, response, upto):
+    """f0 and Q of the second-order lowpass that fits the magnitude up to a frequency.
+
+    1/|H|^2 = (1 + (1/Q^2 - 2) x^2 + x^4) / K^2 with x = w/w0 is a quadratic in w^2, so a linear
+    least-squares fit gives w0^4 = A/C and 1/Q^2 = 2 + B w0^2 / A. Poles far above f0 hardly
+    touch the magnitude there, while they bend the phase."""
+    frequency, response = _checked(frequency, response)
+    _frequencies(frequency)
+    inside = frequency <= upto
+    if np.count_nonzero(inside) < 6:
+        raise MeasureError("too few points under the fit's upper frequency")
+    # Relative error weighting, on a frequency axis scaled to the fit's top
+    square = (frequency[inside] / upto) ** 2
+    inverse = 1 / np.abs(response[inside]) ** 2
+    basis = np.stack([np.ones_like(square), square, square * square], axis=1) / inverse[:, None]
+    (a, b, c), *_ = np.linalg.lstsq(basis, np.ones_like(square), rcond=None)
+    residual = np.sqrt(np.mean((basis @ np.array([a, b, c]) - 1) ** 2))
+    if a <= 0 or c <= 0 or residual > FIT_RESIDUAL:
+        raise MeasureError("the response does not fit a second-order lowpass")
+    x0 = (a / c) ** 0.25
+    if not frequency[0] / upto < x0 <= 1:
+        raise MeasureError("the fitted f0 lies outside the fitted band")
+    inverse_q2 = 2 + b * x0 * x0 / a
+    if inverse_q2 <= 0:
+        raise MeasureError("the fit gives no real Q")
+    return float(x0 * upto), float(inverse_q2 ** -0.5)
 
 
 # ----------------------------------------------------------------------------

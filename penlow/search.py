@@ -8,12 +8,18 @@ import math
 from . import fixture, measure, ngspice
 
 TARGET_HZ = 10e6
+ATTEN_HZ = 40e6
 SWEEP = "ac dec 50 10k 200meg"
 
-# Each tier: largest |k1 - k2| and largest peaking allowed. The second tier is taken only when the
-# first lands no code within 4% of 10 MHz, because f0 binds and peaking under 0.5 dB still passes.
-TIERS = [(2, 0.2), (3, 0.4)]
-ENOUGH = 0.04
+# Binding limits of the rows after trim, and the stretch row's peaking. The attenuation margin is
+# taken against the 4.1 dB that a Butterworth part on target holds over the 20 dB row.
+F0_LIMIT = 0.05
+PEAK_LIMIT_DB = 0.5
+ATTEN_LIMIT_DB = 20.0
+ATTEN_SCALE_DB = 4.1
+PEAK_STRETCH_DB = 0.2
+SPREAD = 3          # largest |k1 - k2|, so that T2 holds Q
+TIE = 0.02          # margins closer than this are taken as equal
 
 
 @dataclasses.dataclass
@@ -22,34 +28,32 @@ class Landing:
     f0: float
     peak_db: float
     dc_gain_db: float
+    atten_db: float
 
     @property
     def error(self):
         return abs(self.f0 / TARGET_HZ - 1)
 
+    @property
+    def margin(self):
+        """Least margin of the binding rows that the code moves (f0, peaking and attenuation at 40 MHz),
+        each as a share of its window."""
+        return min(1 - self.error / F0_LIMIT, 1 - self.peak_db / PEAK_LIMIT_DB,
+                   (self.atten_db - ATTEN_LIMIT_DB) / ATTEN_SCALE_DB)
+
 
 def candidates():
-    spread = max(limit for limit, _ in TIERS)
-    return [(first, second) for first in range(8) for second in range(8) if abs(first - second) <= spread]
+    return [(first, second) for first in range(8) for second in range(8) if abs(first - second) <= SPREAD]
 
 
 def choose(landings):
-    """The landing nearest 10 MHz in the first tier that gets within 4%, else the nearest of any tier."""
+    """The landing with the most margin on the binding rows together. Among landings tied on that, the
+    stretch row's 0.2 dB decides, then the lower peaking."""
     if not landings:
         raise ValueError("no trim code was measured")
-    best = None
-    for spread, peaking in TIERS:
-        allowed = [one for one in landings if abs(one.code[0] - one.code[1]) <= spread and one.peak_db <= peaking]
-        if not allowed:
-            continue
-        nearest = min(allowed, key=lambda one: (one.error, one.peak_db, one.code))
-        if best is None or nearest.error < best.error:
-            best = nearest
-        if best.error <= ENOUGH:
-            return best
-    if best is None:
-        best = min(landings, key=lambda one: (one.peak_db, one.error, one.code))
-    return best
+    best = max(one.margin for one in landings)
+    tied = [one for one in landings if one.margin >= best - TIE]
+    return min(tied, key=lambda one: (one.peak_db > PEAK_STRETCH_DB, -round(one.margin / TIE), one.peak_db, one.code))
 
 
 def code_number(code):
@@ -58,8 +62,9 @@ def code_number(code):
 
 
 def landing(code, frequency, response):
-    return Landing(code, measure.f3db(frequency, response), measure.peaking_db(frequency, response),
-                   measure.gain_at(frequency, response, frequency[0]))
+    dc_gain = measure.gain_at(frequency, response, frequency[0])
+    return Landing(code, measure.f3db(frequency, response), measure.peaking_db(frequency, response), dc_gain,
+                   dc_gain - measure.gain_at(frequency, response, ATTEN_HZ))
 
 
 def ladder(environment, codes, guess, name="search"):
@@ -85,6 +90,6 @@ def search(environment, extra=()):
     responses = ladder(environment, codes, guess)
     landings = {code: landing(code, *responses[code]) for code in codes}
     for one in landings.values():
-        if not all(map(math.isfinite, (one.f0, one.peak_db, one.dc_gain_db))):
+        if not all(map(math.isfinite, (one.f0, one.peak_db, one.dc_gain_db, one.atten_db))):
             raise ngspice.SimulationError(f"code {one.code} gave no finite figures")
     return choose([landings[code] for code in candidates()]), landings, responses, guess

@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 * The fixed MIMs and the damping resistor length are the output of
 * `make absorb`: the ota_char bench at tt on the schematic (Gm 177.9 uS,
-* Go 0.41 uS, Co 11.1 fF, Ci 32.2 fF) and the wire loads below, through
-* python3 -m penlow.absorb with a = 0.74 and r = 0.095 from the landing
-* table. C1 fixed 2853 fF, C2 fixed 351 fF, gd 176.7 uS.
+* Go 0.41 uS, Co 11.1 fF, Ci 32.2 fF, tau 789 ps) and the wire loads below,
+* through python3 -m penlow.absorb with a = 0.74 and r = 0.095 from the
+* landing table. C1 fixed 2853 fF, C2 fixed 351 fF, gd 182.9 uS.
 
-.param ldeg_gd = 21.528u
+.param ldeg_gd = 20.043u
 .param c1_side = 43.560u
 .param c2_side = 15.249u
 

@@ -37,16 +37,57 @@ def test_fixed_capacitors():
     assert found["c2_fixed"] == pytest.approx(208e-15)
 
 
-def test_damping_gm_weights_node1_loss_by_c2_over_c1():
-    # 180 - (2 + 2) - (2 + 2) * 2 pF / 4 pF = 174 uS; the weight inverted gives 168, left out 176
-    _, found = result()
-    assert found["gd"] == pytest.approx(174e-6)
+# ----------------------------------------------------------------------------
+# Damping gm
+# ----------------------------------------------------------------------------
+# Mid-code totals of the design shares: C1 = 1.025 x 4 pF, C2 = 1.025 x 2 pF
+
+C1, C2 = 4.1e-12, 2.05e-12
+
+
+def test_ideal_core_needs_damping_equal_to_g():
+    assert absorb.damping(180e-6, 0, C1, C2, 0, 0) == pytest.approx(180e-6, rel=1e-6)
+
+
+def test_output_loss_comes_off_the_damping():
+    # With C1 = 2 C2, Q^2 = 2 (g^2 + gd' G1) / (2 gd' + G1)^2 gives gd' = gd + G2 = sqrt(g^2 - G1^2 / 4):
+    # G2 comes off whole, while G1 enters a0 and a1 alike and cancels to first order
+    assert absorb.damping(180e-6, 0, C1, C2, 0, 4e-6) * 1e6 == pytest.approx(176.0, abs=1e-6)
+    assert absorb.damping(180e-6, 0, C1, C2, 4e-6, 0) * 1e6 == pytest.approx((180 ** 2 - 4) ** 0.5, abs=1e-6)
+
+
+def test_delay_term_of_the_integrator_loop():
+    # tau g^2 off C2 and 2 tau g^2 off the damping give, without losses,
+    # gd = (tau g^2 + g sqrt(2 C1 C2 - 3 tau^2 g^2)) / C1 = 185.99 uS for 800 ps.
+    # One tau g^2 in the loop term would give 179.9 uS, three 192.1.
+    g, tau = 180e-6, 800e-12
+    expected = (tau * g * g + g * (2 * C1 * C2 - 3 * tau * tau * g * g) ** 0.5) / C1
+    assert expected * 1e6 == pytest.approx(185.99, abs=0.01)
+    found = absorb.damping(g, tau, C1, C2, 0, 0)
+    assert found == pytest.approx(expected, rel=1e-6)
+    assert absorb.quality(found, g, tau, C1, C2, 0, 0) == pytest.approx(2 ** -0.5, rel=1e-9)
+
+
+def test_delay_raises_damping_and_shortens_resistor():
+    figures = absorb.read_figures(FIGURES)
+    wires = absorb.node_parasitics(CORE, "penlow_core", ["n1", "out"])
+    without = absorb.absorb({**figures, "tau_ps": 0}, wires, absorb.resistor(OTA), base=10e-15, share=0.68)
+    with_delay = absorb.absorb(figures, wires, absorb.resistor(OTA), base=10e-15, share=0.68)
+    assert with_delay["gd"] > without["gd"]
+    assert with_delay["ldeg_gd"] < without["ldeg_gd"]
+
+
+def test_no_damping_for_a_huge_delay_fails():
+    with pytest.raises(absorb.AbsorbError):
+        absorb.damping(180e-6, 20e-9, C1, C2, 0, 0)
 
 
 def test_damping_resistor_uses_split_tail_factor():
-    # R grows by 2 (1/174u - 1/180u) = 383.1 ohm, 1.4736 um of 1 um wide rppd at 260 ohm/sq
+    # R grows by 2 (1/gd - 1/180u) over the default 10 um of 1 um wide rppd at 260 ohm/sq
     _, found = result()
-    assert found["ldeg_gd"] == pytest.approx(11.4736e-6, rel=1e-4)
+    expected = 10e-6 + 2 * (1 / found["gd"] - 1 / 180e-6) * 1e-6 / 260
+    assert found["ldeg_gd"] == pytest.approx(expected, rel=1e-9)
+    assert found["gd"] < 180e-6
 
 
 def test_square_side_holds_the_capacitance():
@@ -80,7 +121,7 @@ def test_command_prints_the_results(capsys):
     printed = capsys.readouterr().out
     assert "c2_fixed_ff  = 327.76" in printed
     assert "unit_ff      = 190.00" in printed
-    assert "gd_us        = 174.00" in printed
+    assert "gd_us        = 178.42" in printed
 
 
 def test_resistor_size_from_the_cell():

@@ -2,6 +2,8 @@
 # test_landing.py    Landing model against hand-worked codes
 # ----------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from penlow import landing
@@ -26,6 +28,13 @@ def test_unequal_words_move_f0_and_peaking():
 def test_swapped_words_lower_q():
     _, peaking = landing.response(0.81, (3, 1), 0.68, 0.085)
     assert peaking == 0.0
+
+
+def test_butterworth_attenuation_at_four_f0():
+    # 10 log10(1 + 4^4) = 24.10 dB; a part twice as fast sees x = 2, 10 log10(9 + 8) = 12.30 dB
+    f0 = landing.pole(1.0, (3, 3), 0.68, 0.085)[0] / (2 * math.pi)
+    assert landing.attenuation_db(1.0, (3, 3), 0.68, 0.085, frequency=4 * f0) == pytest.approx(24.10, abs=0.01)
+    assert landing.attenuation_db(2.0, (3, 3), 0.68, 0.085, frequency=4 * f0) == pytest.approx(12.30, abs=0.01)
 
 
 def test_nineteen_percent_slow_part_lands_within_four_percent():

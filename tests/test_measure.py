@@ -51,6 +51,38 @@ def test_gain_at_40mhz():
     assert measure.gain_at(FREQUENCY, biquad(FREQUENCY), 40e6) == pytest.approx(-24.10, abs=0.02)
 
 
+def test_biquad_fit_of_butterworth():
+    f0, q = measure.biquad_fit(FREQUENCY, biquad(FREQUENCY, gain=0.9), 20e6)
+    assert f0 == pytest.approx(10e6, rel=1e-6)
+    assert q == pytest.approx(0.7071, rel=1e-6)
+
+
+def test_biquad_fit_tells_a_factor_of_two_and_q():
+    f0, q = measure.biquad_fit(FREQUENCY, biquad(FREQUENCY, f0=5e6, q=1.0), 10e6)
+    assert f0 == pytest.approx(5e6, rel=1e-6)
+    assert q == pytest.approx(1.0, rel=1e-6)
+
+
+def test_biquad_fit_ignores_far_poles_and_delay():
+    # Two poles at 400 MHz and 1 ns of delay move Q by under 0.1%
+    response = biquad(FREQUENCY) / (1 + 1j * FREQUENCY / 400e6) ** 2 * np.exp(-2j * np.pi * FREQUENCY * 1e-9)
+    assert measure.biquad_fit(FREQUENCY, response, 15e6)[1] == pytest.approx(0.7071, rel=1e-3)
+
+
+@pytest.mark.parametrize("shape", ["highpass", "first order", "flat", "rising"])
+def test_biquad_fit_refuses_what_is_no_lowpass_biquad(shape):
+    s = 1j * FREQUENCY / 10e6
+    response = {"highpass": s * s / (s * s + s / 0.7071 + 1), "first order": 1 / (1 + s),
+                "flat": 0.5 + 0 * s, "rising": 1 + s}[shape]
+    with pytest.raises(measure.MeasureError):
+        measure.biquad_fit(FREQUENCY, response, 20e6)
+
+
+def test_biquad_fit_refuses_too_few_points():
+    with pytest.raises(measure.MeasureError):
+        measure.biquad_fit(FREQUENCY, biquad(FREQUENCY), 2e4)
+
+
 def test_gain_outside_sweep_fails():
     with pytest.raises(measure.MeasureError):
         measure.gain_at(FREQUENCY, biquad(FREQUENCY), 1e9)

@@ -9,40 +9,57 @@ from penlow.search import Landing, candidates, choose, code_number
 
 
 def test_nearest_f0_wins_in_either_order():
-    near = Landing((4, 4), 10.1e6, 0.05, 0.0)
-    far = Landing((3, 3), 10.7e6, 0.05, 0.0)
+    near = Landing((4, 4), 10.1e6, 0.05, 0.0, 24.0)
+    far = Landing((3, 3), 10.7e6, 0.05, 0.0, 24.0)
     assert choose([near, far]).code == (4, 4)
     assert choose([far, near]).code == (4, 4)
 
 
 def test_below_and_above_target_compare_by_distance():
-    low = Landing((5, 5), 9.7e6, 0.0, 0.0)
-    high = Landing((4, 4), 10.2e6, 0.0, 0.0)
+    low = Landing((5, 5), 9.7e6, 0.0, 0.0, 24.0)
+    high = Landing((4, 4), 10.2e6, 0.0, 0.0, 24.0)
     assert choose([low, high]).code == (4, 4)
     assert choose([high, low]).code == (4, 4)
 
 
-def test_peaking_over_two_tenths_is_refused_when_another_lands():
-    peaked = Landing((2, 4), 10.0e6, 0.3, 0.0)
-    flat = Landing((3, 3), 10.3e6, 0.1, 0.0)
+def test_binding_margins_pull_opposite_ways():
+    # Near f0 with 0.4 dB: margins 0.9 and 0.2. Off 3% with 0.1 dB: 0.4 and 0.8. The second has more.
+    near_peaked = Landing((4, 7), 10.05e6, 0.4, 0.0, 24.0)
+    off_flat = Landing((4, 4), 10.3e6, 0.1, 0.0, 24.0)
+    assert choose([near_peaked, off_flat]).code == (4, 4)
+    assert choose([off_flat, near_peaked]).code == (4, 4)
+
+
+def test_binding_margins_pull_the_other_way():
+    # Off 4.5% and flat: margins 0.1 and 1.0. Near f0 with 0.3 dB: 0.96 and 0.4. The peaked one wins.
+    off_flat = Landing((5, 5), 9.55e6, 0.0, 0.0, 24.0)
+    near_peaked = Landing((4, 6), 9.98e6, 0.3, 0.0, 24.0)
+    assert choose([off_flat, near_peaked]).code == (4, 6)
+    assert choose([near_peaked, off_flat]).code == (4, 6)
+
+
+def test_stretch_peaking_decides_only_a_tie():
+    # Both hold a margin of 0.4: the one under 0.2 dB wins
+    peaked = Landing((2, 4), 10.0e6, 0.3, 0.0, 24.0)
+    flat = Landing((3, 3), 10.3e6, 0.1, 0.0, 24.0)
     assert choose([peaked, flat]).code == (3, 3)
     assert choose([flat, peaked]).code == (3, 3)
 
 
-def test_second_tier_only_when_first_misses_four_percent():
-    # A part 19% slow whose first-tier codes land 4.7% off: the wider spread and 0.4 dB peaking win
-    first = Landing((1, 3), 10.48e6, 0.21, 0.0)
-    ok = Landing((2, 2), 9.53e6, 0.1, 0.0)
-    wide = Landing((1, 4), 10.30e6, 0.35, 0.0)
-    assert choose([first, ok, wide]).code == (1, 4)
-    assert choose([wide, ok, first]).code == (1, 4)
+def test_stretch_peaking_never_outweighs_a_binding_margin():
+    # 0.25 dB at 10.05 MHz holds 0.5, 0.15 dB at 9.7 MHz only 0.4
+    stretch_miss = Landing((3, 5), 10.05e6, 0.25, 0.0, 24.0)
+    stretch_met = Landing((4, 4), 9.7e6, 0.15, 0.0, 24.0)
+    assert choose([stretch_miss, stretch_met]).code == (3, 5)
+    assert choose([stretch_met, stretch_miss]).code == (3, 5)
 
 
-def test_second_tier_ignored_when_first_lands():
-    first = Landing((4, 4), 10.3e6, 0.1, 0.0)
-    wide = Landing((4, 7), 10.0e6, 0.3, 0.0)
-    assert choose([first, wide]).code == (4, 4)
-    assert choose([wide, first]).code == (4, 4)
+def test_attenuation_margin_counts_with_the_others():
+    # On target with 21 dB at 40 MHz holds 0.24; 2% off with 24 dB holds 0.6
+    on_target = Landing((3, 1), 10.0e6, 0.0, 0.0, 21.0)
+    steep = Landing((3, 3), 10.2e6, 0.0, 0.0, 24.0)
+    assert choose([on_target, steep]).code == (3, 3)
+    assert choose([steep, on_target]).code == (3, 3)
 
 
 def test_candidates_hold_spread_of_three():
