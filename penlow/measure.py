@@ -194,3 +194,24 @@ def settle_time(time, value, band=0.02, floor=1e-6):
     edge = final + np.sign(value[last] - final) * band * abs(final)
     share = (value[last] - edge) / (value[last] - value[last + 1])
     return float(time[last] + share * (time[last + 1] - time[last]))
+
+
+def step_figures(time, value, step, band=0.01, tail=0.1):
+    """Overshoot (share of the step) and settling time into +/-band of the step, for a step that
+    starts at time 0. The final level is the mean of the last tail share of the window, and the
+    start level the first sample, so a DC offset or gain error does not count."""
+    time, value = _checked(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    final = float(np.mean(value[time >= time[-1] * (1 - tail)]))
+    moved = final - value[0]
+    if step == 0 or moved * step <= 0 or abs(moved) < 0.2 * abs(step):
+        raise MeasureError("the output did not follow the step")
+    overshoot = max(float(np.max((value - final) / moved)), 0.0)
+    outside = np.nonzero(np.abs(value - final) > band * abs(moved))[0]
+    if len(outside) and outside[-1] == len(value) - 1:
+        raise MeasureError("the output never settled inside the window")
+    settle = float(time[outside[-1] + 1]) if len(outside) else float(time[0])
+    if settle > time[-1] * (1 - tail):
+        raise MeasureError("the output settled only inside the window's tail")
+    return overshoot, settle

@@ -207,3 +207,49 @@ def test_dead_start_gets_run_length():
 def test_settle_of_garbled_input_fails():
     with pytest.raises(measure.MeasureError):
         measure.settle_time(np.array([0.0, 1.0]), np.array([1.0, 1.0]))
+
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+def butterworth_step(time, f0=10e6, size=1.0, gain=1.0):
+    zeta, w0 = 2 ** -0.5, 2 * np.pi * f0
+    wd = w0 * np.sqrt(1 - zeta * zeta)
+    shape = 1 - np.exp(-zeta * w0 * time) * (np.cos(wd * time) + zeta / np.sqrt(1 - zeta * zeta) * np.sin(wd * time))
+    return 0.7 + gain * size * shape
+
+
+STEP_TIME = np.linspace(0, 1e-6, 40001)
+
+
+def test_butterworth_overshoot_and_settling():
+    # Overshoot exp(-pi) = 4.32%; the envelope exp(-w0 t / sqrt 2) sqrt 2 falls to 1% after 118.5 ns,
+    # and the last crossing out of the band lies a little before that
+    overshoot, settle = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME), 1.0)
+    assert overshoot == pytest.approx(np.exp(-np.pi), abs=1e-4)
+    assert 90e-9 < settle < 118.5e-9
+
+
+def test_step_settling_tells_a_factor_of_two_and_sign():
+    _, fast = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME), 0.1)
+    _, slow = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, f0=5e6), 0.1)
+    overshoot, falling = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, size=-0.1), -0.1)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+    assert falling == pytest.approx(fast, rel=1e-6)
+    assert overshoot == pytest.approx(np.exp(-np.pi), abs=1e-4)
+
+
+def test_step_gain_error_does_not_count():
+    overshoot, _ = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, gain=0.9), 0.1)
+    assert overshoot == pytest.approx(np.exp(-np.pi), abs=1e-4)
+
+
+def test_step_that_never_comes_or_never_settles_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(STEP_TIME, 0.7 + 0 * STEP_TIME, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, size=-0.1), 0.1)
+    ringing = 0.7 + 0.1 * (1 - np.exp(-STEP_TIME / 10e-9)) + 0.005 * np.sin(2 * np.pi * 10e6 * STEP_TIME)
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(STEP_TIME, ringing, 0.1)

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# step.py    Step bench: 100 mV and 200 mV steps with 1 ns edges
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from . import bench, fixture, measure, ngspice, search
+
+EDGE = 1e-9
+HOLD = 1e-6
+STEPS = [0.1, 0.2]
+INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
+OUTPUTS = {"xg0": "n1", "xg1": "out", "xg2": "n1", "xgd": "out"}
+
+# Cascodes as (source, drain) inside the OTA, the PMOS ones first
+PMOS_CASCODES = [("xpa", "dp"), ("xpb", "dn"), ("xo", "out"), ("xf", "nt")]
+NMOS_CASCODES = [("nt", "yn1"), ("out", "yo")]
+
+
+def source():
+    """Each step up, then back down, each held 1 us after 0.5 us at rest."""
+    points, time = [(0, 0)], 0.5e-6
+    for size in STEPS:
+        points += [(time, 0), (time + EDGE, size), (time + HOLD, size), (time + HOLD + EDGE, 0)]
+        time += 2 * HOLD
+    return points, time
+
+
+def node(instance, net):
+    if net == "out":
+        return "v(out)" if OUTPUTS[instance] == "out" else f"v(xdut.xcore.{OUTPUTS[instance]})"
+    return f"v(xdut.xcore.{instance}.{net})"
+
+
+def edges():
+    """Start of every edge and its size."""
+    found, time = [], 0.5e-6
+    for size in STEPS:
+        found += [(time, size), (time + HOLD, -size)]
+        time += 2 * HOLD
+    return found
+
+
+def main():
+    environment = ngspice.environment()
+    chosen, _, _, guess = search.search(environment)
+    points, stop = source()
+    pwl = " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
+    probes = sorted({node(instance, net) for instance in INSTANCES for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
+    control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(probes),
+               f"tran 0.25n {stop:g} 0 0.25n", "wrdata step.txt v(out)", "wrdata inner.txt " + " ".join(probes), ".endc"]
+    deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=f"pwl({pwl})", title="penlow step", guess=guess)
+    folder = environment["SIGNOFF_DIR"]
+    ngspice.run(deck, folder, "step")
+    time, out = ngspice.read_real(f"{folder}/step.txt")
+    columns = ngspice.read_columns(f"{folder}/inner.txt", 2 * len(probes))
+    voltage = dict(zip(probes, columns[1::2]))
+
+    figures = {"code": search.code_number(chosen.code)}
+    for size in STEPS:
+        overshoot, settle = [], []
+        for start, step in edges():
+            if abs(step) != size:
+                continue
+            window = (time >= start) & (time <= start + HOLD)
+            shape = measure.step_figures(time[window] - start, out[window], step)
+            overshoot.append(shape[0])
+            settle.append(shape[1])
+        label = f"{round(size * 1e3)}m"
+        figures[f"overshoot_{label}_pct"] = 100 * max(overshoot)
+        figures[f"settle_{label}_ns"] = 1e9 * max(settle)
+
+    figures["cas_vsd_min_mv"] = 1e3 * min(float(np.min(voltage[node(instance, source)] - voltage[node(instance, drain)]))
+                                          for instance in INSTANCES for source, drain in PMOS_CASCODES)
+    figures["cas_vds_min_mv"] = 1e3 * min(float(np.min(voltage[node(instance, drain)] - voltage[node(instance, source)]))
+                                          for instance in INSTANCES for drain, source in NMOS_CASCODES)
+    return figures
+
+
+if __name__ == "__main__":
+    bench.entry("step", main)
