@@ -51,6 +51,19 @@ signoff: netlists
 	done
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic exits 0 after a script error, so an old GDS is removed first
+build/gds/trim_array.gds: layout/trim_array.tcl
+	@mkdir -p build/layout build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_array.tcl </dev/null >build/layout/trim_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for trim_array; see build/layout/trim_array.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Design aids
 # ----------------------------------------------------------------------------
 
