@@ -7,7 +7,6 @@
 * vsense_b carry each bias cell's own supply current.
 
 .param vdd=1.2
-.include ../spice/penlow_core.spice
 
 * ----------------------------------------------------------------------------
 * Bench reference, shared

@@ -2,11 +2,9 @@
 # tian.py    Phase margin from the stab bench's loop gain
 # ----------------------------------------------------------------------------
 
-import os
-
 import numpy as np
 
-from . import bench, measure, ngspice
+from . import absorb, bench, fixture, measure, ngspice
 
 
 def phase_margin(frequency, loop):
@@ -31,8 +29,81 @@ def phase_margin(frequency, loop):
     return float(crossing), float(180 + np.degrees(angle))
 
 
+def core_values(core):
+    """The damping OTA's resistor length and the fixed MIM on out, from the core netlist."""
+    values = {}
+    for line in absorb.subcircuit(core, "penlow_core"):
+        words = line.split()
+        fields = dict(word.split("=", 1) for word in words if "=" in word)
+        if words[0] == "xgd" and "ldeg" in fields:
+            values["ldeg_gd"] = fields["ldeg"]
+        elif words[0] == "xc2" and "w" in fields:
+            values["c2_w"], values["c2_l"] = fields["w"], fields["l"]
+    if len(values) != 3:
+        raise absorb.AbsorbError(f"{core} lacks xgd's ldeg or xc2's size")
+    return values
+
+
+DECK = """* penlow stab: damping OTA in unity feedback, Tian probe, code 000 load
+.include "{header}"
+.include "{netlist}"
+.options method=gear reltol=1e-4
+
+* supply, reference and bias
+vdd  vdd  0 dc {vdd}
+vcm  cm   0 dc 0.7
+rref cm   vref 200
+xbias vbn vdd 0 bias
+
+* damping OTA, loop broken between out and its inn
+* va and vb sense the currents on either side of the break; vi injects a voltage and ii a current.
+xgd vref fb out vbn vdd 0 ota ldeg={ldeg_gd}
+va  out  side_a dc 0
+vi  side_b side_a dc 0 ac 0
+ii  0    side_a dc 0 ac 0
+vb  side_b fb dc 0
+
+* all else that the core hangs on out, trim word at 000
+xload out 0 cap_cmim w=25.75u l=25.75u
+xc2   out 0 cap_cmim w={c2_w} l={c2_l}
+cwire out 0 {wire_out:.4g}
+xa2   out t2_0 t2_1 t2_2 0 trim_array
+rt2_0 t2_0 0 1k
+rt2_1 t2_1 0 1k
+rt2_2 t2_2 0 1k
+* g1 drives out from n1, g2 senses out into n1; n1 is held at 0.7 V here
+xg1 vref vref out vbn vdd 0 ota
+xg2 vref out  n1  vbn vdd 0 ota
+vn1 n1 0 dc 0.7
+
+.control
+set num_threads=1
+save v(side_a) v(side_b) i(va) i(vb)
+alter vi acmag = 1
+ac dec 50 100k 2g
+alter vi acmag = 0
+alter ii acmag = 1
+ac dec 50 100k 2g
+let tv = -ac1.v(side_a) / ac1.v(side_b)
+let ti = -ac2.i(va) / ac2.i(vb)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+wrdata loop.txt loop
+.endc
+.end
+"""
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    environment = ngspice.environment()
+    try:
+        values = core_values(fixture.ROOT / "spice" / "penlow_core.spice")
+        wire = absorb.node_parasitics(environment["SIGNOFF_NETLIST"], "penlow_core", ["out"])["out"]
+    except absorb.AbsorbError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    deck = DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
+                       vdd=environment["SIGNOFF_VDD"], wire_out=wire, **values)
+    folder = environment["SIGNOFF_DIR"]
+    ngspice.run(deck, folder, "stab")
     frequency, loop = ngspice.read_complex(f"{folder}/loop.txt")
     crossing, margin = phase_margin(frequency, loop)
     return {"unity_mhz": crossing / 1e6, "pm_deg": margin}

@@ -7,10 +7,6 @@
 * through python3 -m penlow.absorb with a = 0.74 and r = 0.095 from the
 * landing table. C1 fixed 2853 fF, C2 fixed 351 fF, gd 182.9 uS.
 
-.param ldeg_gd = 20.043u
-.param c1_side = 43.560u
-.param c2_side = 15.249u
-
 .subckt penlow_core vin vref out t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 vbn vdd vss
 
 * ----------------------------------------------------------------------------
@@ -20,13 +16,13 @@ xg0 vin  vref n1  vbn vdd vss ota
 xg1 n1   vref out vbn vdd vss ota
 xg2 vref out  n1  vbn vdd vss ota
 * damping OTA as a grounded resistor, gd = g - G2 - G1 C2/C1
-xgd vref out  out vbn vdd vss ota ldeg={ldeg_gd}
+xgd vref out  out vbn vdd vss ota ldeg=20.043u
 
 * ----------------------------------------------------------------------------
 * Node n1, 4 pF nominal
 * ----------------------------------------------------------------------------
 * a C1 less Co(g0), Co(g2), Ci(g1) and wire
-xc1  n1 vss cap_cmim w={c1_side} l={c1_side}
+xc1  n1 vss cap_cmim w=43.560u l=43.560u
 * two arrays on T1 make a unit of 2 x 190 fF
 xa1a n1 t1_0 t1_1 t1_2 vss trim_array
 xa1b n1 t1_0 t1_1 t1_2 vss trim_array
@@ -35,7 +31,7 @@ xa1b n1 t1_0 t1_1 t1_2 vss trim_array
 * Node out, 2 pF nominal with the 1 pF ADC load outside
 * ----------------------------------------------------------------------------
 * a C2 less the load, Co(g1), Co(gd), Ci(gd), Ci(g2) and wire
-xc2  out vss cap_cmim w={c2_side} l={c2_side}
+xc2  out vss cap_cmim w=15.249u l=15.249u
 xa2  out t2_0 t2_1 t2_2 vss trim_array
 
 * ----------------------------------------------------------------------------
