@@ -2,10 +2,12 @@
 # test_posts.py    Phase margin and data file reading
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from penlow import bench, measure, ngspice, tian
+from penlow import absorb, bench, measure, ngspice, tian
 
 FREQUENCY = np.logspace(5, np.log10(2e9), 300)
 
@@ -73,3 +75,19 @@ def test_bench_failure_exits_non_zero(capsys):
         bench.entry("trim", broken)
     assert stop.value.code == 1
     assert "trim bench failed" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Stab deck values from the core
+# ----------------------------------------------------------------------------
+
+def test_stab_takes_damping_length_and_c2_from_the_core():
+    values = tian.core_values(Path(__file__).parent / "cases" / "absorb_core.spice")
+    assert values == {"ldeg_gd": "11u", "c2_w": "12u", "c2_l": "12u"}
+
+
+def test_stab_refuses_a_core_without_the_damping_ota(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt penlow_core n1 out vss\nxc2 out vss cap_cmim w=12u l=12u\n.ends\n")
+    with pytest.raises(absorb.AbsorbError):
+        tian.core_values(core)
