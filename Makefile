@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota bias trim_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := trim hd3 func startup stab ota_char landing
+BENCHES  := trim hd3 func step startup stab ota_char landing
 
-.PHONY: all netlists schematics typical check test signoff landing absorb clean
+.PHONY: all netlists schematics typical check test signoff landing crossings absorb clean
 
 all: typical
 
@@ -69,6 +69,10 @@ build/gds/trim_array.gds: layout/trim_array.tcl
 
 landing:
 	$(PYTHON) -m penlow.landing > doc/landing_table.md
+
+# Supply and temperature ends on every corner, and passives against transistors
+crossings: netlists
+	$(PYTHON) -m penlow.crossings --out doc/crossings.md
 
 # The OTA and bias schematics are typed out from their size tables
 schematics:
