@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from . import ngspice
+from . import absorb, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = ["t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
@@ -77,3 +77,19 @@ def operating_point(environment, code=(0, 0), name="op"):
     if "out" not in nodes or "xdut.vbn" not in nodes:
         raise ngspice.SimulationError(f"{name}.txt holds no node voltages of the filter")
     return [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodes.items())]
+
+
+def core_is_flat(environment):
+    """True when the sign-off's netlist holds the extracted core, whose inner nets are flat (x1/n is x1_n)."""
+    try:
+        lines = absorb.subcircuit(environment["SIGNOFF_NETLIST"], "penlow_core")
+    except absorb.AbsorbError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    return not any(line.split()[0] == "xg0" for line in lines)
+
+
+def inner(environment, instance, net):
+    """Probe name of a net inside one of the core's OTAs, on the schematic or the extracted core."""
+    if core_is_flat(environment):
+        return f"v(xdut.xcore.{instance}_{net})"
+    return f"v(xdut.xcore.{instance}.{net})"

@@ -34,7 +34,7 @@ def main():
     period = 1 / TONE_HZ
     start = SETTLE_PERIODS * period
     stop = start + PERIODS * period
-    tails = [f"v(xdut.xcore.{instance}.{net})" for instance in INSTANCES for net in tail_nets(environment["SIGNOFF_NETLIST"])]
+    tails = [fixture.inner(environment, instance, net) for instance in INSTANCES for net in tail_nets(environment["SIGNOFF_NETLIST"])]
     control = [".control", "set num_threads=1", "save v(out) " + " ".join(tails),
                f"tran 0.5n {stop:g} 0 0.5n", "wrdata tone.txt v(out)", "wrdata tails.txt " + " ".join(tails), ".endc"]
     signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"

@@ -26,10 +26,10 @@ def source():
     return points, time
 
 
-def node(instance, net):
+def node(environment, instance, net):
     if net == "out":
         return "v(out)" if OUTPUTS[instance] == "out" else f"v(xdut.xcore.{OUTPUTS[instance]})"
-    return f"v(xdut.xcore.{instance}.{net})"
+    return fixture.inner(environment, instance, net)
 
 
 def edges():
@@ -46,7 +46,7 @@ def main():
     chosen, _, _, guess = search.search(environment)
     points, stop = source()
     pwl = " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
-    probes = sorted({node(instance, net) for instance in INSTANCES for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
+    probes = sorted({node(environment, instance, net) for instance in INSTANCES for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
     control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(probes),
                f"tran 0.25n {stop:g} 0 0.25n", "wrdata step.txt v(out)", "wrdata inner.txt " + " ".join(probes), ".endc"]
     deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=f"pwl({pwl})", title="penlow step", guess=guess)
@@ -70,10 +70,12 @@ def main():
         figures[f"overshoot_{label}_pct"] = 100 * max(overshoot)
         figures[f"settle_{label}_ns"] = 1e9 * max(settle)
 
-    figures["cas_vsd_min_mv"] = 1e3 * min(float(np.min(voltage[node(instance, source)] - voltage[node(instance, drain)]))
-                                          for instance in INSTANCES for source, drain in PMOS_CASCODES)
-    figures["cas_vds_min_mv"] = 1e3 * min(float(np.min(voltage[node(instance, drain)] - voltage[node(instance, source)]))
-                                          for instance in INSTANCES for drain, source in NMOS_CASCODES)
+    def least(pairs):
+        return 1e3 * min(float(np.min(voltage[node(environment, instance, high)] - voltage[node(environment, instance, low)]))
+                         for instance in INSTANCES for high, low in pairs)
+
+    figures["cas_vsd_min_mv"] = least(PMOS_CASCODES)
+    figures["cas_vds_min_mv"] = least(NMOS_CASCODES)
     return figures
 
 
