@@ -44,6 +44,11 @@ the unit switch is 2 um wide in two fingers (0.95% at fast, Ron Cbit w of 0.018 
 | 4.4 | The absorption script stopped with "expected one rppd in the OTA, found 10" on the second OTA | the mirrors and bleeds now have rppd resistors too | the script takes the rppd whose length is ldeg |
 | 4.5 | After the OTA change, fast trimmed out of range (11.35 MHz at code 77) | the core still held the damping length and MIMs absorbed for the first OTA | `make absorb` rerun; every OTA change needs it |
 | 4.6 | The mid-code f0 at tt was 11.5 MHz where the plan expected 10.7 MHz, and fast needed T1 = 7 to reach 10.4 MHz | the OTA's excess delay (tau 633 to 876 ps) raises f0 above the ideal biquad's | a and r re-chosen from the landing table over the measured spread (5.2) |
+| 4.7 | Q ran 4.1% high at the mid code at tt (trim bench, q_err_mid_pct) | the absorption left out the OTA delay, which takes 2 tau g^2 off the damping and tau gd off C2 | penlow/absorb.py solves gd for Q = 0.7071 with the delay to first order; ldeg_gd went from 21.53 to 20.04 um and the mid-code Q error to -0.1% |
+| 4.8 | The first-order damping rule gd = g - G2 - G1 C2/C1 was off by G1 C2/C1 (0.4 uS with the design's G1) | G1 enters a0 as well as a1, and with C1 = 2 C2 it cancels to first order | the exact solve above, with a test of each loss on its own |
+| 4.9 | The Q fit took a first-order lowpass, a flat line and a rising response and returned a Q for each | a least-squares quadratic in w^2 fits anything | the fit is refused past a 1% rms misfit or with its f0 outside the fitted band |
+| 4.10 | After the delay absorption the margin-based search chose code 31 at tt, with 22.2 dB at 40 MHz | the search weighed f0 and peaking only, and a low-Q code trades attenuation for f0 | attenuation at 40 MHz is a third margin, on the 4.1 dB that a Butterworth part on target holds |
+| 4.11 | The step measure called a ringing output settled | its last sample happened to fall inside the band | settling must leave the last tenth of the window inside the band |
 
 ## 5. Rows missed and their attempts
 
