@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := trim hd3 func startup stab ota_char landing
 
-.PHONY: all netlists schematics typical check test signoff landing absorb clean
+.PHONY: all netlists schematics typical check test signoff landing absorb layout layout-picture clean
 
 all: typical
 
@@ -23,6 +23,30 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see $(@D)/$*.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout of the OTA, drawn by a Magic script
+# ----------------------------------------------------------------------------
+# Magic leaves EXTBlock off rppd, so layout/extblock.py adds it to each GDS.
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(PYTHON_EXE)
+LAYOUTS    := build/gds/ota.gds build/gds/ota_gd.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/ota.tcl layout/extblock.py cells/ota.sch spice/penlow_core.spice
+	@mkdir -p build/layout build/gds
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl >build/layout/ota.log 2>&1 \
+	  || { tail -5 build/layout/ota.log; exit 1; }
+	@grep '^ota:' build/layout/ota.log
+	$(KLAYOUT_PY) layout/extblock.py build/gds/ota.gds
+	$(KLAYOUT_PY) layout/extblock.py build/gds/ota_gd.gds
+
+# doc/ota_layout.png is written by layout/snapshot.py
+layout-picture: build/gds/ota.gds
+	$(KLAYOUT_PY) layout/snapshot.py build/gds/ota.gds doc/ota_layout.png 600
 
 # ----------------------------------------------------------------------------
 # Typical corner, every bench, results table

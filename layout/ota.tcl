@@ -1,0 +1,734 @@
+# ----------------------------------------------------------------------------
+# ota.tcl    OTA layout, cells ota and ota_gd
+# ----------------------------------------------------------------------------
+# Run from the repository root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl
+
+# ----------------------------------------------------------------------------
+# Transistors, sizes as in cells/ota_sch.py
+# ----------------------------------------------------------------------------
+# w is the total width over ng fingers (um). Each device is split into the
+# units that the floorplan lists, ng / units fingers each.
+
+#   name    type  w      l      ng   drain  gate   source
+set transistors {
+    MT1     n     8      1      4    sp     vbn    vss
+    MT2     n     8      1      4    sn     vbn    vss
+    M1      n     16     0.5    4    dp     inp    sp
+    M2      n     16     0.5    4    dn     inn    sn
+    MP1     p     10     0.3    2    xpa    dp     pa
+    MP2     p     10     0.3    2    xpb    dn     pb
+    MP3     p     10     0.3    2    xo     dp     po
+    MP4     p     10     0.3    2    xf     dn     pf
+    MP1C    p     8      0.25   2    dp     vcp    xpa
+    MP2C    p     8      0.25   2    dn     vcp    xpb
+    MP3C    p     8      0.25   2    out    vcp    xo
+    MP4C    p     8      0.25   2    nt     vcp    xf
+    MN1C    n     4      0.5    1    nt     vcn    yn1
+    MN2C    n     4      0.5    1    out    vcn    yo
+    MN1     n     2      0.5    1    yn1    nt     na
+    MN2     n     2      0.5    1    yo     nt     no
+    MB1     p     8      1      2    dp     vbp    rb1
+    MB2     p     8      1      2    dn     vbp    rb2
+    MBR     p     4      1      1    vbp    vbp    rbr
+    MBS     n     2      1      1    vbp    vbn    vss
+    MTB     n     2      8      1    vcp    vbn    vss
+    MPB     p     0.5    4      1    vcp    vcp    vdd
+    MPB2    p     0.5    4      1    vcn    vcp    vdd
+    MNB     n     0.5    12     1    vcn    vcn    vss
+}
+
+# ----------------------------------------------------------------------------
+# Resistors, rppd 1 um wide
+# ----------------------------------------------------------------------------
+# A resistor listed n times in the floorplan is drawn as n equal segments in
+# series. RDEG takes ldeg, which differs between ota and ota_gd.
+
+#   name    l      plus   minus
+set resistors {
+    RDEG    ldeg   sp     sn
+    RP1     16     vdd    pa
+    RP2     16     vdd    pb
+    RP3     16     vdd    po
+    RP4     16     vdd    pf
+    RN1     20     na     vss
+    RN2     20     no     vss
+    RB1     32     vdd    rb1
+    RB2     32     vdd    rb2
+    RBR     64     vdd    rbr
+}
+set resistor_width 1
+
+# ----------------------------------------------------------------------------
+# Floorplan, top row first
+# ----------------------------------------------------------------------------
+# Each row holds groups of abutted units that share their guard rings. The
+# main groups sit left of the routing strip and the bias groups right of it.
+# RD is a dummy resistor of its group's length, tied to its own ring.
+
+#   row      main groups                                              bias groups
+set floorplan {
+    res16    {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {}
+    loads    {{MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2} {MB1 MB2 MBR MB2 MB1}}  {}
+    cascp    {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
+    cascn    {{MN2C MN1C}}                                              {{MNB}}
+    mirror   {{MN1 MN2}}                                                {{MBS} {MTB}}
+    res20    {{RD RN2 RN1 RD} {RDEG}}                                   {}
+    pair     {{M1 M2 M2 M1}}                                            {}
+    tail     {{MT1 MT2 MT2 MT1}}                                        {}
+}
+
+# ----------------------------------------------------------------------------
+# Drawing rules (um)
+# ----------------------------------------------------------------------------
+
+set pitch         0.6     ;# track and column pitch
+set track_width   0.3
+set stub_width    0.2
+set via_size      0.2
+set pad_size      0.6     ;# m2 and m3 pads of the rail via stacks
+set channel_edge  0.9     ;# unit edge to the first track
+set channel_min   2.0
+set rail_height   1.2
+set spine_width   1.0
+set edge_gap      1.2
+set group_gap     0.8
+set strip_gap     1.0
+set bias_reserve  8.0     ;# room for more bias devices
+
+# Gate contacts are drawn on top only, so that source and drain stubs can
+# leave downwards. The generator then puts the guard ring too close to the
+# bottom gate end (pSD.i, pSD.j) and its stripe vias too close to the gate
+# strap (M2.b): the ring is moved out and the vias are pulled back from the top.
+# Narrow fingers leave no room to pull back, so their gate gets no via from
+# the generator, and one via is drawn at the middle of its contact instead.
+set ring_clearance 0.34   ;# core edge to ring contact centre
+set via_pullback   0.2
+set ldeg_room     26.0    ;# longest RDEG that keeps the cell height
+
+set port_order {inp inn out vbn vdd vss}
+set ports_down {inp inn vbn}
+set ports_up   {out}
+
+set root [pwd]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc via {type x y} {
+    set half [expr {$::via_size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pad {layer x y} {
+    set half [expr {$::pad_size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc value_from {path pattern} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp $pattern $text -> value]} {
+        error "no match for $pattern in $path"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+proc read_tables {ldeg} {
+    global transistors resistors floorplan device
+    array unset device
+
+    foreach {name type w l ng drain gate source} $transistors {
+        set device($name) [dict create kind mos type $type w $w l $l ng $ng \
+            drain $drain gate $gate source $source units 0]
+    }
+    foreach {name l plus minus} $resistors {
+        if {$l eq "ldeg"} {set l $ldeg}
+        set device($name) [dict create kind res l $l plus $plus minus $minus units 0]
+    }
+
+    foreach {row main bias} $floorplan {
+        foreach group [concat $main $bias] {
+            foreach unit $group {
+                if {$unit eq "RD"} continue
+                dict incr device($unit) units
+            }
+        }
+    }
+    foreach name [array names device] {
+        if {[dict get $device($name) units] == 0} {
+            error "$name is in no floorplan group"
+        }
+    }
+}
+
+# Generator parameters of one unit
+proc unit_parameters {unit group} {
+    global device resistor_width
+    if {$unit eq "RD"} {
+        foreach other $group {
+            if {$other ne "RD"} {set unit $other; break}
+        }
+    }
+    set entry $device($unit)
+    set units [dict get $entry units]
+    if {[dict get $entry kind] eq "res"} {
+        set length [expr {[dict get $entry l] / double($units)}]
+        return [list sg13g2::rppd w $resistor_width l [snap $length] bar 0 guard 1]
+    }
+    set ng [dict get $entry ng]
+    if {$ng % $units != 0} {
+        error "$unit: $ng fingers do not split into $units units"
+    }
+    set nf [expr {$ng / $units}]
+    set finger [snap [expr {[dict get $entry w] / double($ng)}]]
+    set generator [expr {[dict get $entry type] eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    set coverage [expr {max(10, min(95, int(100 * (1 - $::via_pullback / ($finger - 0.15)))))}]
+    return [list $generator w $finger l [dict get $entry l] nf $nf guard 1 \
+        topc 1 botc 0 conn_gates 1 full_metal 1 set_y_to_guard $::ring_clearance \
+        viasrc +$coverage viadrn +$coverage viagate [expr {$finger < 1 ? 0 : 100}]]
+}
+
+# ----------------------------------------------------------------------------
+# Unit measurement
+# ----------------------------------------------------------------------------
+# Each distinct unit is generated once at the origin, read back for its
+# abutment box and label positions, and removed again. Positions are kept
+# relative to the lower left of the abutment box.
+
+proc measure {cell parameters} {
+    global measured
+    if {[info exists measured($parameters)]} {return $measured($parameters)}
+
+    box values 0um 0um 0um 0um
+    magic::gencell {*}[linsert $parameters 1 probe_unit]
+    set definition [instance list celldef probe_unit]
+    select cell probe_unit
+    delete
+
+    load $definition
+    select top cell
+    lassign [property FIXED_BBOX] x1 y1 x2 y2
+    set labels [dict create]
+    for {set index 1} {$index <= [port last]} {incr index} {
+        set name [port $index name]
+        findlabel $name
+        lassign [box values] lx ly
+        dict set labels $name [list [expr {$lx - $x1}] [expr {$ly - $y1}]]
+    }
+    load $cell
+
+    set measured($parameters) [dict create width [expr {$x2 - $x1}] \
+        height [expr {$y2 - $y1}] labels $labels]
+    return $measured($parameters)
+}
+
+# ----------------------------------------------------------------------------
+# Pins of one unit
+# ----------------------------------------------------------------------------
+# Returns {net x y side} for every pin, side up for gates and resistor tops,
+# down for source and drain stripes and resistor bottoms. Stripes lie at a
+# fixed pitch from the first labelled one, sources on the even stripes; a
+# unit in the right half of its group is mirrored.
+
+proc unit_pins {unit group position size x y segment} {
+    global device
+    set labels [dict get $size labels]
+    set pins {}
+
+    if {$unit eq "RD"} {
+        return {}
+    }
+    set entry $device($unit)
+
+    if {[dict get $entry kind] eq "res"} {
+        lassign [resistor_ends $unit $segment] top bottom
+        lassign [dict get $labels R1] tx ty
+        lassign [dict get $labels R2] bx by
+        lappend pins [list $top [expr {$x + $tx}] [expr {$y + $ty}] up 0]
+        lappend pins [list $bottom [expr {$x + $bx}] [expr {$y + $by}] down 0]
+        return $pins
+    }
+
+    set stripes {}
+    foreach name [dict keys $labels] {
+        if {[regexp {^[DS][0-9]*$} $name]} {lappend stripes [dict get $labels $name]}
+    }
+    set stripes [lsort -real -index 0 $stripes]
+    lassign [lindex $stripes 0] first_x stripe_y
+    set step [expr {[lindex $stripes 1 0] - $first_x}]
+    set nf [expr {[dict get $entry ng] / [dict get $entry units]}]
+
+    set source [dict get $entry source]
+    set drain [dict get $entry drain]
+    if {$nf % 2 == 1 && $position >= [llength $group] / 2.0} {
+        lassign [list $drain $source] source drain
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 == 0 ? $source : $drain}]
+        lappend pins [list $net [expr {$x + $first_x + $k * $step}] [expr {$y + $stripe_y}] down 0]
+    }
+
+    lassign [dict get $labels G] gx gy
+    set narrow [expr {[dict get $entry w] / double([dict get $entry ng]) < 1}]
+    lappend pins [list [dict get $entry gate] [expr {$x + $gx}] [expr {$y + $gy}] up $narrow]
+    return $pins
+}
+
+# Nets at the top and bottom of one series segment
+proc resistor_ends {name segment} {
+    global device
+    set entry $device($name)
+    set count [dict get $entry units]
+    set plus [dict get $entry plus]
+    set minus [dict get $entry minus]
+    set before [expr {$segment == 0 ? $plus : "${name}_$segment"}]
+    set after [expr {$segment == $count - 1 ? $minus : "${name}_[expr {$segment + 1}]"}]
+    # Odd segments run bottom to top
+    if {$segment % 2 == 0} {
+        return [list $before $after]
+    }
+    return [list $after $before]
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+proc draw_ota {cell ldeg} {
+    global floorplan device pitch track_width stub_width channel_edge channel_min \
+        rail_height spine_width edge_gap group_gap strip_gap bias_reserve ldeg_room \
+        port_order ports_down ports_up pad_size
+
+    set ldeg [snap $ldeg]
+    if {$ldeg > $ldeg_room} {
+        error "ldeg $ldeg um is longer than the $ldeg_room um the floorplan keeps"
+    }
+    read_tables $ldeg
+    load $cell
+
+    # Unit sizes
+    set rows {}
+    foreach {row main bias} $floorplan {
+        set entry [dict create name $row groups {} height 0]
+        foreach side {main bias} groups [list $main $bias] {
+            foreach group $groups {
+                set sizes {}
+                set width 0
+                set height 0
+                foreach unit $group {
+                    set size [measure $cell [unit_parameters $unit $group]]
+                    lappend sizes $size
+                    set width [expr {$width + [dict get $size width]}]
+                    set height [expr {max($height, [dict get $size height])}]
+                }
+                if {"RDEG" in $group} {
+                    set height [expr {$height + $ldeg_room - $ldeg}]
+                }
+                dict lappend entry groups [dict create side $side units $group sizes $sizes width $width]
+                dict set entry height [expr {max([dict get $entry height], $height)}]
+            }
+        }
+        lappend rows $entry
+    }
+
+    # Row widths
+    set main_width 0
+    set bias_width 0
+    foreach entry $rows {
+        foreach side {main bias} {
+            set width 0
+            foreach group [dict get $entry groups] {
+                if {[dict get $group side] ne $side} continue
+                if {$width > 0} {set width [expr {$width + $group_gap}]}
+                set width [expr {$width + [dict get $group width]}]
+            }
+            set ${side}_width [expr {max([set ${side}_width], $width)}]
+        }
+    }
+
+    # Pins, with unit positions still relative to their row
+    set segments [dict create]
+    set row_pins {}
+    foreach entry $rows {
+        set pins {}
+        set cursor(main) [expr {$spine_width + $edge_gap}]
+        set cursor(bias) 0
+        set placed {}
+        foreach group [dict get $entry groups] {
+            set side [dict get $group side]
+            set x $cursor($side)
+            set position 0
+            foreach unit [dict get $group units] size [dict get $group sizes] {
+                set segment 0
+                if {$unit ne "RD"} {
+                    set segment [expr {[dict exists $segments $unit] ? [dict get $segments $unit] : 0}]
+                    dict set segments $unit [expr {$segment + 1}]
+                }
+                lappend placed [list $side $unit $x $size $segment [dict get $group units]]
+                foreach pin [unit_pins $unit [dict get $group units] $position $size $x 0 $segment] {
+                    lappend pins [linsert $pin 0 $side]
+                }
+                set x [expr {$x + [dict get $size width]}]
+                incr position
+            }
+            set cursor($side) [expr {$x + $group_gap}]
+        }
+        lappend row_pins $pins
+        lappend row_units $placed
+    }
+
+    # Channels: channel i lies above row i, the last one below the last row
+    set row_count [llength $rows]
+    for {set i 0} {$i <= $row_count} {incr i} {
+        set from_above($i) {}
+        set from_below($i) {}
+    }
+    for {set i 0} {$i < $row_count} {incr i} {
+        foreach pin [lindex $row_pins $i] {
+            lassign $pin side net x y direction via
+            if {$direction eq "up"} {
+                lappend from_below($i) $pin
+            } else {
+                lappend from_above([expr {$i + 1}]) $pin
+            }
+        }
+    }
+
+    # Pins that drop straight onto a rail
+    set top_rail_net vdd
+    set bottom_rail_net vss
+
+    # Tracks: nets from above on top, shared nets next, nets from below last
+    set net_channels [dict create]
+    for {set i 0} {$i <= $row_count} {incr i} {
+        set upper {}
+        set lower {}
+        foreach pin $from_above($i) {
+            set net [lindex $pin 1]
+            if {$i == $row_count && $net eq $bottom_rail_net} continue
+            if {$net ni $upper} {lappend upper $net}
+        }
+        foreach pin $from_below($i) {
+            set net [lindex $pin 1]
+            if {$i == 0 && $net eq $top_rail_net} continue
+            if {$net ni $lower} {lappend lower $net}
+        }
+        set order {}
+        foreach net $upper {if {$net ni $lower} {lappend order $net}}
+        foreach net $upper {if {$net in $lower} {lappend order $net}}
+        foreach net $lower {if {$net ni $upper} {lappend order $net}}
+        set tracks($i) $order
+        foreach net $order {dict lappend net_channels $net $i}
+    }
+
+    # Columns for nets in more than one channel, ports and supplies
+    set columns {}
+    dict for {net channels} $net_channels {
+        if {[llength $channels] > 1 || $net in $port_order} {lappend columns $net}
+    }
+    foreach net $port_order {
+        if {$net ni $columns && $net ni {vdd vss}} {
+            error "port $net has no pin"
+        }
+    }
+
+    # Horizontal plan
+    set strip_x [expr {$spine_width + $edge_gap + $main_width + $strip_gap}]
+    set strip_width [expr {[llength $columns] * $pitch}]
+    set bias_x [expr {$strip_x + $strip_width + $strip_gap}]
+    set width [expr {$bias_x + $bias_width + $bias_reserve + $edge_gap + $spine_width}]
+    set index 0
+    foreach net $columns {
+        set column_x($net) [expr {$strip_x + ($index + 0.5) * $pitch}]
+        incr index
+    }
+
+    # Vertical plan, from the bottom rail up
+    set y $rail_height
+    for {set i $row_count} {$i >= 0} {incr i -1} {
+        set count [llength $tracks($i)]
+        set height [expr {max($channel_min, 2 * $channel_edge + $count * $pitch)}]
+        set channel_bottom($i) $y
+        set channel_top($i) [expr {$y + $height}]
+        set y $channel_top($i)
+        set index 0
+        foreach net $tracks($i) {
+            set track_y($i,$net) [expr {$channel_top($i) - $channel_edge - ($index + 0.5) * $pitch}]
+            incr index
+        }
+        if {$i > 0} {
+            set row_y([expr {$i - 1}]) $y
+            set y [expr {$y + [dict get [lindex $rows [expr {$i - 1}]] height]}]
+        }
+    }
+    set height [expr {$y + $rail_height}]
+
+    # Units
+    for {set i 0} {$i < $row_count} {incr i} {
+        set number 0
+        foreach placed [lindex $row_units $i] {
+            lassign $placed side unit x size segment group
+            set left [expr {$side eq "main" ? $x : $bias_x + $x}]
+            box values [snap $left]um [snap $row_y($i)]um [snap $left]um [snap $row_y($i)]um
+            set name [string tolower "[dict get [lindex $rows $i] name]_${unit}_$number"]
+            magic::gencell {*}[linsert [unit_parameters $unit $group] 1 $name]
+            incr number
+            if {$unit eq "RD"} {
+                tie_dummy $left $row_y($i) $size
+            }
+        }
+    }
+
+    # Absolute pins per channel
+    for {set i 0} {$i <= $row_count} {incr i} {
+        foreach list {from_above from_below} {
+            set absolute {}
+            foreach pin [set ${list}($i)] {
+                lassign $pin side net x y direction via
+                set row [expr {$direction eq "up" ? $i : $i - 1}]
+                if {$side eq "bias"} {set x [expr {$x + $bias_x}]}
+                lappend absolute [list $net $x [expr {$y + $row_y($row)}] $via]
+            }
+            set ${list}($i) $absolute
+        }
+    }
+
+    # Stubs, tracks and vias
+    set rail_top [expr {$height - $rail_height / 2.0}]
+    set rail_bottom [expr {$rail_height / 2.0}]
+    set half_stub [expr {$stub_width / 2.0}]
+    set half_track [expr {$track_width / 2.0}]
+    for {set i 0} {$i <= $row_count} {incr i} {
+        set stubs {}
+        foreach pin $from_above($i) {
+            lassign $pin net x y
+            if {$i == $row_count && $net eq $bottom_rail_net} {
+                rect m2 [expr {$x - $half_stub}] [expr {$rail_bottom - $half_track}] [expr {$x + $half_stub}] $y
+                via via1 $x $rail_bottom
+                continue
+            }
+            set ty $track_y($i,$net)
+            rect m2 [expr {$x - $half_stub}] [expr {$ty - $half_track}] [expr {$x + $half_stub}] $y
+            via via2 $x $ty
+            lappend stubs [list $net $x [expr {$ty - $half_track}] $y]
+        }
+        foreach pin $from_below($i) {
+            lassign $pin net x y via
+            if {$via} {
+                via via1 $x $y
+                rect m1 [expr {$x - $half_track}] [expr {$y - $half_track}] [expr {$x + $half_track}] [expr {$y + $half_track}]
+                set y [expr {$y - $half_track}]
+            }
+            if {$i == 0 && $net eq $top_rail_net} {
+                rect m2 [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] [expr {$rail_top + $half_track}]
+                via via1 $x $rail_top
+                continue
+            }
+            set ty $track_y($i,$net)
+            rect m2 [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] [expr {$ty + $half_track}]
+            via via2 $x $ty
+            lappend stubs [list $net $x $y [expr {$ty + $half_track}]]
+        }
+        check_stubs $i $stubs
+
+        foreach net $tracks($i) {
+            set xs {}
+            foreach pin [concat $from_above($i) $from_below($i)] {
+                if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}
+            }
+            if {[info exists column_x($net)]} {
+                lappend xs $column_x($net)
+                via via3 $column_x($net) $track_y($i,$net)
+            }
+            set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $half_track, [tcl::mathfunc::max {*}$xs] - 0.6)}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $half_track, $x1 + 0.6)}]
+            rect m3 $x1 [expr {$track_y($i,$net) - $half_track}] $x2 [expr {$track_y($i,$net) + $half_track}]
+        }
+    }
+
+    # Columns
+    foreach net $columns {
+        set ys {}
+        foreach i [dict get $net_channels $net] {lappend ys $track_y($i,$net)}
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $half_track}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $half_track}]
+        set x $column_x($net)
+        if {$net eq "vdd"} {set y2 $rail_top; rail_stack $x $rail_top}
+        if {$net eq "vss"} {set y1 $rail_bottom; rail_stack $x $rail_bottom}
+        if {$net in $ports_down} {set y1 0}
+        if {$net in $ports_up} {set y2 $height}
+        if {$net eq "vdd"} {set y2 [expr {$y2 + $pad_size / 2.0}]}
+        if {$net eq "vss"} {set y1 [expr {$y1 - $pad_size / 2.0}]}
+        rect m4 [expr {$x - $half_track}] $y1 [expr {$x + $half_track}] $y2
+    }
+
+    # Rails and well tie spines
+    rect m1 0 0 $width $rail_height
+    rect m1 0 [expr {$height - $rail_height}] $width $height
+    set vss_reach $rail_height
+    set vdd_reach [expr {$height - $rail_height}]
+    for {set i 0} {$i < $row_count} {incr i} {
+        set pmos [row_is_pmos [lindex $rows $i]]
+        if {$pmos} {
+            set vdd_reach [expr {min($vdd_reach, $row_y($i) - 0.5)}]
+        } else {
+            set vss_reach [expr {max($vss_reach, $row_y($i) + 0.5)}]
+        }
+    }
+    rect m1 0 0 $spine_width $vss_reach
+    rect m1 [expr {$width - $spine_width}] $vdd_reach $width $height
+
+    # Ring straps along each row's bottom ring line, to its spine
+    for {set i 0} {$i < $row_count} {incr i} {
+        set spans {}
+        foreach group [dict get [lindex $rows $i] groups] {
+            lappend spans [list [dict get $group side] [dict get $group width]]
+        }
+        set edges {}
+        set cursor(main) [expr {$spine_width + $edge_gap}]
+        set cursor(bias) $bias_x
+        foreach span $spans {
+            lassign $span side group_width
+            lappend edges [list $cursor($side) [expr {$cursor($side) + $group_width}]]
+            set cursor($side) [expr {$cursor($side) + $group_width + $group_gap}]
+        }
+        set edges [lsort -real -index 0 $edges]
+        set y1 [expr {$row_y($i) - 0.08}]
+        set y2 [expr {$row_y($i) + 0.08}]
+        if {[row_is_pmos [lindex $rows $i]]} {
+            rect m1 [lindex $edges 0 0] $y1 [expr {$width - $spine_width}] $y2
+        } else {
+            rect m1 $spine_width $y1 [lindex $edges end 1] $y2
+        }
+    }
+
+    # Ports
+    set number 1
+    foreach net $port_order {
+        if {$net eq "vdd"} {
+            set area [list 0 [expr {$height - $rail_height}] $width $height]
+            set layer metal1
+        } elseif {$net eq "vss"} {
+            set area [list 0 0 $width $rail_height]
+            set layer metal1
+        } elseif {$net in $ports_down} {
+            set x $column_x($net)
+            set area [list [expr {$x - $half_track}] 0 [expr {$x + $half_track}] 0.6]
+            set layer metal4
+        } else {
+            set x $column_x($net)
+            set area [list [expr {$x - $half_track}] [expr {$height - 0.6}] [expr {$x + $half_track}] $height]
+            set layer metal4
+        }
+        lassign $area x1 y1 x2 y2
+        box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+        label $net c $layer
+        select area label
+        port make $number
+        select clear
+        incr number
+    }
+
+    property FIXED_BBOX "0 0 [snap $width] [snap $height]"
+    puts [format "ota: %s %.3f x %.3f um, ldeg %s um" $cell $width $height $ldeg]
+    foreach net $port_order {
+        if {[info exists column_x($net)] && $net ni {vdd vss}} {
+            puts [format "ota: %s port %s metal4 x %.3f" $cell $net $column_x($net)]
+        }
+    }
+}
+
+proc row_is_pmos {entry} {
+    global device
+    foreach group [dict get $entry groups] {
+        foreach unit [dict get $group units] {
+            if {$unit ne "RD" && [dict get $device($unit) kind] eq "mos"} {
+                return [expr {[dict get $device($unit) type] eq "p"}]
+            }
+        }
+    }
+    return 0
+}
+
+# Dummy resistor: both heads strapped in metal1 to its own ring
+proc tie_dummy {x y size} {
+    set labels [dict get $size labels]
+    set top [expr {$y + [dict get $size height]}]
+    foreach {label edge} [list R1 $top R2 $y] {
+        lassign [dict get $labels $label] lx ly
+        set cx [expr {$x + $lx}]
+        set cy [expr {$y + $ly}]
+        rect m1 [expr {$cx - 0.3}] [expr {min($cy, $edge)}] [expr {$cx + 0.3}] [expr {max($cy, $edge)}]
+    }
+}
+
+# Stacked vias from a column down to a metal1 rail
+proc rail_stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+    via via3 $x $y
+    pad m2 $x $y
+    pad m3 $x $y
+}
+
+# Stubs of different nets in one channel must not meet
+proc check_stubs {channel stubs} {
+    set clearance [expr {$::stub_width + 0.21}]
+    foreach a $stubs {
+        foreach b $stubs {
+            lassign $a net_a xa a1 a2
+            lassign $b net_b xb b1 b2
+            if {$net_a eq $net_b} continue
+            if {abs($xa - $xb) < $clearance && $a1 < $b2 && $b1 < $a2} {
+                error "channel $channel: stubs of $net_a and $net_b meet near x $xa"
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Both cells
+# ----------------------------------------------------------------------------
+
+# A Tcl error would leave Magic at its prompt with a zero exit code, so every
+# failure is caught and turned into a non-zero exit for make.
+proc draw_both {} {
+    global root
+    set ldeg_default [value_from $root/cells/ota.sch {ldeg=([0-9.]+)u}]
+    set ldeg_gd [value_from $root/spice/penlow_core.spice {\.param\s+ldeg_gd\s*=\s*([0-9.]+)u}]
+
+    file mkdir $root/build/layout $root/build/gds
+    foreach {cell ldeg} [list ota $ldeg_default ota_gd $ldeg_gd] {
+        draw_ota $cell $ldeg
+        cd $root/build/layout
+        save $cell
+        cd $root/build/gds
+        gds write $cell
+        cd $root
+    }
+    cd $root/build/layout
+    writeall force
+    cd $root
+}
+
+if {[catch draw_both message]} {
+    puts stderr "ota.tcl: $message"
+    exit 1
+}
+quit -noprompt
