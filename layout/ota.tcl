@@ -62,27 +62,39 @@ set resistor_width 1
 # ----------------------------------------------------------------------------
 # Floorplan, top row first
 # ----------------------------------------------------------------------------
-# Each row holds groups of abutted units that share their guard rings. The
-# main groups sit left of the routing strip and the bias groups right of it.
-# RD is a dummy resistor of its group's length, tied to its own ring.
+# Each row holds groups of abutted units that share their guard rings, left
+# and right of the routing strip. A row holds either PMOS or NMOS and
+# resistors, as its rings are strapped to vdd on the right or vss on the left.
+# Gates leave a MOS row on the side named, sources and drains on the other,
+# so that facing rows meet in one channel (the cascode sources xpa, xpb, xo
+# and xf stay inside it). A resistor's first end is always on top.
+# RD is a dummy resistor of its group's length, tied to its own ring. The
+# input pair and tails sit right of the strip, level with the cascodes, to
+# keep dp, dn and out short.
 
-#   row      main groups                                              bias groups
+#   row      gates  left groups                                              right groups
 set floorplan {
-    res16    {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {}
-    loads    {{MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2} {MB1 MB2 MBR MB2 MB1}}  {}
-    cascp    {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
-    cascn    {{MN2C MN1C}}                                              {{MNB}}
-    mirror   {{MN1 MN2}}                                                {{MBS} {MTB}}
-    res20    {{RD RN2 RN1 RD} {RDEG}}                                   {}
-    pair     {{M1 M2 M2 M1}}                                            {}
-    tail     {{MT1 MT2 MT2 MT1}}                                        {}
+    res16    up     {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {}
+    loads    up     {{MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2} {MB1 MB2 MBR MB2 MB1}}  {}
+    cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
+    cascn    up     {{MN2C MN1C}}                                              {{M1 M2 M2 M1} {MBS}}
+    mirror   down   {{MN1 MN2}}                                                {{MT1 MT2 MT2 MT1} {MTB}}
+    res20    up     {{RD RN2 RN1 RD}}                                          {{RDEG} {MNB}}
+}
+
+# Order of the columns in the strip and of the tracks in each channel, with
+# quiet nets between the sensitive ones (dp and dn, out and nt, inp and inn)
+set net_order {
+    rb1 rbr rb2 pa po pb pf vdd xpa dp xo vbp xpb dn xf out vcp nt vss vcn
+    yo na yn1 no sp inp vbn inn sn
 }
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
 # ----------------------------------------------------------------------------
 
-set pitch         0.6     ;# track and column pitch
+set track_pitch   0.7
+set column_pitch  0.8
 set track_width   0.3
 set stub_width    0.2
 set via_size      0.2
@@ -94,7 +106,7 @@ set spine_width   1.0
 set edge_gap      1.2
 set group_gap     0.8
 set strip_gap     1.0
-set bias_reserve  8.0     ;# room for more bias devices
+set bias_reserve  6.0     ;# room for more bias devices, right of the right groups
 
 # Gate contacts are drawn on top only, so that source and drain stubs can
 # leave downwards. The generator then puts the guard ring too close to the
@@ -107,8 +119,8 @@ set via_pullback   0.2
 set ldeg_room     26.0    ;# longest RDEG that keeps the cell height
 
 set port_order {inp inn out vbn vdd vss}
-set ports_down {inp inn vbn}
-set ports_up   {out}
+set ports_down {inp inn out vbn}
+set ports_up   {}
 
 set root [pwd]
 
@@ -162,8 +174,8 @@ proc read_tables {ldeg} {
         set device($name) [dict create kind res l $l plus $plus minus $minus units 0]
     }
 
-    foreach {row main bias} $floorplan {
-        foreach group [concat $main $bias] {
+    foreach {row gate left right} $floorplan {
+        foreach group [concat $left $right] {
             foreach unit $group {
                 if {$unit eq "RD"} continue
                 dict incr device($unit) units
@@ -178,7 +190,7 @@ proc read_tables {ldeg} {
 }
 
 # Generator parameters of one unit
-proc unit_parameters {unit group} {
+proc unit_parameters {unit group gate} {
     global device resistor_width
     if {$unit eq "RD"} {
         foreach other $group {
@@ -199,9 +211,16 @@ proc unit_parameters {unit group} {
     set finger [snap [expr {[dict get $entry w] / double($ng)}]]
     set generator [expr {[dict get $entry type] eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
     set coverage [expr {max(10, min(95, int(100 * (1 - $::via_pullback / ($finger - 0.15)))))}]
-    return [list $generator w $finger l [dict get $entry l] nf $nf guard 1 \
-        topc 1 botc 0 conn_gates 1 full_metal 1 set_y_to_guard $::ring_clearance \
-        viasrc +$coverage viadrn +$coverage viagate [expr {$finger < 1 ? 0 : 100}]]
+    if {$gate eq "up"} {
+        set contacts [list topc 1 botc 0]
+        set anchor +
+    } else {
+        set contacts [list topc 0 botc 1]
+        set anchor -
+    }
+    return [list $generator w $finger l [dict get $entry l] nf $nf guard 1 {*}$contacts \
+        conn_gates 1 full_metal 1 set_y_to_guard $::ring_clearance \
+        viasrc $anchor$coverage viadrn $anchor$coverage viagate [expr {$finger < 1 ? 0 : 100}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -246,7 +265,7 @@ proc measure {cell parameters} {
 # fixed pitch from the first labelled one, sources on the even stripes; a
 # unit in the right half of its group is mirrored.
 
-proc unit_pins {unit group position size x y segment} {
+proc unit_pins {unit group position size x y segment gate} {
     global device
     set labels [dict get $size labels]
     set pins {}
@@ -281,12 +300,13 @@ proc unit_pins {unit group position size x y segment} {
     }
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 == 0 ? $source : $drain}]
-        lappend pins [list $net [expr {$x + $first_x + $k * $step}] [expr {$y + $stripe_y}] down 0]
+        set away [expr {$gate eq "up" ? "down" : "up"}]
+        lappend pins [list $net [expr {$x + $first_x + $k * $step}] [expr {$y + $stripe_y}] $away 0]
     }
 
     lassign [dict get $labels G] gx gy
     set narrow [expr {[dict get $entry w] / double([dict get $entry ng]) < 1}]
-    lappend pins [list [dict get $entry gate] [expr {$x + $gx}] [expr {$y + $gy}] up $narrow]
+    lappend pins [list [dict get $entry gate] [expr {$x + $gx}] [expr {$y + $gy}] $gate $narrow]
     return $pins
 }
 
@@ -311,7 +331,7 @@ proc resistor_ends {name segment} {
 # ----------------------------------------------------------------------------
 
 proc draw_ota {cell ldeg} {
-    global floorplan device pitch track_width stub_width channel_edge channel_min \
+    global floorplan net_order device track_pitch column_pitch track_width stub_width channel_edge channel_min \
         rail_height spine_width edge_gap group_gap strip_gap bias_reserve ldeg_room \
         port_order ports_down ports_up pad_size
 
@@ -324,15 +344,15 @@ proc draw_ota {cell ldeg} {
 
     # Unit sizes
     set rows {}
-    foreach {row main bias} $floorplan {
-        set entry [dict create name $row groups {} height 0]
-        foreach side {main bias} groups [list $main $bias] {
+    foreach {row gate left right} $floorplan {
+        set entry [dict create name $row gate $gate groups {} height 0]
+        foreach side {left right} groups [list $left $right] {
             foreach group $groups {
                 set sizes {}
                 set width 0
                 set height 0
                 foreach unit $group {
-                    set size [measure $cell [unit_parameters $unit $group]]
+                    set size [measure $cell [unit_parameters $unit $group $gate]]
                     lappend sizes $size
                     set width [expr {$width + [dict get $size width]}]
                     set height [expr {max($height, [dict get $size height])}]
@@ -348,10 +368,10 @@ proc draw_ota {cell ldeg} {
     }
 
     # Row widths
-    set main_width 0
-    set bias_width 0
+    set left_width 0
+    set right_width 0
     foreach entry $rows {
-        foreach side {main bias} {
+        foreach side {left right} {
             set width 0
             foreach group [dict get $entry groups] {
                 if {[dict get $group side] ne $side} continue
@@ -367,8 +387,8 @@ proc draw_ota {cell ldeg} {
     set row_pins {}
     foreach entry $rows {
         set pins {}
-        set cursor(main) [expr {$spine_width + $edge_gap}]
-        set cursor(bias) 0
+        set cursor(left) [expr {$spine_width + $edge_gap}]
+        set cursor(right) 0
         set placed {}
         foreach group [dict get $entry groups] {
             set side [dict get $group side]
@@ -381,7 +401,8 @@ proc draw_ota {cell ldeg} {
                     dict set segments $unit [expr {$segment + 1}]
                 }
                 lappend placed [list $side $unit $x $size $segment [dict get $group units]]
-                foreach pin [unit_pins $unit [dict get $group units] $position $size $x 0 $segment] {
+                foreach pin [unit_pins $unit [dict get $group units] $position $size $x 0 $segment \
+                                 [dict get $entry gate]] {
                     lappend pins [linsert $pin 0 $side]
                 }
                 set x [expr {$x + [dict get $size width]}]
@@ -429,10 +450,11 @@ proc draw_ota {cell ldeg} {
             if {$i == 0 && $net eq $top_rail_net} continue
             if {$net ni $lower} {lappend lower $net}
         }
+        # Shared nets keep the order found, which decides where stubs cross
         set order {}
-        foreach net $upper {if {$net ni $lower} {lappend order $net}}
+        foreach net [order_nets $upper] {if {$net ni $lower} {lappend order $net}}
         foreach net $upper {if {$net in $lower} {lappend order $net}}
-        foreach net $lower {if {$net ni $upper} {lappend order $net}}
+        foreach net [order_nets $lower] {if {$net ni $upper} {lappend order $net}}
         set tracks($i) $order
         foreach net $order {dict lappend net_channels $net $i}
     }
@@ -447,15 +469,23 @@ proc draw_ota {cell ldeg} {
             error "port $net has no pin"
         }
     }
+    set ordered {}
+    foreach net $net_order {
+        if {$net in $columns} {lappend ordered $net}
+    }
+    foreach net $columns {
+        if {$net ni $ordered} {error "net $net needs a place in net_order ($columns)"}
+    }
+    set columns $ordered
 
     # Horizontal plan
-    set strip_x [expr {$spine_width + $edge_gap + $main_width + $strip_gap}]
-    set strip_width [expr {[llength $columns] * $pitch}]
-    set bias_x [expr {$strip_x + $strip_width + $strip_gap}]
-    set width [expr {$bias_x + $bias_width + $bias_reserve + $edge_gap + $spine_width}]
+    set strip_x [expr {$spine_width + $edge_gap + $left_width + $strip_gap}]
+    set strip_width [expr {[llength $columns] * $column_pitch}]
+    set right_x [expr {$strip_x + $strip_width + $strip_gap}]
+    set width [expr {$right_x + $right_width + $bias_reserve + $edge_gap + $spine_width}]
     set index 0
     foreach net $columns {
-        set column_x($net) [expr {$strip_x + ($index + 0.5) * $pitch}]
+        set column_x($net) [expr {$strip_x + ($index + 0.5) * $column_pitch}]
         incr index
     }
 
@@ -463,13 +493,13 @@ proc draw_ota {cell ldeg} {
     set y $rail_height
     for {set i $row_count} {$i >= 0} {incr i -1} {
         set count [llength $tracks($i)]
-        set height [expr {max($channel_min, 2 * $channel_edge + $count * $pitch)}]
+        set height [expr {max($channel_min, 2 * $channel_edge + $count * $track_pitch)}]
         set channel_bottom($i) $y
         set channel_top($i) [expr {$y + $height}]
         set y $channel_top($i)
         set index 0
         foreach net $tracks($i) {
-            set track_y($i,$net) [expr {$channel_top($i) - $channel_edge - ($index + 0.5) * $pitch}]
+            set track_y($i,$net) [expr {$channel_top($i) - $channel_edge - ($index + 0.5) * $track_pitch}]
             incr index
         }
         if {$i > 0} {
@@ -484,10 +514,10 @@ proc draw_ota {cell ldeg} {
         set number 0
         foreach placed [lindex $row_units $i] {
             lassign $placed side unit x size segment group
-            set left [expr {$side eq "main" ? $x : $bias_x + $x}]
+            set left [expr {$side eq "left" ? $x : $right_x + $x}]
             box values [snap $left]um [snap $row_y($i)]um [snap $left]um [snap $row_y($i)]um
             set name [string tolower "[dict get [lindex $rows $i] name]_${unit}_$number"]
-            magic::gencell {*}[linsert [unit_parameters $unit $group] 1 $name]
+            magic::gencell {*}[linsert [unit_parameters $unit $group [dict get [lindex $rows $i] gate]] 1 $name]
             incr number
             if {$unit eq "RD"} {
                 tie_dummy $left $row_y($i) $size
@@ -502,7 +532,7 @@ proc draw_ota {cell ldeg} {
             foreach pin [set ${list}($i)] {
                 lassign $pin side net x y direction via
                 set row [expr {$direction eq "up" ? $i : $i - 1}]
-                if {$side eq "bias"} {set x [expr {$x + $bias_x}]}
+                if {$side eq "right"} {set x [expr {$x + $right_x}]}
                 lappend absolute [list $net $x [expr {$y + $row_y($row)}] $via]
             }
             set ${list}($i) $absolute
@@ -517,7 +547,12 @@ proc draw_ota {cell ldeg} {
     for {set i 0} {$i <= $row_count} {incr i} {
         set stubs {}
         foreach pin $from_above($i) {
-            lassign $pin net x y
+            lassign $pin net x y via
+            if {$via} {
+                via via1 $x $y
+                rect m1 [expr {$x - $half_track}] [expr {$y - $half_track}] [expr {$x + $half_track}] [expr {$y + $half_track}]
+                set y [expr {$y + $half_track}]
+            }
             if {$i == $row_count && $net eq $bottom_rail_net} {
                 rect m2 [expr {$x - $half_stub}] [expr {$rail_bottom - $half_track}] [expr {$x + $half_stub}] $y
                 via via1 $x $rail_bottom
@@ -525,7 +560,6 @@ proc draw_ota {cell ldeg} {
             }
             set ty $track_y($i,$net)
             rect m2 [expr {$x - $half_stub}] [expr {$ty - $half_track}] [expr {$x + $half_stub}] $y
-            via via2 $x $ty
             lappend stubs [list $net $x [expr {$ty - $half_track}] $y]
         }
         foreach pin $from_below($i) {
@@ -542,16 +576,16 @@ proc draw_ota {cell ldeg} {
             }
             set ty $track_y($i,$net)
             rect m2 [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] [expr {$ty + $half_track}]
-            via via2 $x $ty
             lappend stubs [list $net $x $y [expr {$ty + $half_track}]]
         }
         check_stubs $i $stubs
 
         foreach net $tracks($i) {
             set xs {}
-            foreach pin [concat $from_above($i) $from_below($i)] {
-                if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}
+            foreach stub $stubs {
+                if {[lindex $stub 0] eq $net} {lappend xs [lindex $stub 1]}
             }
+            track_vias [lsort -real $xs] $track_y($i,$net)
             if {[info exists column_x($net)]} {
                 lappend xs $column_x($net)
                 via via3 $column_x($net) $track_y($i,$net)
@@ -601,8 +635,8 @@ proc draw_ota {cell ldeg} {
             lappend spans [list [dict get $group side] [dict get $group width]]
         }
         set edges {}
-        set cursor(main) [expr {$spine_width + $edge_gap}]
-        set cursor(bias) $bias_x
+        set cursor(left) [expr {$spine_width + $edge_gap}]
+        set cursor(right) $right_x
         foreach span $spans {
             lassign $span side group_width
             lappend edges [list $cursor($side) [expr {$cursor($side) + $group_width}]]
@@ -654,6 +688,19 @@ proc draw_ota {cell ldeg} {
     }
 }
 
+# Nets in net_order first, in that order, then the rest as found
+proc order_nets {nets} {
+    set known {}
+    set rest {}
+    foreach net $::net_order {
+        if {$net in $nets} {lappend known $net}
+    }
+    foreach net $nets {
+        if {$net ni $known} {lappend rest $net}
+    }
+    return [concat $known $rest]
+}
+
 proc row_is_pmos {entry} {
     global device
     foreach group [dict get $entry groups] {
@@ -685,6 +732,22 @@ proc rail_stack {x y} {
     via via3 $x $y
     pad m2 $x $y
     pad m3 $x $y
+}
+
+# Vias from the stubs onto one track. Stubs of one net that come closer than
+# the metal2 space (one from above, one from below) are bridged at the track
+# and share one via.
+proc track_vias {xs y} {
+    set half [expr {$::track_width / 2.0}]
+    set last ""
+    foreach x $xs {
+        if {$last ne "" && $x - $last < $::stub_width + 0.22} {
+            rect m2 $last [expr {$y - $half}] $x [expr {$y + $half}]
+            continue
+        }
+        via via2 $x $y
+        set last $x
+    }
 }
 
 # Stubs of different nets in one channel must not meet
