@@ -74,13 +74,17 @@ set resistor_width 1
 
 #   row      gates  left groups                                              right groups
 set floorplan {
-    res16    up     {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {}
-    loads    up     {{MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2} {MB1 MB2 MBR MB2 MB1}}  {}
+    res16    up     {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {{MNB}}
+    loads    up     {{MB1 MB2 MBR MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {}
     cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
-    cascn    up     {{MN2C MN1C}}                                              {{M1 M2 M2 M1} {MBS}}
-    mirror   down   {{MN1 MN2}}                                                {{MT1 MT2 MT2 MT1} {MTB}}
-    res20    up     {{RD RN2 RN1 RD}}                                          {{RDEG} {MNB}}
+    pair     down   {{M1 M2 M2 M1}}                                            {{MN2C MN1C} {MBS}}
+    tail     up     {{MT1 MT2 MT2 MT1}}                                        {{MN1 MN2} {MTB}}
+    res      up     {{RDEG}}                                                   {{RD RN2 RN1 RN1 RN2 RD}}
 }
+
+# Units drawn lying down, both ends wired upwards. RDEG lies under the tails
+# in one piece, as its length sets Gm and every extra head adds resistance.
+set lying {RDEG}
 
 # Order of the columns in the strip and of the tracks in each channel, with
 # quiet nets between the sensitive ones (dp and dn, out and nt, inp and inn)
@@ -106,7 +110,7 @@ set spine_width   1.0
 set edge_gap      1.2
 set group_gap     0.8
 set strip_gap     1.0
-set bias_reserve  6.0     ;# room for more bias devices, right of the right groups
+set bias_reserve  4.0     ;# room for more bias devices, right of the right groups
 
 # Gate contacts are drawn on top only, so that source and drain stubs can
 # leave downwards. The generator then puts the guard ring too close to the
@@ -238,6 +242,7 @@ proc measure {cell parameters} {
     magic::gencell {*}[linsert $parameters 1 probe_unit]
     set definition [instance list celldef probe_unit]
     select cell probe_unit
+    lassign [box values] bx1 by1
     delete
 
     load $definition
@@ -253,8 +258,20 @@ proc measure {cell parameters} {
     load $cell
 
     set measured($parameters) [dict create width [expr {$x2 - $x1}] \
-        height [expr {$y2 - $y1}] labels $labels]
+        height [expr {$y2 - $y1}] labels $labels margin [expr {-$bx1}]]
     return $measured($parameters)
+}
+
+# The same unit turned clockwise, as Magic's clockwise 90 leaves it
+proc lie_down {size} {
+    set width [dict get $size width]
+    set labels [dict create]
+    dict for {name position} [dict get $size labels] {
+        lassign $position x y
+        dict set labels $name [list $y [expr {$width - $x}]]
+    }
+    return [dict create width [dict get $size height] height $width labels $labels \
+        margin [dict get $size margin] lying 1]
 }
 
 # ----------------------------------------------------------------------------
@@ -279,8 +296,9 @@ proc unit_pins {unit group position size x y segment gate} {
         lassign [resistor_ends $unit $segment] top bottom
         lassign [dict get $labels R1] tx ty
         lassign [dict get $labels R2] bx by
+        set away [expr {[dict exists $size lying] ? "up" : "down"}]
         lappend pins [list $top [expr {$x + $tx}] [expr {$y + $ty}] up 0]
-        lappend pins [list $bottom [expr {$x + $bx}] [expr {$y + $by}] down 0]
+        lappend pins [list $bottom [expr {$x + $bx}] [expr {$y + $by}] $away 0]
         return $pins
     }
 
@@ -332,7 +350,7 @@ proc resistor_ends {name segment} {
 
 proc draw_ota {cell ldeg} {
     global floorplan net_order device track_pitch column_pitch track_width stub_width channel_edge channel_min \
-        rail_height spine_width edge_gap group_gap strip_gap bias_reserve ldeg_room \
+        rail_height spine_width edge_gap group_gap strip_gap bias_reserve ldeg_room lying \
         port_order ports_down ports_up pad_size
 
     set ldeg [snap $ldeg]
@@ -353,46 +371,63 @@ proc draw_ota {cell ldeg} {
                 set height 0
                 foreach unit $group {
                     set size [measure $cell [unit_parameters $unit $group $gate]]
+                    if {$unit in $lying} {set size [lie_down $size]}
                     lappend sizes $size
                     set width [expr {$width + [dict get $size width]}]
                     set height [expr {max($height, [dict get $size height])}]
                 }
+                # Room for a longer RDEG, left of a lying one
+                set indent 0
                 if {"RDEG" in $group} {
-                    set height [expr {$height + $ldeg_room - $ldeg}]
+                    set extra [expr {($ldeg_room - $ldeg) / [dict get $device(RDEG) units]}]
+                    if {"RDEG" in $lying} {
+                        set width [expr {$width + $extra}]
+                        set indent $extra
+                    } else {
+                        set height [expr {$height + $extra}]
+                    }
                 }
-                dict lappend entry groups [dict create side $side units $group sizes $sizes width $width]
+                dict lappend entry groups [dict create side $side units $group sizes $sizes \
+                    width $width indent $indent]
                 dict set entry height [expr {max([dict get $entry height], $height)}]
             }
         }
         lappend rows $entry
     }
 
-    # Row widths
+    # Row widths; left groups are pushed against the strip
     set left_width 0
     set right_width 0
-    foreach entry $rows {
+    set row_count [llength $rows]
+    for {set i 0} {$i < $row_count} {incr i} {
         foreach side {left right} {
             set width 0
-            foreach group [dict get $entry groups] {
+            foreach group [dict get [lindex $rows $i] groups] {
                 if {[dict get $group side] ne $side} continue
                 if {$width > 0} {set width [expr {$width + $group_gap}]}
                 set width [expr {$width + [dict get $group width]}]
             }
+            set side_width($i,$side) $width
             set ${side}_width [expr {max([set ${side}_width], $width)}]
         }
+    }
+    for {set i 0} {$i < $row_count} {incr i} {
+        set left_start($i) [expr {$spine_width + $edge_gap + $left_width - $side_width($i,left)}]
     }
 
     # Pins, with unit positions still relative to their row
     set segments [dict create]
     set row_pins {}
+    set row_index 0
     foreach entry $rows {
         set pins {}
-        set cursor(left) [expr {$spine_width + $edge_gap}]
+        set cursor(left) $left_start($row_index)
         set cursor(right) 0
+        incr row_index
         set placed {}
         foreach group [dict get $entry groups] {
             set side [dict get $group side]
-            set x $cursor($side)
+            set x [expr {$cursor($side) + [dict get $group indent]}]
             set position 0
             foreach unit [dict get $group units] size [dict get $group sizes] {
                 set segment 0
@@ -415,7 +450,6 @@ proc draw_ota {cell ldeg} {
     }
 
     # Channels: channel i lies above row i, the last one below the last row
-    set row_count [llength $rows]
     for {set i 0} {$i <= $row_count} {incr i} {
         set from_above($i) {}
         set from_below($i) {}
@@ -435,28 +469,24 @@ proc draw_ota {cell ldeg} {
     set top_rail_net vdd
     set bottom_rail_net vss
 
-    # Tracks: nets from above on top, shared nets next, nets from below last
+    # Nets of each channel
     set net_channels [dict create]
     for {set i 0} {$i <= $row_count} {incr i} {
-        set upper {}
-        set lower {}
+        set upper($i) {}
+        set lower($i) {}
         foreach pin $from_above($i) {
             set net [lindex $pin 1]
             if {$i == $row_count && $net eq $bottom_rail_net} continue
-            if {$net ni $upper} {lappend upper $net}
+            if {$net ni $upper($i)} {lappend upper($i) $net}
         }
         foreach pin $from_below($i) {
             set net [lindex $pin 1]
             if {$i == 0 && $net eq $top_rail_net} continue
-            if {$net ni $lower} {lappend lower $net}
+            if {$net ni $lower($i)} {lappend lower($i) $net}
         }
-        # Shared nets keep the order found, which decides where stubs cross
-        set order {}
-        foreach net [order_nets $upper] {if {$net ni $lower} {lappend order $net}}
-        foreach net $upper {if {$net in $lower} {lappend order $net}}
-        foreach net [order_nets $lower] {if {$net ni $upper} {lappend order $net}}
-        set tracks($i) $order
-        foreach net $order {dict lappend net_channels $net $i}
+        foreach net [lsort -unique [concat $upper($i) $lower($i)]] {
+            dict lappend net_channels $net $i
+        }
     }
 
     # Columns for nets in more than one channel, ports and supplies
@@ -489,6 +519,21 @@ proc draw_ota {cell ldeg} {
         incr index
     }
 
+    # Tracks: nets from above on top, shared nets next, nets from below last,
+    # as far as the stubs allow
+    for {set i 0} {$i <= $row_count} {incr i} {
+        set above {}
+        set below {}
+        foreach list {from_above from_below} {
+            foreach pin [set ${list}($i)] {
+                lassign $pin side net x
+                if {$side eq "right"} {set x [expr {$x + $right_x}]}
+                lappend [expr {$list eq "from_above" ? "above" : "below"}] [list $net $x]
+            }
+        }
+        set tracks($i) [order_tracks $i $upper($i) $lower($i) $above $below]
+    }
+
     # Vertical plan, from the bottom rail up
     set y $rail_height
     for {set i $row_count} {$i >= 0} {incr i -1} {
@@ -518,6 +563,13 @@ proc draw_ota {cell ldeg} {
             box values [snap $left]um [snap $row_y($i)]um [snap $left]um [snap $row_y($i)]um
             set name [string tolower "[dict get [lindex $rows $i] name]_${unit}_$number"]
             magic::gencell {*}[linsert [unit_parameters $unit $group [dict get [lindex $rows $i] gate]] 1 $name]
+            if {[dict exists $size lying]} {
+                select cell $name
+                clockwise 90
+                set margin [dict get $size margin]
+                move to [snap [expr {$left - $margin}]]um [snap [expr {$row_y($i) - $margin}]]um
+                select clear
+            }
             incr number
             if {$unit eq "RD"} {
                 tie_dummy $left $row_y($i) $size
@@ -635,7 +687,7 @@ proc draw_ota {cell ldeg} {
             lappend spans [list [dict get $group side] [dict get $group width]]
         }
         set edges {}
-        set cursor(left) [expr {$spine_width + $edge_gap}]
+        set cursor(left) $left_start($i)
         set cursor(right) $right_x
         foreach span $spans {
             lassign $span side group_width
@@ -686,6 +738,59 @@ proc draw_ota {cell ldeg} {
             puts [format "ota: %s port %s metal4 x %.3f" $cell $net $column_x($net)]
         }
     }
+}
+
+# Track order of one channel. A stub from above runs down to its own track
+# and one from below up to its own, so where two of different nets come
+# close, the net from above must have the higher track. These pairs order
+# the tracks, and the zones and net_order settle the rest.
+proc order_tracks {channel upper lower above below} {
+    set clearance [expr {$::stub_width + 0.21}]
+    set rank [dict create]
+    set index 0
+    foreach net [order_nets $upper] {
+        if {$net ni $lower} {dict set rank $net [incr index]}
+    }
+    foreach net $upper {
+        if {$net in $lower} {dict set rank $net [expr {1000 + [incr index]}]}
+    }
+    foreach net [order_nets $lower] {
+        if {$net ni $upper} {dict set rank $net [expr {2000 + [incr index]}]}
+    }
+
+    set before [dict create]
+    foreach net [dict keys $rank] {dict set before $net {}}
+    foreach high $above {
+        lassign $high net_high x_high
+        foreach low $below {
+            lassign $low net_low x_low
+            if {$net_high eq $net_low || ![dict exists $rank $net_high] || ![dict exists $rank $net_low]} continue
+            if {abs($x_high - $x_low) < $clearance && $net_high ni [dict get $before $net_low]} {
+                dict lappend before $net_low $net_high
+            }
+        }
+    }
+
+    set order {}
+    set left [dict keys $rank]
+    while {[llength $left] > 0} {
+        set best ""
+        foreach net $left {
+            set ready 1
+            foreach other [dict get $before $net] {
+                if {$other ni $order} {set ready 0; break}
+            }
+            if {$ready && ($best eq "" || [dict get $rank $net] < [dict get $rank $best])} {
+                set best $net
+            }
+        }
+        if {$best eq ""} {
+            error "channel $channel: stubs of $left cross whatever the track order"
+        }
+        lappend order $best
+        set left [lsearch -all -inline -not -exact $left $best]
+    }
+    return $order
 }
 
 # Nets in net_order first, in that order, then the rest as found
