@@ -77,8 +77,8 @@ set floorplan {
     res16    up     {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {{MNB}}
     loads    up     {{MB1 MB2 MBR MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {}
     cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
-    pair     down   {{M1 M2 M2 M1}}                                            {{MN2C MN1C} {MBS}}
-    tail     up     {{MT1 MT2 MT2 MT1}}                                        {{MN1 MN2} {MTB}}
+    pair     down   {{M1 M2 M2 M1} {MN2C MN1C}}                                {{MBS}}
+    tail     up     {{MT1 MT2 MT2 MT1} {MN1 MN2}}                              {{MTB}}
     res      up     {{RDEG}}                                                   {{RD RN2 RN1 RN1 RN2 RD}}
 }
 
@@ -86,11 +86,15 @@ set floorplan {
 # in one piece, as its length sets Gm and every extra head adds resistance.
 set lying {RDEG}
 
-# Order of the columns in the strip and of the tracks in each channel, with
-# quiet nets between the sensitive ones (dp and dn, out and nt, inp and inn)
+# These nets get their columns over their own pins instead of in the strip.
+set local_columns {dp dn out nt}
+
+# Order of the columns in the strip and of the tracks in each channel. The
+# sensitive nets come first, next to the left groups, with quiet nets between
+# them (dp and dn, out and nt, inp and inn).
 set net_order {
-    rb1 rbr rb2 pa po pb pf vdd xpa dp xo vbp xpb dn xf out vcp nt vss vcn
-    yo na yn1 no sp inp vbn inn sn
+    dp vbp dn out vcp nt vss vcn sp inp vbn inn sn yo na yn1 no
+    vdd pa po pb pf rb1 rbr rb2 xpa xo xpb xf
 }
 
 # ----------------------------------------------------------------------------
@@ -349,7 +353,7 @@ proc resistor_ends {name segment} {
 # ----------------------------------------------------------------------------
 
 proc draw_ota {cell ldeg} {
-    global floorplan net_order device track_pitch column_pitch track_width stub_width channel_edge channel_min \
+    global floorplan net_order local_columns device track_pitch column_pitch track_width stub_width channel_edge channel_min \
         rail_height spine_width edge_gap group_gap strip_gap bias_reserve ldeg_room lying \
         port_order ports_down ports_up pad_size
 
@@ -509,14 +513,40 @@ proc draw_ota {cell ldeg} {
     set columns $ordered
 
     # Horizontal plan
+    set strip_columns {}
+    foreach net $columns {
+        if {$net ni $local_columns} {lappend strip_columns $net}
+    }
     set strip_x [expr {$spine_width + $edge_gap + $left_width + $strip_gap}]
-    set strip_width [expr {[llength $columns] * $column_pitch}]
+    set strip_width [expr {[llength $strip_columns] * $column_pitch}]
     set right_x [expr {$strip_x + $strip_width + $strip_gap}]
     set width [expr {$right_x + $right_width + $bias_reserve + $edge_gap + $spine_width}]
     set index 0
-    foreach net $columns {
+    foreach net $strip_columns {
         set column_x($net) [expr {$strip_x + ($index + 0.5) * $column_pitch}]
         incr index
+    }
+
+    # Local columns stand over the middle of their pins
+    foreach net $local_columns {
+        if {$net ni $columns} continue
+        set xs {}
+        for {set i 0} {$i <= $row_count} {incr i} {
+            foreach pin [concat $from_above($i) $from_below($i)] {
+                lassign $pin side pin_net x
+                if {$pin_net ne $net} continue
+                lappend xs [expr {$side eq "right" ? $x + $right_x : $x}]
+            }
+        }
+        set column_x($net) [snap [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}]]
+    }
+    foreach a $local_columns {
+        foreach b $local_columns {
+            if {$a ne $b && [info exists column_x($a)] && [info exists column_x($b)] &&
+                abs($column_x($a) - $column_x($b)) < $column_pitch} {
+                error "local columns $a and $b fall together"
+            }
+        }
     }
 
     # Tracks: nets from above on top, shared nets next, nets from below last,
