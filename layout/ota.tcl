@@ -62,15 +62,17 @@ set resistor_width 1
 # ----------------------------------------------------------------------------
 # Floorplan, top row first
 # ----------------------------------------------------------------------------
-# Each row holds groups of abutted units that share their guard rings, left
-# and right of the routing strip. A row holds either PMOS or NMOS and
-# resistors, as its rings are strapped to vdd on the right or vss on the left.
-# Gates leave a MOS row on the side named, sources and drains on the other,
-# so that facing rows meet in one channel (the cascode sources xpa, xpb, xo
-# and xf stay inside it). A resistor's first end is always on top.
-# RD is a dummy resistor of its group's length, tied to its own ring. The
-# input pair and tails sit right of the strip, level with the cascodes, to
-# keep dp, dn and out short.
+# A group is a run of units abutted on their guard rings. Left groups are
+# pushed against the routing strip and right groups start beside it. Every
+# ring of a row is strapped along the row's bottom edge to one spine, vdd on
+# the right for PMOS rows and vss on the left otherwise, so that a row never
+# mixes the two. Each MOS unit has a ring of its own, so every finger sees the
+# same edge and no MOS dummies are drawn. RD is a dummy resistor of its
+# group's length, tied to its own ring.
+#
+# Gates leave a MOS row on the side given, sources and drains on the other,
+# so that facing rows share a channel (xpa, xpb, xo and xf stay inside it).
+# A resistor's first end is on top.
 
 #   row      gates  left groups                                              right groups
 set floorplan {
@@ -111,24 +113,24 @@ set channel_edge  0.9     ;# unit edge to the first track
 set channel_min   2.0
 set rail_height   1.2
 set spine_width   1.0
+set spine_inset   0.5     ;# keeps the vss spine clear of a left neighbour's vdd spine
 set edge_gap      1.2
 set group_gap     0.8
 set strip_gap     1.0
 set bias_reserve  4.0     ;# room for more bias devices, right of the right groups
 
-# Gate contacts are drawn on top only, so that source and drain stubs can
-# leave downwards. The generator then puts the guard ring too close to the
-# bottom gate end (pSD.i, pSD.j) and its stripe vias too close to the gate
-# strap (M2.b): the ring is moved out and the vias are pulled back from the top.
-# Narrow fingers leave no room to pull back, so their gate gets no via from
+# Gate contacts are drawn on one side only, so that source and drain stubs
+# can leave on the other. The generator then puts the guard ring too close to
+# the open gate end (pSD.i, pSD.j) and its stripe vias too close to the gate
+# strap (M2.b), so the ring is moved out and the vias are pulled back from the
+# gate. Narrow fingers leave no room to pull back: their gate gets no via from
 # the generator, and one via is drawn at the middle of its contact instead.
 set ring_clearance 0.34   ;# core edge to ring contact centre
 set via_pullback   0.2
 set ldeg_room     26.0    ;# longest RDEG that keeps the cell height
 
+# Signal ports leave on metal4 through the bottom edge
 set port_order {inp inn out vbn vdd vss}
-set ports_down {inp inn out vbn}
-set ports_up   {}
 
 set root [pwd]
 
@@ -146,12 +148,11 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {type x y} {
-    set half [expr {$::via_size / 2.0}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    pad_square $type $x $y $::via_size
 }
 
-proc pad {layer x y} {
-    set half [expr {$::pad_size / 2.0}]
+proc pad_square {layer x y size} {
+    set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -281,12 +282,13 @@ proc lie_down {size} {
 # ----------------------------------------------------------------------------
 # Pins of one unit
 # ----------------------------------------------------------------------------
-# Returns {net x y side} for every pin, side up for gates and resistor tops,
-# down for source and drain stripes and resistor bottoms. Stripes lie at a
-# fixed pitch from the first labelled one, sources on the even stripes; a
-# unit in the right half of its group is mirrored.
+# Returns {net x y direction via} for every pin, x from the row's left end
+# and y from its bottom. direction is the way its stub leaves the unit, and
+# via is 1 where the stub needs its own via to metal1. Stripes lie at a fixed
+# pitch from the first labelled one, sources on the even stripes, and a unit
+# in the right half of its group is mirrored.
 
-proc unit_pins {unit group position size x y segment gate} {
+proc unit_pins {unit group position size x segment gate} {
     global device
     set labels [dict get $size labels]
     set pins {}
@@ -301,8 +303,8 @@ proc unit_pins {unit group position size x y segment gate} {
         lassign [dict get $labels R1] tx ty
         lassign [dict get $labels R2] bx by
         set away [expr {[dict exists $size lying] ? "up" : "down"}]
-        lappend pins [list $top [expr {$x + $tx}] [expr {$y + $ty}] up 0]
-        lappend pins [list $bottom [expr {$x + $bx}] [expr {$y + $by}] $away 0]
+        lappend pins [list $top [expr {$x + $tx}] $ty up 0]
+        lappend pins [list $bottom [expr {$x + $bx}] $by $away 0]
         return $pins
     }
 
@@ -323,12 +325,12 @@ proc unit_pins {unit group position size x y segment gate} {
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 == 0 ? $source : $drain}]
         set away [expr {$gate eq "up" ? "down" : "up"}]
-        lappend pins [list $net [expr {$x + $first_x + $k * $step}] [expr {$y + $stripe_y}] $away 0]
+        lappend pins [list $net [expr {$x + $first_x + $k * $step}] $stripe_y $away 0]
     }
 
     lassign [dict get $labels G] gx gy
     set narrow [expr {[dict get $entry w] / double([dict get $entry ng]) < 1}]
-    lappend pins [list [dict get $entry gate] [expr {$x + $gx}] [expr {$y + $gy}] $gate $narrow]
+    lappend pins [list [dict get $entry gate] [expr {$x + $gx}] $gy $gate $narrow]
     return $pins
 }
 
@@ -353,9 +355,9 @@ proc resistor_ends {name segment} {
 # ----------------------------------------------------------------------------
 
 proc draw_ota {cell ldeg} {
-    global floorplan net_order local_columns device track_pitch column_pitch track_width stub_width channel_edge channel_min \
-        rail_height spine_width edge_gap group_gap strip_gap bias_reserve ldeg_room lying \
-        port_order ports_down ports_up pad_size
+    global floorplan net_order local_columns lying device port_order ldeg_room \
+        track_pitch column_pitch track_width stub_width pad_size channel_edge channel_min \
+        rail_height spine_width spine_inset edge_gap group_gap strip_gap bias_reserve
 
     set ldeg [snap $ldeg]
     if {$ldeg > $ldeg_room} {
@@ -416,12 +418,13 @@ proc draw_ota {cell ldeg} {
         }
     }
     for {set i 0} {$i < $row_count} {incr i} {
-        set left_start($i) [expr {$spine_width + $edge_gap + $left_width - $side_width($i,left)}]
+        set left_start($i) [expr {$spine_inset + $spine_width + $edge_gap + $left_width - $side_width($i,left)}]
     }
 
     # Pins, with unit positions still relative to their row
     set segments [dict create]
     set row_pins {}
+    set row_units {}
     set row_index 0
     foreach entry $rows {
         set pins {}
@@ -440,7 +443,7 @@ proc draw_ota {cell ldeg} {
                     dict set segments $unit [expr {$segment + 1}]
                 }
                 lappend placed [list $side $unit $x $size $segment [dict get $group units]]
-                foreach pin [unit_pins $unit [dict get $group units] $position $size $x 0 $segment \
+                foreach pin [unit_pins $unit [dict get $group units] $position $size $x $segment \
                                  [dict get $entry gate]] {
                     lappend pins [linsert $pin 0 $side]
                 }
@@ -517,10 +520,10 @@ proc draw_ota {cell ldeg} {
     foreach net $columns {
         if {$net ni $local_columns} {lappend strip_columns $net}
     }
-    set strip_x [expr {$spine_width + $edge_gap + $left_width + $strip_gap}]
+    set strip_x [expr {$spine_inset + $spine_width + $edge_gap + $left_width + $strip_gap}]
     set strip_width [expr {[llength $strip_columns] * $column_pitch}]
     set right_x [expr {$strip_x + $strip_width + $strip_gap}]
-    set width [expr {$right_x + $right_width + $bias_reserve + $edge_gap + $spine_width}]
+    set width [expr {$right_x + $right_width + $bias_reserve + $edge_gap + $spine_width + $spine_inset}]
     set index 0
     foreach net $strip_columns {
         set column_x($net) [expr {$strip_x + ($index + 0.5) * $column_pitch}]
@@ -569,7 +572,6 @@ proc draw_ota {cell ldeg} {
     for {set i $row_count} {$i >= 0} {incr i -1} {
         set count [llength $tracks($i)]
         set height [expr {max($channel_min, 2 * $channel_edge + $count * $track_pitch)}]
-        set channel_bottom($i) $y
         set channel_top($i) [expr {$y + $height}]
         set y $channel_top($i)
         set index 0
@@ -631,8 +633,7 @@ proc draw_ota {cell ldeg} {
         foreach pin $from_above($i) {
             lassign $pin net x y via
             if {$via} {
-                via via1 $x $y
-                rect m1 [expr {$x - $half_track}] [expr {$y - $half_track}] [expr {$x + $half_track}] [expr {$y + $half_track}]
+                gate_via $x $y
                 set y [expr {$y + $half_track}]
             }
             if {$i == $row_count && $net eq $bottom_rail_net} {
@@ -647,8 +648,7 @@ proc draw_ota {cell ldeg} {
         foreach pin $from_below($i) {
             lassign $pin net x y via
             if {$via} {
-                via via1 $x $y
-                rect m1 [expr {$x - $half_track}] [expr {$y - $half_track}] [expr {$x + $half_track}] [expr {$y + $half_track}]
+                gate_via $x $y
                 set y [expr {$y - $half_track}]
             }
             if {$i == 0 && $net eq $top_rail_net} {
@@ -687,8 +687,7 @@ proc draw_ota {cell ldeg} {
         set x $column_x($net)
         if {$net eq "vdd"} {set y2 $rail_top; rail_stack $x $rail_top}
         if {$net eq "vss"} {set y1 $rail_bottom; rail_stack $x $rail_bottom}
-        if {$net in $ports_down} {set y1 0}
-        if {$net in $ports_up} {set y2 $height}
+        if {$net ni {vdd vss} && $net in $port_order} {set y1 0}
         if {$net eq "vdd"} {set y2 [expr {$y2 + $pad_size / 2.0}]}
         if {$net eq "vss"} {set y1 [expr {$y1 - $pad_size / 2.0}]}
         rect m4 [expr {$x - $half_track}] $y1 [expr {$x + $half_track}] $y2
@@ -707,8 +706,10 @@ proc draw_ota {cell ldeg} {
             set vss_reach [expr {max($vss_reach, $row_y($i) + 0.5)}]
         }
     }
-    rect m1 0 0 $spine_width $vss_reach
-    rect m1 [expr {$width - $spine_width}] $vdd_reach $width $height
+    set vss_spine [expr {$spine_inset + $spine_width}]
+    set vdd_spine [expr {$width - $spine_inset - $spine_width}]
+    rect m1 $spine_inset 0 $vss_spine $vss_reach
+    rect m1 $vdd_spine $vdd_reach [expr {$width - $spine_inset}] $height
 
     # Ring straps along each row's bottom ring line, to its spine
     for {set i 0} {$i < $row_count} {incr i} {
@@ -728,9 +729,9 @@ proc draw_ota {cell ldeg} {
         set y1 [expr {$row_y($i) - 0.08}]
         set y2 [expr {$row_y($i) + 0.08}]
         if {[row_is_pmos [lindex $rows $i]]} {
-            rect m1 [lindex $edges 0 0] $y1 [expr {$width - $spine_width}] $y2
+            rect m1 [lindex $edges 0 0] $y1 $vdd_spine $y2
         } else {
-            rect m1 $spine_width $y1 [lindex $edges end 1] $y2
+            rect m1 $vss_spine $y1 [lindex $edges end 1] $y2
         }
     }
 
@@ -743,13 +744,9 @@ proc draw_ota {cell ldeg} {
         } elseif {$net eq "vss"} {
             set area [list 0 0 $width $rail_height]
             set layer metal1
-        } elseif {$net in $ports_down} {
-            set x $column_x($net)
-            set area [list [expr {$x - $half_track}] 0 [expr {$x + $half_track}] 0.6]
-            set layer metal4
         } else {
             set x $column_x($net)
-            set area [list [expr {$x - $half_track}] [expr {$height - 0.6}] [expr {$x + $half_track}] $height]
+            set area [list [expr {$x - $half_track}] 0 [expr {$x + $half_track}] 0.6]
             set layer metal4
         }
         lassign $area x1 y1 x2 y2
@@ -860,13 +857,19 @@ proc tie_dummy {x y size} {
     }
 }
 
+# Via on a narrow gate's contact, whose metal1 is widened to enclose it
+proc gate_via {x y} {
+    via via1 $x $y
+    pad_square m1 $x $y $::track_width
+}
+
 # Stacked vias from a column down to a metal1 rail
 proc rail_stack {x y} {
     via via1 $x $y
     via via2 $x $y
     via via3 $x $y
-    pad m2 $x $y
-    pad m3 $x $y
+    pad_square m2 $x $y $::pad_size
+    pad_square m3 $x $y $::pad_size
 }
 
 # Vias from the stubs onto one track. Stubs of one net that come closer than

@@ -4,13 +4,27 @@
 # Usage: $PYTHON_EXE layout/snapshot.py IN.gds OUT.png [WIDTH_PX]
 
 import os
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", ""),
                                 "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def add_comment(path, text):
+    """Insert a tEXt chunk after IHDR, so that the picture names its generator."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    payload = b"Comment\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(payload)) + b"tEXt" + payload
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + payload) & 0xFFFFFFFF)
+    end_of_header = 8 + 4 + 4 + 13 + 4
+    with open(path, "wb") as handle:
+        handle.write(data[:end_of_header] + chunk + data[end_of_header:])
 
 
 def main(argv):
@@ -29,6 +43,7 @@ def main(argv):
     box = view.active_cellview().cell.dbbox()
     height = int(width * box.height() / box.width())
     view.save_image(target, width, height)
+    add_comment(target, f"Written by layout/snapshot.py from {source}")
     print(f"snapshot: {target} {width} x {height} px")
 
 
