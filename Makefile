@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := trim hd3 func step startup stab ota_char landing
 
-.PHONY: all netlists schematics typical check test signoff landing crossings absorb clean
+.PHONY: all netlists schematics typical check test signoff layout layout-picture landing crossings absorb clean
 
 all: typical
 
@@ -23,6 +23,38 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see $(@D)/$*.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout, drawn by Magic scripts
+# ----------------------------------------------------------------------------
+# Magic leaves EXTBlock off rppd, so layout/extblock.py adds it to each GDS.
+# Magic exits 0 after a script error, so an old GDS is removed first.
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
+OTA_GDS    := build/gds/ota.gds build/gds/ota_gd.gds
+LAYOUTS    := $(OTA_GDS) build/gds/trim_array.gds
+
+layout: $(LAYOUTS)
+
+build/gds/trim_array.gds: layout/trim_array.tcl
+	@mkdir -p build/layout build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_array.tcl </dev/null >build/layout/trim_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for trim_array; see build/layout/trim_array.log"; exit 1; }
+
+$(OTA_GDS) &: layout/ota.tcl layout/extblock.py cells/ota.sch spice/penlow_core.spice
+	@mkdir -p build/layout build/gds
+	@rm -f $(OTA_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl >build/layout/ota.log 2>&1 \
+	  || { tail -5 build/layout/ota.log; exit 1; }
+	@grep '^ota:' build/layout/ota.log
+	$(KLAYOUT_PY) layout/extblock.py build/gds/ota.gds
+	$(KLAYOUT_PY) layout/extblock.py build/gds/ota_gd.gds
+
+# doc/ota_layout.png is written by layout/snapshot.py
+layout-picture: build/gds/ota.gds
+	$(KLAYOUT_PY) layout/snapshot.py build/gds/ota.gds doc/ota_layout.png 600
 
 # ----------------------------------------------------------------------------
 # Typical corner, every bench, results table
@@ -49,19 +81,6 @@ signoff: netlists
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-
-# ----------------------------------------------------------------------------
-# Layout
-# ----------------------------------------------------------------------------
-
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-# Magic exits 0 after a script error, so an old GDS is removed first
-build/gds/trim_array.gds: layout/trim_array.tcl
-	@mkdir -p build/layout build/gds
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_array.tcl </dev/null >build/layout/trim_array.log 2>&1
-	@test -s $@ || { echo "magic wrote no GDS for trim_array; see build/layout/trim_array.log"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Design aids
