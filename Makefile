@@ -33,7 +33,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 OTA_GDS    := build/gds/ota.gds build/gds/ota_gd.gds
-LAYOUTS    := $(OTA_GDS) build/gds/trim_array.gds
+LAYOUTS    := $(OTA_GDS) build/gds/trim_array.gds build/gds/penlow_core.gds
 
 layout: $(LAYOUTS)
 
@@ -51,6 +51,12 @@ $(OTA_GDS) &: layout/ota.tcl layout/extblock.py cells/ota.sch spice/penlow_core.
 	@grep '^ota:' build/layout/ota.log
 	$(KLAYOUT_PY) layout/extblock.py build/gds/ota.gds
 	$(KLAYOUT_PY) layout/extblock.py build/gds/ota_gd.gds
+
+build/gds/penlow_core.gds: layout/penlow_core.tcl $(OTA_GDS) build/gds/trim_array.gds spice/penlow_core.spice
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/penlow_core.tcl </dev/null >build/layout/penlow_core.log 2>&1
+	@test -s $@ || { tail -5 build/layout/penlow_core.log; echo "magic wrote no GDS for penlow_core"; exit 1; }
+	$(KLAYOUT_PY) layout/extblock.py $@
 
 # doc/ota_layout.png is written by layout/snapshot.py
 layout-picture: build/gds/ota.gds

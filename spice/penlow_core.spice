@@ -34,16 +34,4 @@ xa1b n1 t1_0 t1_1 t1_2 vss trim_array
 xc2  out vss cap_cmim w=15.249u l=15.249u
 xa2  out t2_0 t2_1 t2_2 vss trim_array
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* n1 and out each run about 300 um of Metal2 to Metal4 over three OTAs and
-* the capacitor grid; vref and vbn reach all four OTAs.
-xw_n1   n1   vss cparasitic c=30f
-xw_out  out  vss cparasitic c=30f
-xw_vref vref vss cparasitic c=25f
-xw_vin  vin  vss cparasitic c=10f
-xw_vbn  vbn  vss cparasitic c=20f
-xw_cc   n1   out cparasitic c=2f
-
 .ends penlow_core
