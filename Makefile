@@ -104,10 +104,19 @@ schematics:
 	$(PYTHON) cells/ota_sch.py
 	$(PYTHON) cells/bias_sch.py cells/bias.sch
 
-absorb: netlists
-	signoff sim signoff/penlow.toml ota_char --corner tt
-	$(PYTHON) -m penlow.absorb spice/penlow_core.spice build/signoff/penlow.sim.ota_char/spec/ota_char/tt/run.log \
-	  --cells build/netlist/ota.spice
+# Node wiring from the extracted core, Go, Co and Ci from the OTA schematic and
+# tau from the drawn OTA, all at tt
+ABSORB := build/absorb
+
+absorb: netlists layout
+	@mkdir -p $(ABSORB)
+	signoff extract signoff/penlow_core.toml penlow_core
+	signoff sim signoff/penlow.toml ota_char --corner tt --samples 0 --schematic
+	cp build/signoff/penlow.sim.ota_char/spec/ota_char/tt/run.log $(ABSORB)/ota_char.schematic.log
+	signoff sim signoff/penlow.toml ota_char --corner tt --samples 0
+	cp build/signoff/penlow.sim.ota_char/spec/ota_char/tt/run.log $(ABSORB)/ota_char.drawn.log
+	$(PYTHON) -m penlow.absorb build/extracted/penlow_core.spice $(ABSORB)/ota_char.schematic.log \
+	  --delay $(ABSORB)/ota_char.drawn.log --schematic spice/penlow_core.spice --cells build/netlist/ota.spice
 
 clean:
 	rm -rf build

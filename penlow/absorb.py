@@ -39,7 +39,10 @@ NOMINAL = {"n1": 4e-12, "out": 2e-12}
 LOAD = 1e-12                # ADC sampling capacitor on out
 FIXED_SHARE = 0.74          # a, from the landing table
 UNIT_SHARE = 0.095          # r, one trim unit of the out node
-ARRAY_BASE = 10.24e-15      # trim_array at code 000, typical, block AC run; set by the switches, not the units
+# A drawn trim_array at code 000 holds 43.7 fF at tt (layout/trim_array_cap.sp on its extraction), of
+# which 13.1 fF is top-plate wiring that the core's extraction counts as wire. The rest sits behind
+# the units, on the bottom plates and the switches' drains.
+ARRAY_BASE = 30.6e-15
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -209,18 +212,25 @@ def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMI
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m penlow.absorb", description=__doc__.split("\n")[0])
     parser.add_argument("netlist", help="core netlist with the nodes n1 and out (schematic or extracted)")
-    parser.add_argument("figures", help="printout of the ota_char bench at the same corner")
+    parser.add_argument("figures", help="printout of the ota_char bench on the OTA schematic, same corner")
     parser.add_argument("--cells", required=True, help="netlist holding .subckt ota")
     parser.add_argument("--cell", default="penlow_core")
+    parser.add_argument("--schematic", help="core schematic that holds the trim_array instances (default: netlist)")
+    parser.add_argument("--delay", help="printout of the ota_char bench on the drawn OTA, whose tau_ps is taken")
     args = parser.parse_args(argv)
     try:
         ota = read_figures(args.figures)
+        if args.delay:
+            ota["tau_ps"] = read_figures(args.delay)["tau_ps"]
         wires = node_parasitics(args.netlist, args.cell, ["n1", "out"])
-        arrays = arrays_on(args.netlist, args.cell, ["n1", "out"])
+        arrays = arrays_on(args.schematic or args.netlist, args.cell, ["n1", "out"])
+        if arrays["n1"] == 0 or arrays["out"] == 0:
+            raise AbsorbError(f"no trim_array on n1 or out in {args.schematic or args.netlist}")
         result = absorb(ota, wires, resistor(args.cells), arrays)
     except AbsorbError as error:
         print(f"absorb: {error}", file=sys.stderr)
         return 2
+    print(f"tau_ps       = {ota['tau_ps']:.1f}")
     print(f"wire_n1_ff   = {wires['n1'] * 1e15:.2f}")
     print(f"wire_out_ff  = {wires['out'] * 1e15:.2f}")
     print(f"arrays_n1    = {arrays['n1']}")

@@ -116,13 +116,45 @@ def test_parasitics_over_target_fail():
 
 
 def test_command_prints_the_results(capsys):
-    # Design shares a = 0.74, r = 0.095: out holds 1480 fF at code 000, less 1152.24 fF of load and parasitics
+    # Design shares a = 0.74, r = 0.095: out holds 1480 fF at code 000, less 1172.6 fF of load and
+    # parasitics (2 x 30 + 2 x 20 + 42 + 30.6 + 1000)
     assert absorb.main([str(CORE), str(FIGURES), "--cells", str(OTA)]) == 0
     printed = capsys.readouterr().out
-    assert "c2_fixed_ff  = 327.76" in printed
+    assert "c2_fixed_ff  = 307.40" in printed
     assert "unit_ff      = 190.00" in printed
     assert "gd_us        = 178.42" in printed
 
 
 def test_resistor_size_from_the_cell():
     assert absorb.resistor(OTA) == (pytest.approx(1e-6), pytest.approx(10e-6))
+
+
+# ----------------------------------------------------------------------------
+# Extracted core
+# ----------------------------------------------------------------------------
+
+EXTRACTED = CASES / "absorb_extracted.spice"
+
+
+def test_extracted_node_capacitance_by_flat_names():
+    wires = absorb.node_parasitics(EXTRACTED, "penlow_core", ["n1", "out"])
+    assert wires["n1"] == pytest.approx(24.5e-15)
+    assert wires["out"] == pytest.approx(30.5e-15)
+
+
+def test_extracted_core_takes_its_arrays_from_the_schematic(tmp_path, capsys):
+    assert absorb.main([str(EXTRACTED), str(FIGURES), "--cells", str(OTA)]) == 2
+    assert "no trim_array" in capsys.readouterr().err
+    assert absorb.main([str(EXTRACTED), str(FIGURES), "--cells", str(OTA), "--schematic", str(CORE)]) == 0
+    printed = capsys.readouterr().out
+    assert "wire_n1_ff   = 24.50" in printed
+    assert "arrays_n1    = 2" in printed
+
+
+def test_delay_comes_from_the_drawn_ota(tmp_path, capsys):
+    drawn = tmp_path / "drawn.txt"
+    drawn.write_text(FIGURES.read_text().replace("tau_ps = 300", "tau_ps = 900"))
+    assert absorb.main([str(CORE), str(FIGURES), "--cells", str(OTA), "--delay", str(drawn)]) == 0
+    assert "tau_ps       = 900.0" in capsys.readouterr().out
+    drawn.write_text("gm_us = 180\n")
+    assert absorb.main([str(CORE), str(FIGURES), "--cells", str(OTA), "--delay", str(drawn)]) == 2
