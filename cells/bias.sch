@@ -79,7 +79,7 @@ C {lab_pin.sym} 100 40 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {trimmed for 7.5 uA per finger at tt} 40 60 0 0 0.25 0.25 {}
 T {start-up} 620 -400 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 -280 0 0 {name=MS1
-l=20u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -90,7 +90,7 @@ C {lab_pin.sym} 670 -250 0 1 {name=l19 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 670 -310 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 630 -280 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 670 -280 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {pull-up, about 0.3 uA} 590 -350 0 0 0.25 0.25 {}
+T {pull-up, about 1.5 uA} 590 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -120 0 0 {name=MS4
 l=2u
 w=0.5u

@@ -11,7 +11,7 @@ SIZES = dict(
     mp1=dict(w="8u", l="2u", ng=2),
     mp2=dict(w="8u", l="2u", ng=2),
     r1=dict(w="1e-6", l="22.65e-6"),
-    ms1=dict(w="0.15u", l="20u", ng=1),
+    ms1=dict(w="0.15u", l="4u", ng=1),
     ms2=dict(w="2u", l="1u", ng=1),
     ms3=dict(w="10u", l="2u", ng=2),
     ms4=dict(w="0.5u", l="2u", ng=1),
@@ -74,7 +74,7 @@ text("trimmed for 7.5 uA per finger at tt", 40, 60)
 # start-up
 text("start-up", 620, -400, 0.4)
 mos("pmos", "ms1", 650, -280, "kick", "vss", "vdd", "vdd")
-text("pull-up, about 0.3 uA", 590, -350)
+text("pull-up, about 1.5 uA", 590, -350)
 mos("nmos", "ms4", 650, -120, "kick", "kick", "vss", "vss")
 text("kick diode, unit for ms3 and ms5", 590, -70)
 mos("nmos", "ms2", 900, -120, "kick", "vbn", "vss", "vss")

@@ -3,7 +3,7 @@
 # ota_sch.py    Types out the ota schematic and symbol
 # ----------------------------------------------------------------------------
 
-LDEG = '21.23u'
+LDEG = '20.27u'
 
 NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
 PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
@@ -15,23 +15,23 @@ RPPD = 'sg13g2_pr/rppd.sym'
 
 SIZES = {
     'tail':       ('8u', '1u', 4),
-    'pair':       ('16u', '0.5u', 4),
-    'bleed':      ('8u', '1u', 2),
+    'pair':       ('10u', '0.5u', 4),
+    'bleed':      ('6.4u', '1u', 2),
     'bleed_ref':  ('4u', '1u', 1),
     'bleed_sink': ('2u', '1u', 1),
     'load':       ('10u', '0.3u', 2),
-    'load_cas':   ('8u', '0.25u', 2),
+    'load_cas':   ('24u', '0.25u', 6),
     'nmir':       ('2u', '0.5u', 1),
-    'nmir_cas':   ('4u', '0.5u', 1),
+    'nmir_cas':   ('8u', '0.5u', 2),
     'cas_sink':   ('2u', '8u', 1),
-    'cas_p':      ('0.5u', '4u', 1),
+    'cas_p':      ('1.1u', '4u', 1),
     'cas_n':      ('0.5u', '12u', 1),
 }
 
 RESISTORS = {
-    'load_res':  '16u',
+    'load_res':  '8u',
     'nmir_res':  '20u',
-    'bleed_res': '32u',
+    'bleed_res': '40u',
     'bleed_ref': '64u',
 }
 
@@ -41,33 +41,33 @@ def devices(s=SIZES, r=RESISTORS):
         # name, symbol, x, y, (d, g, s, b), (w, l, ng), note
         ('MT1', NMOS, 200, 700, ('sp', 'vbn', 'vss', 'vss'), s['tail'], 'tail, 4 unit fingers, 30 uA'),
         ('MT2', NMOS, 600, 700, ('sn', 'vbn', 'vss', 'vss'), s['tail'], 'tail, 4 unit fingers, 30 uA'),
-        ('M1', NMOS, 200, 500, ('dp', 'inp', 'sp', 'vss'), s['pair'], 'pair, wide for low VGS at slow'),
-        ('M2', NMOS, 600, 500, ('dn', 'inn', 'sn', 'vss'), s['pair'], 'pair, wide for low VGS at slow'),
+        ('M1', NMOS, 200, 500, ('dp', 'inp', 'sp', 'vss'), s['pair'], 'pair, narrow enough to keep dp 0.1 V above triode at 1.14 V'),
+        ('M2', NMOS, 600, 500, ('dn', 'inn', 'sn', 'vss'), s['pair'], 'pair, narrow enough to keep dp 0.1 V above triode at 1.14 V'),
         ('MP1', PMOS, 200, 100, ('xpa', 'dp', 'pa', 'vdd'), s['load'], 'load, short and wide to keep dp high and its pole fast'),
-        ('MP1C', PMOS, 200, 300, ('dp', 'vcp', 'xpa', 'vdd'), s['load_cas'], 'cascode, matches VSD of MP3'),
+        ('MP1C', PMOS, 200, 300, ('dp', 'vcp', 'xpa', 'vdd'), s['load_cas'], 'cascode, wide for a low VSD at 1.14 V'),
         ('MP2', PMOS, 600, 100, ('xpb', 'dn', 'pb', 'vdd'), s['load'], 'load, same as MP1'),
         ('MP2C', PMOS, 600, 300, ('dn', 'vcp', 'xpb', 'vdd'), s['load_cas'], 'cascode, same as MP1C'),
         ('MP3', PMOS, 900, 100, ('xo', 'dp', 'po', 'vdd'), s['load'], 'mirror of MP1 to out'),
-        ('MP3C', PMOS, 900, 300, ('out', 'vcp', 'xo', 'vdd'), s['load_cas'], 'cascode for Go, short for a fast xo'),
+        ('MP3C', PMOS, 900, 300, ('out', 'vcp', 'xo', 'vdd'), s['load_cas'], 'cascode for Go, wide for VSD to 1.14 V, 85 C'),
         ('MP4', PMOS, 1200, 100, ('xf', 'dn', 'pf', 'vdd'), s['load'], 'mirror of MP2 to the NMOS mirror'),
         ('MP4C', PMOS, 1200, 300, ('nt', 'vcp', 'xf', 'vdd'), s['load_cas'], 'cascode, same as MP3C'),
-        ('MN1C', NMOS, 1200, 500, ('nt', 'vcn', 'yn1', 'vss'), s['nmir_cas'], 'cascode, matches VDS of MN2'),
+        ('MN1C', NMOS, 1200, 500, ('nt', 'vcn', 'yn1', 'vss'), s['nmir_cas'], 'cascode, wide so it stays saturated at fast'),
         ('MN1', NMOS, 1200, 700, ('yn1', 'nt', 'na', 'vss'), s['nmir'], 'mirror input, small for a fast nt'),
         ('MN2C', NMOS, 900, 500, ('out', 'vcn', 'yo', 'vss'), s['nmir_cas'], 'cascode for Go'),
         ('MN2', NMOS, 900, 700, ('yo', 'nt', 'no', 'vss'), s['nmir'], 'mirror output, same as MN1'),
-        ('MB1', PMOS, 1500, 100, ('dp', 'vbp', 'rb1', 'vdd'), s['bleed'], 'bleed, 15 uA of the 30 uA pair current'),
+        ('MB1', PMOS, 1500, 100, ('dp', 'vbp', 'rb1', 'vdd'), s['bleed'], 'bleed, 40% of the pair current, 12 uA'),
         ('MB2', PMOS, 1800, 100, ('dn', 'vbp', 'rb2', 'vdd'), s['bleed'], 'bleed, same as MB1'),
-        ('MBR', PMOS, 2100, 100, ('vbp', 'vbp', 'rbr', 'vdd'), s['bleed_ref'], 'bleed reference, half of MB1'),
+        ('MBR', PMOS, 2100, 100, ('vbp', 'vbp', 'rbr', 'vdd'), s['bleed_ref'], 'bleed reference, MB1 over 1.6'),
         ('MBS', NMOS, 2100, 700, ('vbp', 'vbn', 'vss', 'vss'), s['bleed_sink'], 'one bias unit, 7.5 uA'),
         ('MTB', NMOS, 2400, 700, ('vcp', 'vbn', 'vss', 'vss'), s['cas_sink'], 'cascode bias sink, about 1.5 uA'),
-        ('MPB', PMOS, 2400, 100, ('vcp', 'vcp', 'vdd', 'vdd'), s['cas_p'], 'sets vcp, VSD of MP1 to MP4 near 0.25 V'),
+        ('MPB', PMOS, 2400, 100, ('vcp', 'vcp', 'vdd', 'vdd'), s['cas_p'], 'sets vcp, VSD of MP1 to MP4 0.19 to 0.24 V'),
         ('MPB2', PMOS, 2700, 100, ('vcn', 'vcp', 'vdd', 'vdd'), s['cas_p'], 'copies the bias current'),
         ('MNB', NMOS, 2700, 700, ('vcn', 'vcn', 'vss', 'vss'), s['cas_n'], 'sets vcn, VDS of MN1 and MN2 near 0.2 V'),
     ]
     resistors = [
         # name, x, y, (plus, minus), l, note
         ('RDEG', 400, 600, ('sp', 'sn'), '\\{ldeg\\}', 'degeneration, l set per instance by ldeg, dGm/dldeg about -4.5 uS/um'),
-        ('RP1', 200, -100, ('vdd', 'pa'), r['load_res'], 'load degeneration, 4.2 k, cuts load noise and flicker'),
+        ('RP1', 200, -100, ('vdd', 'pa'), r['load_res'], 'load degeneration, 2.1 k, cuts load noise and flicker'),
         ('RP2', 600, -100, ('vdd', 'pb'), r['load_res'], 'same as RP1'),
         ('RP3', 900, -100, ('vdd', 'po'), r['load_res'], 'same as RP1'),
         ('RP4', 1200, -100, ('vdd', 'pf'), r['load_res'], 'same as RP1'),
@@ -75,7 +75,7 @@ def devices(s=SIZES, r=RESISTORS):
         ('RN1', 1200, 900, ('na', 'vss'), r['nmir_res'], 'same as RN2'),
         ('RB1', 1500, -100, ('vdd', 'rb1'), r['bleed_res'], 'bleed degeneration, cuts bleed noise'),
         ('RB2', 1800, -100, ('vdd', 'rb2'), r['bleed_res'], 'same as RB1'),
-        ('RBR', 2100, -100, ('vdd', 'rbr'), r['bleed_ref'], 'twice RB1, as MBR is half of MB1'),
+        ('RBR', 2100, -100, ('vdd', 'rbr'), r['bleed_ref'], '1.6 times RB1, as MB1 is 1.6 times MBR'),
     ]
     return transistors, resistors
 
@@ -96,8 +96,8 @@ def schematic():
              'T {ota.sch    Degenerated split-tail symmetrical OTA} 0 -400 0 0 0.6 0.6 {}',
              'T {Typed out by cells/ota_sch.py. Edit the sizes there and run it from the repository root.} 0 -350 0 0 0.3 0.3 {}',
              'T {Gm 178 uS at tt with ldeg ' + LDEG + ', out and inputs at 0.7 V} 0 -310 0 0 0.4 0.4 {}',
-             'T {The bleeds MB1 and MB2 carry half of the pair current, so the degenerated load and NMOS mirrors\n'
-             'run at 15 uA with less noise for the same Gm.} 0 -270 0 0 0.25 0.25 {}',
+             'T {The bleeds MB1 and MB2 carry 40% of the pair current, so the degenerated load and NMOS mirrors\n'
+             'run at 17 uA with less noise for the same Gm.} 0 -270 0 0 0.25 0.25 {}',
              'T {The @ldeg=' + LDEG + ' token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.\n'
              'extra=ldeg keeps a hierarchical netlist from writing it twice. Change the default in format and template together.} 0 -200 0 0 0.25 0.25 {}']
 

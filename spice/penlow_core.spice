@@ -3,13 +3,13 @@
 * ----------------------------------------------------------------------------
 * The fixed MIMs and the damping resistor length are the output of
 * `make absorb`: the ota_char bench at tt on the schematic (Gm 177.9 uS,
-* Go 0.41 uS, Co 11.1 fF, Ci 32.2 fF) and the wire loads below, through
+* Go 0.39 uS, Co 21.4 fF, Ci 20.1 fF) and the wire loads below, through
 * python3 -m penlow.absorb with a = 0.74 and r = 0.095 from the landing
-* table. C1 fixed 2853 fF, C2 fixed 351 fF, gd 176.7 uS.
+* table. C1 fixed 2845 fF, C2 fixed 355 fF, gd 176.7 uS.
 
-.param ldeg_gd = 21.528u
-.param c1_side = 43.560u
-.param c2_side = 15.249u
+.param ldeg_gd = 20.559u
+.param c1_side = 43.495u
+.param c2_side = 15.327u
 
 .subckt penlow_core vin vref out t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 vbn vdd vss
 
