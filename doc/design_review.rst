@@ -38,7 +38,7 @@ second review, and was checked here with the landing model before the fix went i
      - blocks a row
      - The startup bench also starts from the zero-current state held by .ic with vdd up,
        reports the later settling time, and reports the run length when the final current is
-       under 1 uA.
+       under 5 uA (a dead bias draws only its start-up pull-up, at most 2.3 uA).
      - startup row at 0 C and 85 C, planted fault bias_startup_open
    * - R3
      - At slow, a 100 mV trough pulls the degenerated source down with the gate and leaves

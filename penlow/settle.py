@@ -6,13 +6,17 @@ import os
 
 from . import bench, measure, ngspice
 
+# A dead bias still draws its start-up pull-up (1.1 to 2.3 uA over the corners), so a start that
+# ends under 5 uA is taken as dead. A live bias draws 23 uA or more.
+DEAD_FLOOR = 5e-6
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     time, ramp, held = ngspice.read_real(f"{folder}/bias.txt", 2)
     times = {
-        "ramp": measure.settle_time(time, ramp),
-        "held": measure.settle_time(time, held),
+        "ramp": measure.settle_time(time, ramp, floor=DEAD_FLOOR),
+        "held": measure.settle_time(time, held, floor=DEAD_FLOOR),
     }
     return {
         "settle_ramp_us": times["ramp"] * 1e6,

@@ -172,6 +172,13 @@ def test_dead_start_gets_run_length():
     assert measure.settle_time(time, value) == pytest.approx(30e-6)
 
 
+def test_start_held_at_pull_up_current_is_dead():
+    time = np.linspace(0, 30e-6, 3001)
+    value = np.full_like(time, 2e-6)
+    assert measure.settle_time(time, value, floor=5e-6) == pytest.approx(30e-6)
+    assert measure.settle_time(time, value, floor=1e-6) == pytest.approx(0)
+
+
 def test_settle_of_garbled_input_fails():
     with pytest.raises(measure.MeasureError):
         measure.settle_time(np.array([0.0, 1.0]), np.array([1.0, 1.0]))
