@@ -12,7 +12,7 @@ T {ota.sch    Degenerated split-tail symmetrical OTA} 0 -400 0 0 0.6 0.6 {}
 T {Typed out by cells/ota_sch.py. Edit the sizes there and run it from the repository root.} 0 -350 0 0 0.3 0.3 {}
 T {Gm 178 uS at tt with ldeg 20.27u, out and inputs at 0.7 V} 0 -310 0 0 0.4 0.4 {}
 T {The bleeds MB1 and MB2 carry 40% of the pair current, so the degenerated load and NMOS mirrors
-run at 17 uA with less noise for the same Gm.} 0 -270 0 0 0.25 0.25 {}
+run at 16 uA with less noise for the same Gm.} 0 -270 0 0 0.25 0.25 {}
 T {The @ldeg=20.27u token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.
 extra=ldeg keeps a hierarchical netlist from writing it twice. Change the default in format and template together.} 0 -200 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}

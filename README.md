@@ -97,7 +97,7 @@ capacitance less the node's parasitics (OTA output and input capacitance, wire l
 residual and, on out, the 1 pF load). The damping OTA's Gm is the target less G2 and G1 C2/C1,
 set by the length of its degeneration resistor. `python3 -m penlow.absorb` computes these from the
 core netlist and the ota_char bench, and `make absorb` runs both at typical. The values in
-spice/penlow_core.spice come from that run: C1 fixed 2853 fF, C2 fixed 351 fF, gd 176.7 uS against
+spice/penlow_core.spice come from that run: C1 fixed 2845 fF, C2 fixed 355 fF, gd 176.7 uS against
 a measured OTA Gm of 177.9 uS.
 
 ### 3.2 Trim
@@ -122,7 +122,7 @@ The following table lists the blocks, each in its own file.
 
 | block | file | content |
 |---|---|---|
-| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration, PMOS bleeds carrying half the pair current, degenerated wide-swing cascode mirrors; 97 uA and Gm 177.9 uS at tt |
+| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration, PMOS bleeds carrying 40% of the pair current, degenerated wide-swing cascode mirrors; 102 uA and Gm 177.9 uS at tt |
 | bias | cells/bias.sch | constant-gm beta multiplier with rppd, start-up injector and hold-off sink; 7.5 uA per tail finger at tt |
 | trim_array | cells/trim_array.sch | seven 190 fF cap_cmim units (1, 2, 4), one sg13_lv switch per unit |
 | penlow_core | spice/penlow_core.spice | four OTAs, three arrays, two fixed MIMs, estimated wire loads |
