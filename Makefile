@@ -43,7 +43,7 @@ build/gds/trim_array.gds: layout/trim_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_array.tcl </dev/null >build/layout/trim_array.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for trim_array; see build/layout/trim_array.log"; exit 1; }
 
-$(OTA_GDS) &: layout/ota.tcl layout/extblock.py cells/ota.sch spice/penlow_core.spice
+$(OTA_GDS) &: layout/ota.tcl layout/extblock.py build/netlist/ota.spice spice/penlow_core.spice
 	@mkdir -p build/layout build/gds
 	@rm -f $(OTA_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl >build/layout/ota.log 2>&1 \

@@ -5,57 +5,57 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl
 
 # ----------------------------------------------------------------------------
-# Transistors, sizes as in cells/ota_sch.py
+# Devices
 # ----------------------------------------------------------------------------
-# w is the total width over ng fingers (um). Each device is split into the
-# units that the floorplan lists, ng / units fingers each.
+# Sizes come from the schematic's netlist (build/netlist/ota.spice), w being
+# the total width over ng fingers (um). Each device is split into the units
+# that the floorplan lists, ng / units fingers each. The nets here must agree
+# with the netlist, or the script stops.
 
-#   name    type  w      l      ng   drain  gate   source
+#   name    type  drain  gate   source
 set transistors {
-    MT1     n     8      1      4    sp     vbn    vss
-    MT2     n     8      1      4    sn     vbn    vss
-    M1      n     16     0.5    4    dp     inp    sp
-    M2      n     16     0.5    4    dn     inn    sn
-    MP1     p     10     0.3    2    xpa    dp     pa
-    MP2     p     10     0.3    2    xpb    dn     pb
-    MP3     p     10     0.3    2    xo     dp     po
-    MP4     p     10     0.3    2    xf     dn     pf
-    MP1C    p     8      0.25   2    dp     vcp    xpa
-    MP2C    p     8      0.25   2    dn     vcp    xpb
-    MP3C    p     8      0.25   2    out    vcp    xo
-    MP4C    p     8      0.25   2    nt     vcp    xf
-    MN1C    n     4      0.5    1    nt     vcn    yn1
-    MN2C    n     4      0.5    1    out    vcn    yo
-    MN1     n     2      0.5    1    yn1    nt     na
-    MN2     n     2      0.5    1    yo     nt     no
-    MB1     p     8      1      2    dp     vbp    rb1
-    MB2     p     8      1      2    dn     vbp    rb2
-    MBR     p     4      1      1    vbp    vbp    rbr
-    MBS     n     2      1      1    vbp    vbn    vss
-    MTB     n     2      8      1    vcp    vbn    vss
-    MPB     p     0.5    4      1    vcp    vcp    vdd
-    MPB2    p     0.5    4      1    vcn    vcp    vdd
-    MNB     n     0.5    12     1    vcn    vcn    vss
+    MT1     n     sp     vbn    vss
+    MT2     n     sn     vbn    vss
+    M1      n     dp     inp    sp
+    M2      n     dn     inn    sn
+    MP1     p     xpa    dp     pa
+    MP2     p     xpb    dn     pb
+    MP3     p     xo     dp     po
+    MP4     p     xf     dn     pf
+    MP1C    p     dp     vcp    xpa
+    MP2C    p     dn     vcp    xpb
+    MP3C    p     out    vcp    xo
+    MP4C    p     nt     vcp    xf
+    MN1C    n     nt     vcn    yn1
+    MN2C    n     out    vcn    yo
+    MN1     n     yn1    nt     na
+    MN2     n     yo     nt     no
+    MB1     p     dp     vbp    rb1
+    MB2     p     dn     vbp    rb2
+    MBR     p     vbp    vbp    rbr
+    MBS     n     vbp    vbn    vss
+    MTB     n     vcp    vbn    vss
+    MPB     p     vcp    vcp    vdd
+    MPB2    p     vcn    vcp    vdd
+    MNB     n     vcn    vcn    vss
 }
 
-# ----------------------------------------------------------------------------
-# Resistors, rppd 1 um wide
-# ----------------------------------------------------------------------------
-# A resistor listed n times in the floorplan is drawn as n equal segments in
-# series. RDEG takes ldeg, which differs between ota and ota_gd.
+# Resistors are rppd 1 um wide. One listed n times in the floorplan is drawn
+# as n equal segments in series. RDEG takes ldeg, which differs between ota
+# and ota_gd.
 
-#   name    l      plus   minus
+#   name    plus   minus
 set resistors {
-    RDEG    ldeg   sp     sn
-    RP1     16     vdd    pa
-    RP2     16     vdd    pb
-    RP3     16     vdd    po
-    RP4     16     vdd    pf
-    RN1     20     na     vss
-    RN2     20     no     vss
-    RB1     32     vdd    rb1
-    RB2     32     vdd    rb2
-    RBR     64     vdd    rbr
+    RDEG    sp     sn
+    RP1     vdd    pa
+    RP2     vdd    pb
+    RP3     vdd    po
+    RP4     vdd    pf
+    RN1     na     vss
+    RN2     no     vss
+    RB1     vdd    rb1
+    RB2     vdd    rb2
+    RBR     vdd    rbr
 }
 set resistor_width 1
 
@@ -171,15 +171,43 @@ proc value_from {path pattern} {
 # ----------------------------------------------------------------------------
 
 proc read_tables {ldeg} {
-    global transistors resistors floorplan device
+    global transistors resistors floorplan device root
     array unset device
 
-    foreach {name type w l ng drain gate source} $transistors {
-        set device($name) [dict create kind mos type $type w $w l $l ng $ng \
-            drain $drain gate $gate source $source units 0]
+    # Sizes from the schematic's netlist, in um
+    set sizes [dict create]
+    set handle [open [file join $root build netlist ota.spice]]
+    foreach line [split [read $handle] "\n"] {
+        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+        if {![regexp -nocase {^x(\S+)$} [lindex $words 0] -> name]} continue
+        set fields [dict create nets [lrange $words 1 3]]
+        foreach word $words {
+            if {[regexp {^ng=(\d+)$} $word -> value]} {
+                dict set fields ng $value
+            } elseif {[regexp {^(w|l)=([0-9.e+-]+)(u?)$} $word -> key value unit]} {
+                dict set fields $key [expr {$unit eq "u" ? $value : $value * 1e6}]
+            }
+        }
+        dict set sizes $name $fields
     }
-    foreach {name l plus minus} $resistors {
-        if {$l eq "ldeg"} {set l $ldeg}
+    close $handle
+
+    foreach {name type drain gate source} $transistors {
+        if {![dict exists $sizes $name]} {error "$name is not in build/netlist/ota.spice"}
+        set size [dict get $sizes $name]
+        if {[dict get $size nets] ne [list $drain $gate $source]} {
+            error "$name nets [list $drain $gate $source] differ from the netlist's [dict get $size nets]"
+        }
+        set device($name) [dict create kind mos type $type w [dict get $size w] l [dict get $size l] \
+            ng [dict get $size ng] drain $drain gate $gate source $source units 0]
+    }
+    foreach {name plus minus} $resistors {
+        if {![dict exists $sizes $name]} {error "$name is not in build/netlist/ota.spice"}
+        set size [dict get $sizes $name]
+        if {[lrange [dict get $size nets] 0 1] ne [list $plus $minus]} {
+            error "$name nets [list $plus $minus] differ from the netlist's [dict get $size nets]"
+        }
+        set l [expr {$name eq "RDEG" ? $ldeg : [dict get $size l]}]
         set device($name) [dict create kind res l $l plus $plus minus $minus units 0]
     }
 
