@@ -1,7 +1,7 @@
 # Penlow design failures
 
-Each failure met while building the first cut is listed with its cause and fix. Figures name the
-run that showed them; all of them come from the schematic.
+Each failure met while building Penlow is listed with its cause and fix. Figures name the run that
+showed them. Sections 1 to 5 come from the schematic, section 6 from the drawn cells.
 
 ## 1. OTA
 
@@ -19,6 +19,10 @@ run that showed them; all of them come from the schematic.
 | 1.10 | Without PMOS cascodes, Go was 1.7 to 2.4 uS at fast | see 1.1 | short PMOS cascodes kept, vcp retuned |
 | 1.11 | 16u/0.5u loads put the mirror poles at 170 to 270 MHz and tau at 1.1 to 1.8 ns | source degeneration does not bootstrap the gate-to-bulk capacitance | smaller loads; PMOS mirror pole 384 to 426 MHz |
 | 1.12 | HD3 of the OTA at slow was -42.7 dBc with 20 um load resistors | the pair drain swing against the pair's headroom | 16 um resistors; -44.9 dBc at slow |
+| 1.13 | HD3 of -33.6 dBc at ff, 1.14 V, 85 C (`signoff sim signoff/penlow.toml hd3 --corner fast --samples 0 --at vdd=1.14`) | vcp from MPB (0.5/4 um) left MP3 0.26 V of VSD, so MP3C had 0.10 V against its 0.20 V saturation voltage, and Go at out reached 4.9 uS on the tone's peak; the pair also neared triode | MPB and MPB2 1.1/4 um, cascodes 24 um in 6 fingers, RP 8 um, pair 10 um, ldeg re-tuned; -43.3 dBc there |
+| 1.14 | With the bleeds cut to 40% alone, the OTA's own HD3 at ff, 1.14 V, 85 C fell to -31.6 dBc (DC sweep of a lone OTA) and MN1 and MN2 went into triode | more load current lowered dp and pushed the NMOS mirror down | pair 10 um, RP 8 um, MN1C and MN2C 8 um in 2 fingers |
+| 1.15 | MPB at 1.3 um gave -35.1 dBc at ff, 1.14 V | MP3 too near triode | MPB 1.0 to 1.1 um is the usable range; 1.1 um taken |
+| 1.16 | Output noise rose from 196 to 210 uVrms to 223 to 240 uVrms, and to 265 uVrms at ss, 85 C (trim bench) | RP halved to 8 um, the 40% bleeds and the narrower pair | kept: RP 10 um gave 257 uVrms but -41.1 dBc at ff, 1.14 V, and RP 12 um -38.2 dBc. The noise row holds 35 uVrms of margin at its worst crossing |
 
 ## 2. Bias
 
@@ -28,11 +32,20 @@ run that showed them; all of them come from the schematic.
 | 2.2 | An always-on bleed device on vbn cut the current from 7.48 to 5.78 uA per finger and still did not hold the dead state at fast | the core amplifies any current taken from vbn about 4 times | dropped |
 | 2.3 | A sink driven from a full-swing inverter stuck part-way on ramps (vbn 0.21 to 0.27 V) or let fast start by leakage | about 2x working range only | sink and injector made mirrors of the MS4 diode, in a fixed ratio (injector 20x, sink 8x, the middle of the 4x to 16x range that worked) |
 | 2.4 | Injector with its source on vbn stuck at vbn = 0.13 V at tt 0 C and slow | its current collapses as vbn rises | injector source moved to vss |
+| 2.5 | No DC operating point at ss, 1.26 to 1.32 V, 0 C (`signoff sim signoff/penlow.toml trim --corner slow --samples 0 --at vdd=1.32`): gmin, true gmin and source stepping all failed and only the transient fallback was left | the start-up pull-up MS1 (0.15/20 um, 0.23 to 0.35 uA) was too weak for gmin stepping to carry the bias to its live state; the switched-off array plates have no DC path but leakage, and a 10 Gohm test resistor on them let Newton converge directly | MS1 0.15/4 um (1.1 to 2.3 uA); every crossing now converges by dynamic gmin stepping, and the benches still refuse a transient-only point. MS5, MS3, MS2, MS4 and the OTA's cascode bias branches were tried first and changed nothing |
+| 2.6 | With the stronger pull-up, the planted start-up fault read as settled at tt and fast | a dead bias now draws 1.1 to 2.3 uA, above the startup bench's 1 uA floor for a start that never came | the floor is 5 uA; a live bias draws at least 23.4 uA, and the fault is caught at all six corner and temperature points |
 
 ## 3. Trim array
 
 No failure in the cell. A 4 um switch gave an off residual of 1.88% at fast, too near the 2% budget, so
 the unit switch is 2 um wide in two fingers (0.95% at fast, Ron Cbit w of 0.018 at slow).
+
+Drawn, the array holds 43.7 fF at code 000 and 1351.5 fF at code 111 (hand-run ngspice of
+layout/trim_array_cap.sp on the extracted array at tt, 10 MHz), against 10.25 and 1329.6 fF on the
+schematic. 13.1 fF of it is top-plate wiring, and each unit keeps 4.4 fF behind it (2.3% of its
+186.8 fF step, over the 2% budget), mostly the Metal5 bottom plate's own capacitance to the substrate,
+which the kit cell's 0.6 um margin sets. It can't be drawn smaller while the bottom plate is the
+switched side. Absorption takes it out of the fixed MIMs, so it costs only a 0.9% smaller step.
 
 ## 4. Benches, search and absorption
 
@@ -69,3 +82,17 @@ With a = 0.68 and r = 0.085 the second OTA gave a mid-code f0 of 9.32, 11.64 and
 slow, tt and fast (trim bench). The landing table over that spread, widened by 3%, showed a worst
 landing of 11.5% at those fractions, because the fastest parts ran out of code at T1 = 7. a = 0.74
 and r = 0.095 bring it to 4.6%, and the f0 rows now land at 9.61, 10.30 and 10.12 MHz.
+
+## 6. Layout
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| 6.1 | 806 Cnt.c and 806 Cnt.g2 errors on the array's substrate tie rail (`signoff run` with `--only drc` on the array alone) | only the contact layer was painted, so Activ and pSD were flush with the contacts | p+ diffusion painted 0.1 um wider around them |
+| 6.2 | The array's first top-plate bus, 116 um of TopMetal1, gave 45.3 fF at code 000 | a long bus over the grid | plate-to-plate links; 43.7 fF |
+| 6.3 | 23 pSD.i and 23 pSD.j errors in the OTA | with gate contacts on one side only, the generator puts the guard ring too close to the open gate end | the ring is moved out (`set_y_to_guard 0.34`) |
+| 6.4 | 52 M2.b errors in the OTA, then V1.c and V1.c1 | the generator's stripe vias came too close to the gate strap; 0.5 um fingers have no room to pull them back, and the via drawn in their place lacked Metal1 | vias pulled back from the gate; narrow fingers get one via of the script's own on a 0.3 um Metal1 pad |
+| 6.5 | The first OTA floor plan gave tau 1535 ps and Co 42.4 fF on its extraction (the ota_co row holds 40 fF), with 20 fF between dp and dn | the pair at the bottom, and every net through one central strip | the pair under the cascodes, facing rows sharing a channel, sensitive nets kept apart, dp, dn, out and nt over their own pins; tau 976 ps, Co 21.6 fF |
+| 6.6 | Splitting RDEG in two dropped Gm from 177.90 to 176.65 uS | each rppd head adds resistance, though LVS merges the lengths | RDEG drawn in one piece, lying down |
+| 6.7 | The well-tie spines on the OTA's edges would short one cell's vdd to its neighbour's vss | spines on the cell edges | spines 0.5 um in from each edge; an abutted pair passes DRC |
+| 6.8 | The core gave 6 TV1.d and 2 TM1.b errors | the TopMetal1 risers ended flush with their via stacks, and the out riser came within 0.6 um of the east dummy's top plate | TopMetal1 carried 0.5 um past each stack, the risers moved 2.5 um east |
+| 6.9 | After the OTA was re-sized, ota.tcl stopped with "local columns dp and out fall together" | its sizes were a copy of the schematic's, and the new cascodes and pair moved the columns | the script reads its sizes from the schematic's netlist and checks its nets against it |
