@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := trim hd3 func step startup stab ota_char landing
 
-.PHONY: all netlists schematics typical check test signoff layout layout-picture landing crossings absorb clean
+.PHONY: all netlists schematics typical check test rules signoff layout layout-picture landing crossings absorb clean
 
 all: typical
 
@@ -43,7 +43,7 @@ build/gds/trim_array.gds: layout/trim_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_array.tcl </dev/null >build/layout/trim_array.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for trim_array; see build/layout/trim_array.log"; exit 1; }
 
-$(OTA_GDS) &: layout/ota.tcl layout/extblock.py build/netlist/ota.spice spice/penlow_core.spice
+$(OTA_GDS) &: layout/ota.tcl layout/extblock.py build/netlist/ota.spice spice/ota_gd.spice
 	@mkdir -p build/layout build/gds
 	@rm -f $(OTA_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl >build/layout/ota.log 2>&1 \
@@ -66,7 +66,7 @@ layout-picture: build/gds/ota.gds
 # Typical corner, every bench, results table
 # ----------------------------------------------------------------------------
 
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/penlow.toml $$bench --corner tt --samples 0 >build/typical.$$bench.log 2>&1 \
 	    || { cat build/typical.$$bench.log; exit 1; }; \
@@ -77,12 +77,16 @@ typical: netlists
 # Checks run by CI
 # ----------------------------------------------------------------------------
 
-check: netlists test signoff
+check: netlists layout test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# LU.b and the wide-metal spaces, by the project's own script
+rules: layout
+	$(KLAYOUT_PY) -m penlow.rules $(LAYOUTS)
+
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -940,7 +940,7 @@ proc check_stubs {channel stubs} {
 proc draw_both {} {
     global root
     set ldeg_default [value_from $root/cells/ota.sch {ldeg=([0-9.]+)u}]
-    set ldeg_gd [value_from $root/spice/penlow_core.spice {xgd\s[^\n]*ldeg=([0-9.]+)u}]
+    set ldeg_gd [value_from $root/spice/ota_gd.spice {ldeg=([0-9.]+)u}]
 
     file mkdir $root/build/layout $root/build/gds
     foreach {cell ldeg} [list ota $ldeg_default ota_gd $ldeg_gd] {

@@ -30,18 +30,13 @@ def phase_margin(frequency, loop):
 
 
 def core_values(core):
-    """The damping OTA's resistor length and the fixed MIM on out, from the core netlist."""
-    values = {}
+    """Size of the fixed MIM on out, from the core netlist."""
     for line in absorb.subcircuit(core, "penlow_core"):
         words = line.split()
         fields = dict(word.split("=", 1) for word in words if "=" in word)
-        if words[0] == "xgd" and "ldeg" in fields:
-            values["ldeg_gd"] = fields["ldeg"]
-        elif words[0] == "xc2" and "w" in fields:
-            values["c2_w"], values["c2_l"] = fields["w"], fields["l"]
-    if len(values) != 3:
-        raise absorb.AbsorbError(f"{core} lacks xgd's ldeg or xc2's size")
-    return values
+        if words[0] == "xc2" and "w" in fields and "l" in fields:
+            return {"c2_w": fields["w"], "c2_l": fields["l"]}
+    raise absorb.AbsorbError(f"{core} holds no size for xc2")
 
 
 DECK = """* penlow stab: damping OTA in unity feedback, Tian probe, code 000 load
@@ -57,7 +52,7 @@ xbias vbn vdd 0 bias
 
 * damping OTA, loop broken between out and its inn
 * va and vb sense the currents on either side of the break; vi injects a voltage and ii a current.
-xgd vref fb out vbn vdd 0 ota ldeg={ldeg_gd}
+xgd vref fb out vbn vdd 0 ota_gd
 va  out  side_a dc 0
 vi  side_b side_a dc 0 ac 0
 ii  0    side_a dc 0 ac 0

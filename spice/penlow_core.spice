@@ -16,7 +16,7 @@ xg0 vin  vref n1  vbn vdd vss ota
 xg1 n1   vref out vbn vdd vss ota
 xg2 vref out  n1  vbn vdd vss ota
 * damping OTA as a grounded resistor, gd solved for Q with the OTA delay
-xgd vref out  out vbn vdd vss ota ldeg=20.043u
+xgd vref out  out vbn vdd vss ota_gd
 
 * ----------------------------------------------------------------------------
 * Node n1, 4 pF nominal

@@ -81,13 +81,13 @@ def test_bench_failure_exits_non_zero(capsys):
 # Stab deck values from the core
 # ----------------------------------------------------------------------------
 
-def test_stab_takes_damping_length_and_c2_from_the_core():
+def test_stab_takes_c2_from_the_core():
     values = tian.core_values(Path(__file__).parent / "cases" / "absorb_core.spice")
-    assert values == {"ldeg_gd": "11u", "c2_w": "12u", "c2_l": "12u"}
+    assert values == {"c2_w": "12u", "c2_l": "12u"}
 
 
-def test_stab_refuses_a_core_without_the_damping_ota(tmp_path):
+def test_stab_refuses_a_core_without_c2(tmp_path):
     core = tmp_path / "core.spice"
-    core.write_text(".subckt penlow_core n1 out vss\nxc2 out vss cap_cmim w=12u l=12u\n.ends\n")
+    core.write_text(".subckt penlow_core n1 out vss\nxc1 n1 vss cap_cmim w=12u l=12u\n.ends\n")
     with pytest.raises(absorb.AbsorbError):
         tian.core_values(core)
