@@ -58,9 +58,10 @@ build/gds/penlow_core.gds: layout/penlow_core.tcl $(OTA_GDS) build/gds/trim_arra
 	@test -s $@ || { tail -5 build/layout/penlow_core.log; echo "magic wrote no GDS for penlow_core"; exit 1; }
 	$(KLAYOUT_PY) layout/extblock.py $@
 
-# doc/ota_layout.png is written by layout/snapshot.py
-layout-picture: build/gds/ota.gds
+# doc/layout.png and doc/ota_layout.png are written by layout/snapshot.py
+layout-picture: build/gds/ota.gds build/gds/penlow_core.gds
 	$(KLAYOUT_PY) layout/snapshot.py build/gds/ota.gds doc/ota_layout.png 600
+	$(KLAYOUT_PY) layout/snapshot.py build/gds/penlow_core.gds doc/layout.png 800
 
 # ----------------------------------------------------------------------------
 # Typical corner, every bench, results table
