@@ -67,8 +67,10 @@ set resistor_width 1
 # ring of a row is strapped along the row's bottom edge to one spine, vdd on
 # the right for PMOS rows and vss on the left otherwise, so that a row never
 # mixes the two. Each MOS unit has a ring of its own, so every finger sees the
-# same edge and no MOS dummies are drawn. RD is a dummy resistor of its
-# group's length, tied to its own ring.
+# same edge and no MOS dummies are drawn. Units of unequal finger width are
+# kept in groups of their own, because rings of unequal height break the
+# contact bars where they abut (MBR among the bleeds). RD is a dummy resistor
+# of its group's length, tied to its own ring.
 #
 # Gates leave a MOS row on the side given, sources and drains on the other,
 # so that facing rows share a channel (xpa, xpb, xo and xf stay inside it).
@@ -76,8 +78,9 @@ set resistor_width 1
 
 #   row      gates  left groups                                              right groups
 set floorplan {
-    res16    up     {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {{MNB}}
-    loads    up     {{MB1 MB2 MBR MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {}
+    res8     up     {{RD RP1 RP2 RB1 RBR RB2 RB1 RBR RB1 RB2 RBR RBR
+                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RP3 RP4 RD}}       {{MNB}}
+    loads    up     {{MB1 MB2} {MBR} {MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}} {}
     cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
     pair     down   {{M1 M2 M2 M1} {MN2C MN1C}}                                {{MBS}}
     tail     up     {{MT1 MT2 MT2 MT1} {MN1 MN2}}                              {{MTB}}
@@ -558,7 +561,10 @@ proc draw_ota {cell ldeg} {
         incr index
     }
 
-    # Local columns stand over the middle of their pins
+    # Local columns stand over the middle of their pins. Columns closer than
+    # a pitch are spread apart about their mean, as dp and out share the
+    # middle of the cascode group.
+    set centres {}
     foreach net $local_columns {
         if {$net ni $columns} continue
         set xs {}
@@ -569,30 +575,64 @@ proc draw_ota {cell ldeg} {
                 lappend xs [expr {$side eq "right" ? $x + $right_x : $x}]
             }
         }
-        set column_x($net) [snap [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}]]
+        lappend centres [list $net [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}]]
     }
-    foreach a $local_columns {
-        foreach b $local_columns {
-            if {$a ne $b && [info exists column_x($a)] && [info exists column_x($b)] &&
-                abs($column_x($a) - $column_x($b)) < $column_pitch} {
-                error "local columns $a and $b fall together"
+    set clusters {}
+    foreach centre [lsort -real -index 1 $centres] {
+        lassign $centre net x
+        set last [lindex $clusters end]
+        if {[llength $last] > 0} {
+            set nets [lindex $last 0]
+            set mean [expr {[lindex $last 1] / [llength $nets]}]
+            set right_end [expr {$mean + ([llength $nets] - 1) * $column_pitch / 2.0}]
+            if {$x - $right_end < $column_pitch} {
+                lset clusters end [list [concat $nets $net] [expr {[lindex $last 1] + $x}]]
+                continue
             }
+        }
+        lappend clusters [list $net $x]
+    }
+    foreach cluster $clusters {
+        lassign $cluster nets sum
+        set first [expr {$sum / [llength $nets] - ([llength $nets] - 1) * $column_pitch / 2.0}]
+        foreach net $nets {
+            set column_x($net) [snap $first]
+            set first [expr {$first + $column_pitch}]
         }
     }
 
     # Tracks: nets from above on top, shared nets next, nets from below last,
-    # as far as the stubs allow
+    # as far as the stubs allow. Where facing stubs leave no order, a net
+    # with a column gets a second track for its stubs from below, both
+    # tracks meeting on the column.
     for {set i 0} {$i <= $row_count} {incr i} {
-        set above {}
-        set below {}
-        foreach list {from_above from_below} {
-            foreach pin [set ${list}($i)] {
-                lassign $pin side net x
-                if {$side eq "right"} {set x [expr {$x + $right_x}]}
-                lappend [expr {$list eq "from_above" ? "above" : "below"}] [list $net $x]
+        set split($i) {}
+        foreach attempt {plain split} {
+            set above {}
+            set below {}
+            set lower_nets {}
+            foreach net $lower($i) {
+                lappend lower_nets [expr {$net in $split($i) ? "$net.low" : $net}]
+            }
+            foreach list {from_above from_below} {
+                foreach pin [set ${list}($i)] {
+                    lassign $pin side net x
+                    if {$side eq "right"} {set x [expr {$x + $right_x}]}
+                    if {$list eq "from_above"} {
+                        lappend above [list $net $x]
+                    } else {
+                        if {$net in $split($i)} {set net $net.low}
+                        lappend below [list $net $x]
+                    }
+                }
+            }
+            if {![catch {order_tracks $i $upper($i) $lower_nets $above $below} order]} break
+            if {$attempt eq "split"} {error $order}
+            foreach net $upper($i) {
+                if {$net in $lower($i) && $net in $columns} {lappend split($i) $net}
             }
         }
-        set tracks($i) [order_tracks $i $upper($i) $lower($i) $above $below]
+        set tracks($i) $order
     }
 
     # Vertical plan, from the bottom rail up
@@ -675,6 +715,7 @@ proc draw_ota {cell ldeg} {
         }
         foreach pin $from_below($i) {
             lassign $pin net x y via
+            if {$net in $split($i)} {set net $net.low}
             if {$via} {
                 gate_via $x $y
                 set y [expr {$y - $half_track}]
@@ -696,9 +737,10 @@ proc draw_ota {cell ldeg} {
                 if {[lindex $stub 0] eq $net} {lappend xs [lindex $stub 1]}
             }
             track_vias [lsort -real $xs] $track_y($i,$net)
-            if {[info exists column_x($net)]} {
-                lappend xs $column_x($net)
-                via via3 $column_x($net) $track_y($i,$net)
+            set base [string map {.low {}} $net]
+            if {[info exists column_x($base)]} {
+                lappend xs $column_x($base)
+                via via3 $column_x($base) $track_y($i,$net)
             }
             set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $half_track, [tcl::mathfunc::max {*}$xs] - 0.6)}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $half_track, $x1 + 0.6)}]
@@ -709,7 +751,10 @@ proc draw_ota {cell ldeg} {
     # Columns
     foreach net $columns {
         set ys {}
-        foreach i [dict get $net_channels $net] {lappend ys $track_y($i,$net)}
+        foreach i [dict get $net_channels $net] {
+            lappend ys $track_y($i,$net)
+            if {[info exists track_y($i,$net.low)]} {lappend ys $track_y($i,$net.low)}
+        }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $half_track}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $half_track}]
         set x $column_x($net)
