@@ -96,7 +96,9 @@ set local_columns {dp dn out nt}
 
 # Order of the columns in the strip and of the tracks in each channel. The
 # sensitive nets come first, next to the left groups, with quiet nets between
-# them (dp and dn, out and nt, inp and inn).
+# them (dp and dn, out and nt, inp and inn). In a channel they take the
+# tracks nearest the row their stubs leave, which keeps the stubs beside a
+# cascode's other stripes short.
 set net_order {
     dp vbp dn out vcp nt vss vcn sp inp vbn inn sn yo na yn1 no
     vdd pa po pb pf rb1 rbr rb2 xpa xo xpb xf
@@ -128,8 +130,12 @@ set bias_reserve  4.0     ;# room for more bias devices, right of the right grou
 # strap (M2.b), so the ring is moved out and the vias are pulled back from the
 # gate. Narrow fingers leave no room to pull back: their gate gets no via from
 # the generator, and one via is drawn at the middle of its contact instead.
+# Stripe vias cover no more than 30% of a finger, at the stub's end: metal2
+# along the whole stripe only adds source to drain coupling (out to xo in the
+# cascodes) and carries no current that needs it.
 set ring_clearance 0.34   ;# core edge to ring contact centre
 set via_pullback   0.2
+set via_coverage   30     ;# percent of a stripe
 set ldeg_room     26.0    ;# longest RDEG that keeps the cell height
 
 # Signal ports leave on metal4 through the bottom edge
@@ -250,7 +256,7 @@ proc unit_parameters {unit group gate} {
     set nf [expr {$ng / $units}]
     set finger [snap [expr {[dict get $entry w] / double($ng)}]]
     set generator [expr {[dict get $entry type] eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
-    set coverage [expr {max(10, min(95, int(100 * (1 - $::via_pullback / ($finger - 0.15)))))}]
+    set coverage [expr {max(10, min($::via_coverage, int(100 * (1 - $::via_pullback / ($finger - 0.15)))))}]
     if {$gate eq "up"} {
         set contacts [list topc 1 botc 0]
         set anchor +
@@ -854,7 +860,7 @@ proc order_tracks {channel upper lower above below} {
     foreach net $upper {
         if {$net in $lower} {dict set rank $net [expr {1000 + [incr index]}]}
     }
-    foreach net [order_nets $lower] {
+    foreach net [lreverse [order_nets $lower]] {
         if {$net ni $upper} {dict set rank $net [expr {2000 + [incr index]}]}
     }
 
@@ -899,6 +905,7 @@ proc order_nets {nets} {
     set rest {}
     foreach net $::net_order {
         if {$net in $nets} {lappend known $net}
+        if {"$net.low" in $nets} {lappend known $net.low}
     }
     foreach net $nets {
         if {$net ni $known} {lappend rest $net}
