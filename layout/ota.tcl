@@ -606,6 +606,13 @@ proc draw_ota {cell ldeg} {
             set first [expr {$first + $column_pitch}]
         }
     }
+    foreach a $columns {
+        foreach b $columns {
+            if {$a ne $b && abs($column_x($a) - $column_x($b)) < $column_pitch - 0.01} {
+                error "columns $a and $b fall together"
+            }
+        }
+    }
 
     # Tracks: nets from above on top, shared nets next, nets from below last,
     # as far as the stubs allow. Where facing stubs leave no order, a net
