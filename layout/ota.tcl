@@ -75,16 +75,20 @@ set resistor_width 1
 # Gates leave a MOS row on the side given, sources and drains on the other,
 # so that facing rows share a channel (xpa, xpb, xo and xf stay inside it).
 # A resistor's first end is on top.
+#
+# The top row cuts RP, RB and RBR into 8 um segments, their common divisor,
+# so that the heads keep the RB to RBR ratio and the dummies match every
+# unit. RB1 and RB2 mirror each other about the middle, RBR is symmetric.
 
-#   row      gates  left groups                                              right groups
+#   row      gates  left groups                                                   right groups
 set floorplan {
     res8     up     {{RD RP1 RP2 RB1 RBR RB2 RB1 RBR RB1 RB2 RBR RBR
-                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RP3 RP4 RD}}       {{MNB}}
-    loads    up     {{MB1 MB2} {MBR} {MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}} {}
-    cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
-    pair     down   {{M1 M2 M2 M1} {MN2C MN1C}}                                {{MBS}}
-    tail     up     {{MT1 MT2 MT2 MT1} {MN1 MN2}}                              {{MTB}}
-    res      up     {{RDEG}}                                                   {{RD RN2 RN1 RN1 RN2 RD}}
+                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RP3 RP4 RD}}            {{MNB}}
+    loads    up     {{MB1 MB2} {MBR} {MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {}
+    cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                     {{MPB MPB2}}
+    pair     down   {{M1 M2 M2 M1} {MN2C MN1C}}                                     {{MBS}}
+    tail     up     {{MT1 MT2 MT2 MT1} {MN1 MN2}}                                   {{MTB}}
+    res      up     {{RDEG}}                                                        {{RD RN2 RN1 RN1 RN2 RD}}
 }
 
 # Units drawn lying down, both ends wired upwards. RDEG lies under the tails
