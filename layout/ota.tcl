@@ -67,21 +67,28 @@ set resistor_width 1
 # ring of a row is strapped along the row's bottom edge to one spine, vdd on
 # the right for PMOS rows and vss on the left otherwise, so that a row never
 # mixes the two. Each MOS unit has a ring of its own, so every finger sees the
-# same edge and no MOS dummies are drawn. RD is a dummy resistor of its
-# group's length, tied to its own ring.
+# same edge and no MOS dummies are drawn. Units of unequal finger width are
+# kept in groups of their own, because rings of unequal height break the
+# contact bars where they abut (MBR among the bleeds). RD is a dummy resistor
+# of its group's length, tied to its own ring.
 #
 # Gates leave a MOS row on the side given, sources and drains on the other,
 # so that facing rows share a channel (xpa, xpb, xo and xf stay inside it).
 # A resistor's first end is on top.
+#
+# The top row cuts RP, RB and RBR into 8 um segments, their common divisor,
+# so that the heads keep the RB to RBR ratio and the dummies match every
+# unit. RB1 and RB2 mirror each other about the middle, RBR is symmetric.
 
-#   row      gates  left groups                                              right groups
+#   row      gates  left groups                                                   right groups
 set floorplan {
-    res16    up     {{RD RP1 RP2 RB1 RBR RB2 RBR RBR RB2 RBR RB1 RP3 RP4 RD}}  {{MNB}}
-    loads    up     {{MB1 MB2 MBR MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {}
-    cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                {{MPB MPB2}}
-    pair     down   {{M1 M2 M2 M1} {MN2C MN1C}}                                {{MBS}}
-    tail     up     {{MT1 MT2 MT2 MT1} {MN1 MN2}}                              {{MTB}}
-    res      up     {{RDEG}}                                                   {{RD RN2 RN1 RN1 RN2 RD}}
+    res8     up     {{RD RP1 RP2 RB1 RBR RB2 RB1 RBR RB1 RB2 RBR RBR
+                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RP3 RP4 RD}}            {{MNB}}
+    loads    up     {{MB1 MB2} {MBR} {MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {}
+    cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                     {{MPB MPB2}}
+    pair     down   {{M1 M2 M2 M1} {MN2C MN1C}}                                     {{MBS}}
+    tail     up     {{MT1 MT2 MT2 MT1} {MN1 MN2}}                                   {{MTB}}
+    res      up     {{RDEG}}                                                        {{RD RN2 RN1 RN1 RN2 RD}}
 }
 
 # Units drawn lying down, both ends wired upwards. RDEG lies under the tails
@@ -93,7 +100,9 @@ set local_columns {dp dn out nt}
 
 # Order of the columns in the strip and of the tracks in each channel. The
 # sensitive nets come first, next to the left groups, with quiet nets between
-# them (dp and dn, out and nt, inp and inn).
+# them (dp and dn, out and nt, inp and inn). In a channel they take the
+# tracks nearest the row their stubs leave, which keeps the stubs beside a
+# cascode's other stripes short.
 set net_order {
     dp vbp dn out vcp nt vss vcn sp inp vbn inn sn yo na yn1 no
     vdd pa po pb pf rb1 rbr rb2 xpa xo xpb xf
@@ -125,8 +134,12 @@ set bias_reserve  4.0     ;# room for more bias devices, right of the right grou
 # strap (M2.b), so the ring is moved out and the vias are pulled back from the
 # gate. Narrow fingers leave no room to pull back: their gate gets no via from
 # the generator, and one via is drawn at the middle of its contact instead.
+# Stripe vias cover no more than 30% of a finger, at the stub's end: metal2
+# along the whole stripe only adds source to drain coupling (out to xo in the
+# cascodes) and carries no current that needs it.
 set ring_clearance 0.34   ;# core edge to ring contact centre
 set via_pullback   0.2
+set via_coverage   30     ;# percent of a stripe
 set ldeg_room     26.0    ;# longest RDEG that keeps the cell height
 
 # Signal ports leave on metal4 through the bottom edge
@@ -247,7 +260,7 @@ proc unit_parameters {unit group gate} {
     set nf [expr {$ng / $units}]
     set finger [snap [expr {[dict get $entry w] / double($ng)}]]
     set generator [expr {[dict get $entry type] eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
-    set coverage [expr {max(10, min(95, int(100 * (1 - $::via_pullback / ($finger - 0.15)))))}]
+    set coverage [expr {max(10, min($::via_coverage, int(100 * (1 - $::via_pullback / ($finger - 0.15)))))}]
     if {$gate eq "up"} {
         set contacts [list topc 1 botc 0]
         set anchor +
@@ -558,7 +571,10 @@ proc draw_ota {cell ldeg} {
         incr index
     }
 
-    # Local columns stand over the middle of their pins
+    # Local columns stand over the middle of their pins. Columns closer than
+    # a pitch are spread apart about their mean, as dp and out share the
+    # middle of the cascode group.
+    set centres {}
     foreach net $local_columns {
         if {$net ni $columns} continue
         set xs {}
@@ -569,30 +585,71 @@ proc draw_ota {cell ldeg} {
                 lappend xs [expr {$side eq "right" ? $x + $right_x : $x}]
             }
         }
-        set column_x($net) [snap [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}]]
+        lappend centres [list $net [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}]]
     }
-    foreach a $local_columns {
-        foreach b $local_columns {
-            if {$a ne $b && [info exists column_x($a)] && [info exists column_x($b)] &&
-                abs($column_x($a) - $column_x($b)) < $column_pitch} {
-                error "local columns $a and $b fall together"
+    set clusters {}
+    foreach centre [lsort -real -index 1 $centres] {
+        lassign $centre net x
+        set last [lindex $clusters end]
+        if {[llength $last] > 0} {
+            set nets [lindex $last 0]
+            set mean [expr {[lindex $last 1] / [llength $nets]}]
+            set right_end [expr {$mean + ([llength $nets] - 1) * $column_pitch / 2.0}]
+            if {$x - $right_end < $column_pitch} {
+                lset clusters end [list [concat $nets $net] [expr {[lindex $last 1] + $x}]]
+                continue
+            }
+        }
+        lappend clusters [list $net $x]
+    }
+    foreach cluster $clusters {
+        lassign $cluster nets sum
+        set first [expr {$sum / [llength $nets] - ([llength $nets] - 1) * $column_pitch / 2.0}]
+        foreach net $nets {
+            set column_x($net) [snap $first]
+            set first [expr {$first + $column_pitch}]
+        }
+    }
+    foreach a $columns {
+        foreach b $columns {
+            if {$a ne $b && abs($column_x($a) - $column_x($b)) < $column_pitch - 0.01} {
+                error "columns $a and $b fall together"
             }
         }
     }
 
     # Tracks: nets from above on top, shared nets next, nets from below last,
-    # as far as the stubs allow
+    # as far as the stubs allow. Where facing stubs leave no order, a net
+    # with a column gets a second track for its stubs from below, both
+    # tracks meeting on the column.
     for {set i 0} {$i <= $row_count} {incr i} {
-        set above {}
-        set below {}
-        foreach list {from_above from_below} {
-            foreach pin [set ${list}($i)] {
-                lassign $pin side net x
-                if {$side eq "right"} {set x [expr {$x + $right_x}]}
-                lappend [expr {$list eq "from_above" ? "above" : "below"}] [list $net $x]
+        set split($i) {}
+        foreach attempt {plain split} {
+            set above {}
+            set below {}
+            set lower_nets {}
+            foreach net $lower($i) {
+                lappend lower_nets [expr {$net in $split($i) ? "$net.low" : $net}]
+            }
+            foreach list {from_above from_below} {
+                foreach pin [set ${list}($i)] {
+                    lassign $pin side net x
+                    if {$side eq "right"} {set x [expr {$x + $right_x}]}
+                    if {$list eq "from_above"} {
+                        lappend above [list $net $x]
+                    } else {
+                        if {$net in $split($i)} {set net $net.low}
+                        lappend below [list $net $x]
+                    }
+                }
+            }
+            if {![catch {order_tracks $i $upper($i) $lower_nets $above $below} order]} break
+            if {$attempt eq "split"} {error $order}
+            foreach net $upper($i) {
+                if {$net in $lower($i) && $net in $columns} {lappend split($i) $net}
             }
         }
-        set tracks($i) [order_tracks $i $upper($i) $lower($i) $above $below]
+        set tracks($i) $order
     }
 
     # Vertical plan, from the bottom rail up
@@ -675,6 +732,7 @@ proc draw_ota {cell ldeg} {
         }
         foreach pin $from_below($i) {
             lassign $pin net x y via
+            if {$net in $split($i)} {set net $net.low}
             if {$via} {
                 gate_via $x $y
                 set y [expr {$y - $half_track}]
@@ -696,9 +754,10 @@ proc draw_ota {cell ldeg} {
                 if {[lindex $stub 0] eq $net} {lappend xs [lindex $stub 1]}
             }
             track_vias [lsort -real $xs] $track_y($i,$net)
-            if {[info exists column_x($net)]} {
-                lappend xs $column_x($net)
-                via via3 $column_x($net) $track_y($i,$net)
+            set base [string map {.low {}} $net]
+            if {[info exists column_x($base)]} {
+                lappend xs $column_x($base)
+                via via3 $column_x($base) $track_y($i,$net)
             }
             set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $half_track, [tcl::mathfunc::max {*}$xs] - 0.6)}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $half_track, $x1 + 0.6)}]
@@ -709,7 +768,10 @@ proc draw_ota {cell ldeg} {
     # Columns
     foreach net $columns {
         set ys {}
-        foreach i [dict get $net_channels $net] {lappend ys $track_y($i,$net)}
+        foreach i [dict get $net_channels $net] {
+            lappend ys $track_y($i,$net)
+            if {[info exists track_y($i,$net.low)]} {lappend ys $track_y($i,$net.low)}
+        }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $half_track}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $half_track}]
         set x $column_x($net)
@@ -809,7 +871,7 @@ proc order_tracks {channel upper lower above below} {
     foreach net $upper {
         if {$net in $lower} {dict set rank $net [expr {1000 + [incr index]}]}
     }
-    foreach net [order_nets $lower] {
+    foreach net [lreverse [order_nets $lower]] {
         if {$net ni $upper} {dict set rank $net [expr {2000 + [incr index]}]}
     }
 
@@ -854,6 +916,7 @@ proc order_nets {nets} {
     set rest {}
     foreach net $::net_order {
         if {$net in $nets} {lappend known $net}
+        if {"$net.low" in $nets} {lappend known $net.low}
     }
     foreach net $nets {
         if {$net ni $known} {lappend rest $net}
