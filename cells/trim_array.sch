@@ -16,8 +16,8 @@ C {ipin.sym} -400 -230 0 0 {name=p4 lab=b2}
 C {iopin.sym} -420 -200 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C0
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -230 1 0 {name=l_top0 sig_type=std_logic lab=top}
@@ -35,8 +35,8 @@ C {lab_pin.sym} 0 -110 2 0 {name=l_body0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -80 3 0 {name=l_source0 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -230 1 0 {name=l_top1 sig_type=std_logic lab=top}
@@ -54,8 +54,8 @@ C {lab_pin.sym} 200 -110 2 0 {name=l_body1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 -80 3 0 {name=l_source1 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 400 -230 1 0 {name=l_top2 sig_type=std_logic lab=top}
@@ -73,8 +73,8 @@ C {lab_pin.sym} 400 -110 2 0 {name=l_body2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 -80 3 0 {name=l_source2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C3
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 600 -230 1 0 {name=l_top3 sig_type=std_logic lab=top}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 600 -110 2 0 {name=l_body3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 -80 3 0 {name=l_source3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=C4
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -230 1 0 {name=l_top4 sig_type=std_logic lab=top}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 800 -110 2 0 {name=l_body4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 -80 3 0 {name=l_source4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=C5
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 -230 1 0 {name=l_top5 sig_type=std_logic lab=top}
@@ -130,8 +130,8 @@ C {lab_pin.sym} 1000 -110 2 0 {name=l_body5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 -80 3 0 {name=l_source5 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=C6
 model=cap_cmim
-w=11.2e-6
-l=11.2e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 -230 1 0 {name=l_top6 sig_type=std_logic lab=top}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1200 -80 3 0 {name=l_source6 sig_type=std_logic lab=vss}
 T {bit b0 (1 unit)} -40 -300 0 0 0.3 0.3 {}
 T {bit b1 (2 units)} 160 -300 0 0 0.3 0.3 {}
 T {bit b2 (4 units)} 560 -300 0 0 0.3 0.3 {}
-T {Unit cap 11.2 x 11.2 um is 190 fF at tt, 0.095 of C2
+T {Unit cap 10.9 x 10.9 um is 180 fF at tt, 0.09 of C2
 (1.5 fF/um2 plus 40 aF/um edge).} -420 -160 0 0 0.2 0.2 {}
 T {Switch w=2u ng=2 l=0.13u per unit keeps
 Ron*C*2pi*40MHz near 0.02 at slow and the

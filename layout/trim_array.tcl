@@ -22,7 +22,7 @@ units microns
 # The switch's shared middle diffusion goes to the bottom plate and its two
 # outer ones to vss, so each plate sees a single drain junction.
 
-set unit_side     11.2    ;# cap_cmim, 190 fF at tt
+set unit_side     10.9    ;# cap_cmim, 180 fF at tt
 set switch_finger 1.0     ;# sg13_lv_nmos, two 1 um fingers make w = 2 um
 set switch_length 0.13    ;# minimum length for the lowest on-resistance
 set switch_count  2       ;# fingers
@@ -53,11 +53,11 @@ set rail_top      4.8
 set switch_y      6.8                      ;# switch centre
 set stack_y       8.6                      ;# via stack from Metal2 to Metal5
 set stack_half    0.4
-set plate_half    6.2                      ;# Metal5 bottom plate, 0.6 um around the MIM
+set plate_half    [expr {$unit_side / 2 + 0.6}]   ;# Metal5 bottom plate, 0.6 um around the MIM
 set plate_y       [expr {$stack_y + $stack_half + 0.6 + $plate_half}]
-set top_half      5.4                      ;# TopMetal1 over the MIM contact
+set top_half      [expr {$unit_side / 2 - 0.2}]   ;# TopMetal1 over the MIM contact
 set link_half     1.0                      ;# TopMetal1 links between top plates
-set link_reach    2.5                      ;# end links stop 1.7 um short of the dummy plates
+set link_reach    2.5                      ;# end links stop 2 um short of the dummy plates
 set exit_bottom   [expr {$plate_y + $plate_half + 1.0}]
 set exit_top      [expr {$exit_bottom + 2.0}]
 

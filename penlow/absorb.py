@@ -37,11 +37,12 @@ CMIM_AREA = 1.5e-3          # F/m2
 CMIM_EDGE = 40e-12          # F/m
 NOMINAL = {"n1": 4e-12, "out": 2e-12}
 LOAD = 1e-12                # ADC sampling capacitor on out
-FIXED_SHARE = 0.74          # a, from the landing table
-UNIT_SHARE = 0.095          # r, one trim unit of the out node
-# A drawn trim_array at code 000 holds 43.7 fF at tt (layout/trim_array_cap.sp on its extraction), of
-# which 13.1 fF is top-plate wiring that the core's extraction counts as wire. The rest sits behind
-# the units, on the bottom plates and the switches' drains.
+FIXED_SHARE = 0.73          # a, from the landing table
+UNIT_SHARE = 0.09           # r, one trim unit of the out node
+# A drawn trim_array at code 000 held 43.7 fF at tt with 11.2 um units (layout/trim_array_cap.sp on
+# its extraction), of which 13.1 fF is top-plate wiring that the core's extraction counts as wire. The
+# rest sits behind the units, on the bottom plates and the switches' drains; the 10.9 um units take
+# about 1 fF of it off, which is left in.
 ARRAY_BASE = 30.6e-15
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}

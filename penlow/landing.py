@@ -17,13 +17,16 @@ import argparse
 import math
 import sys
 
-from . import search
+from . import absorb, search
 
 NOMINAL_HZ = 10e6
-# Untrimmed spread: f0 at the mid code from the trim bench at slow and fast (9.32 and 14.60 MHz with
-# a = 0.68, r = 0.085, that is 0.872 and 1.365 of the ideal design), widened by 3% each way.
-SPREAD = (-0.155, 0.406)
-Q_ERRORS = (-0.02, 0.0, 0.02)
+# Untrimmed spread: f0 at the mid code from the trim bench on the extracted core at slow and fast
+# (8.23 and 12.86 MHz with a = 0.74, r = 0.095, that is 0.844 and 1.318 of the ideal design's
+# 9.756 MHz), widened by 3% each way for mismatch.
+SPREAD = (-0.186, 0.348)
+# Q errors: the least and greatest over every candidate code in the same runs (q_err_min_pct and
+# q_err_max_pct, -2.35% at slow to +3.90% at fast), rounded outward.
+Q_ERRORS = (-0.025, 0.0, 0.04)
 STEP = 0.005
 
 
@@ -65,14 +68,17 @@ def scales(spread=SPREAD, step=STEP):
 
 
 def worst(fixed, unit, spread=SPREAD, q_errors=Q_ERRORS):
-    """Worst landing error over the spread and Q errors, and where it falls."""
+    """Worst landing error over the spread and Q errors, where it falls, and the least margin of the
+    binding rows over the same landings."""
     found = (0.0, None, None)
+    least = 1.0
     for scale in scales(spread):
         for q_error in q_errors:
             chosen = land(scale, fixed, unit, q_error)
+            least = min(least, chosen.margin)
             if chosen.error > found[0]:
                 found = (chosen.error, scale, q_error)
-    return found
+    return (*found, least)
 
 
 def ranges(fixed, unit):
@@ -82,30 +88,31 @@ def ranges(fixed, unit):
 
 
 def table(fixed, unit, spread, out):
-    out.write("| untrimmed f0 | Q error | code | f0 (MHz) | error | peaking (dB) |\n")
-    out.write("|---:|---:|---:|---:|---:|---:|\n")
+    out.write("| untrimmed f0 | Q error | code | f0 (MHz) | error | peaking (dB) | at 40 MHz (dB) | margin |\n")
+    out.write("|---:|---:|---:|---:|---:|---:|---:|---:|\n")
     for scale in scales(spread, 0.02):
         for q_error in Q_ERRORS:
             chosen = land(scale, fixed, unit, q_error)
-            out.write(f"| {100 * (scale - 1):+.0f}% | {100 * q_error:+.0f}% | {chosen.code[0]}{chosen.code[1]} "
-                      f"| {chosen.f0 / 1e6:.2f} | {100 * chosen.error:.2f}% | {chosen.peak_db:.2f} |\n")
+            out.write(f"| {100 * (scale - 1):+.0f}% | {100 * q_error:+.1f}% | {chosen.code[0]}{chosen.code[1]} "
+                      f"| {chosen.f0 / 1e6:.2f} | {100 * chosen.error:.2f}% | {chosen.peak_db:.2f} "
+                      f"| {chosen.atten_db:.1f} | {chosen.margin:.2f} |\n")
 
 
 def choice(spread, out):
-    out.write("| a | r | range up | range down | worst landing | at f0, Q error |\n")
-    out.write("|---:|---:|---:|---:|---:|---:|\n")
-    for fixed in (0.66, 0.68, 0.70, 0.72, 0.74, 0.76, 0.78):
-        for unit in (0.085, 0.09, 0.095, 0.10, 0.105):
+    out.write("| a | r | range up | range down | worst landing | at f0, Q error | least margin |\n")
+    out.write("|---:|---:|---:|---:|---:|---:|---:|\n")
+    for fixed in (0.70, 0.71, 0.72, 0.73, 0.74, 0.75, 0.76):
+        for unit in (0.085, 0.09, 0.095, 0.10):
             up, down = ranges(fixed, unit)
-            error, scale, q_error = worst(fixed, unit, spread)
+            error, scale, q_error, least = worst(fixed, unit, spread)
             out.write(f"| {fixed:.2f} | {unit:.3f} | {100 * up:.1f}% | {100 * down:.1f}% | {100 * error:.2f}% "
-                      f"| {100 * (scale - 1):+.1f}%, {100 * q_error:+.0f}% |\n")
+                      f"| {100 * (scale - 1):+.1f}%, {100 * q_error:+.1f}% | {least:.3f} |\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m penlow.landing", description="Trim landing tables.")
-    parser.add_argument("--fixed", type=float, default=0.74, help="a, the fixed share of each node")
-    parser.add_argument("--unit", type=float, default=0.095, help="r, one trim unit's share")
+    parser.add_argument("--fixed", type=float, default=absorb.FIXED_SHARE, help="a, the fixed share of each node")
+    parser.add_argument("--unit", type=float, default=absorb.UNIT_SHARE, help="r, one trim unit's share")
     parser.add_argument("--low", type=float, default=SPREAD[0], help="lowest untrimmed f0, as a fraction")
     parser.add_argument("--high", type=float, default=SPREAD[1], help="highest untrimmed f0, as a fraction")
     parser.add_argument("--worst", action="store_true", help="print only the worst landing, as a figure")
@@ -113,18 +120,22 @@ def main(argv=None):
     spread = (args.low, args.high)
     out = sys.stdout
     if args.worst:
-        error, scale, q_error = worst(args.fixed, args.unit, spread)
+        error, scale, q_error, least = worst(args.fixed, args.unit, spread)
         out.write(f"worst_landing_pct = {100 * error:.4g}\n")
         out.write(f"worst_scale_pct = {100 * (scale - 1):.4g}\n")
+        out.write(f"least_margin = {least:.4g}\n")
         return 0
     out.write("<!-- Generated by python3 -m penlow.landing; do not edit by hand. -->\n\n")
-    out.write(f"Landing over an untrimmed spread of {100 * spread[0]:+.0f}% to {100 * spread[1]:+.0f}% "
-              "with Q errors of -2%, 0 and +2%, from the ideal biquad and the search's own choice rule.\n\n")
-    out.write("Fractions a and r against the worst landing:\n\n")
+    errors = ", ".join(f"{100 * q_error:+.1f}%" for q_error in Q_ERRORS)
+    out.write(f"Landing over an untrimmed spread of {100 * spread[0]:+.1f}% to {100 * spread[1]:+.1f}% "
+              f"with Q errors of {errors}, from the ideal biquad and the search's own choice rule. "
+              "The margin is the least of the binding rows' margins (f0, peaking, attenuation at 40 MHz), "
+              "each as a share of its window.\n\n")
+    out.write("Fractions a and r against the worst landing and the least margin:\n\n")
     choice(spread, out)
-    error, scale, q_error = worst(args.fixed, args.unit, spread)
+    error, scale, q_error, least = worst(args.fixed, args.unit, spread)
     out.write(f"\nLandings at a = {args.fixed}, r = {args.unit} (worst {100 * error:.2f}% at "
-              f"{100 * (scale - 1):+.1f}%, Q error {100 * q_error:+.0f}%):\n\n")
+              f"{100 * (scale - 1):+.1f}%, Q error {100 * q_error:+.1f}%, least margin {least:.3f}):\n\n")
     table(args.fixed, args.unit, spread, out)
     return 0
 

@@ -116,13 +116,13 @@ def test_parasitics_over_target_fail():
 
 
 def test_command_prints_the_results(capsys):
-    # Design shares a = 0.74, r = 0.095: out holds 1480 fF at code 000, less 1172.6 fF of load and
+    # Design shares a = 0.73, r = 0.09: out holds 1460 fF at code 000, less 1172.6 fF of load and
     # parasitics (2 x 30 + 2 x 20 + 42 + 30.6 + 1000)
     assert absorb.main([str(CORE), str(FIGURES), "--cells", str(OTA)]) == 0
     printed = capsys.readouterr().out
-    assert "c2_fixed_ff  = 307.40" in printed
-    assert "unit_ff      = 190.00" in printed
-    assert "gd_us        = 178.42" in printed
+    assert "c2_fixed_ff  = 287.40" in printed
+    assert "unit_ff      = 180.00" in printed
+    assert "gd_us        = 178.48" in printed
 
 
 def test_resistor_size_from_the_cell():
