@@ -89,7 +89,7 @@ def core_is_flat(environment):
 
 
 def inner(environment, instance, net):
-    """Probe name of a net inside one of the core's OTAs, on the schematic or the extracted core."""
-    if core_is_flat(environment):
-        return f"v(xdut.xcore.{instance}_{net})"
-    return f"v(xdut.xcore.{instance}.{net})"
+    """Probe name of a net inside one of the core's OTAs, on the schematic or the extracted core.
+    The damping OTA is the cell ota_gd, which holds the OTA one level down as xota."""
+    path = [instance, "xota", net] if instance == "xgd" else [instance, net]
+    return "v(xdut.xcore." + ("_" if core_is_flat(environment) else ".").join(path) + ")"

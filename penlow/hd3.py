@@ -15,7 +15,8 @@ INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
 
 def tail_nets(netlist):
     """Drain nets of the OTA's two tail sources: NMOS devices with their gate on vbn and their drain
-    on an end of the degeneration resistor."""
+    on an end of the degeneration resistor. The schematic's netlist is read, because a drawn OTA
+    splits each device into fingers."""
     try:
         lines = [line.split() for line in absorb.subcircuit(netlist, "ota")]
     except absorb.AbsorbError as error:
@@ -34,7 +35,8 @@ def main():
     period = 1 / TONE_HZ
     start = SETTLE_PERIODS * period
     stop = start + PERIODS * period
-    tails = [fixture.inner(environment, instance, net) for instance in INSTANCES for net in tail_nets(environment["SIGNOFF_NETLIST"])]
+    nets = tail_nets(fixture.ROOT / "build" / "netlist" / "ota.spice")
+    tails = [fixture.inner(environment, instance, net) for instance in INSTANCES for net in nets]
     control = [".control", "set num_threads=1", "save v(out) " + " ".join(tails),
                f"tran 0.5n {stop:g} 0 0.5n", "wrdata tone.txt v(out)", "wrdata tails.txt " + " ".join(tails), ".endc"]
     signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"
