@@ -12,7 +12,9 @@ Penlow design review
 The plan was broken by working concrete cases through it before any circuit existed. Each
 finding below names the failing case, its severity, the fix taken into the design, and the row,
 test or run that covers it now. R1 to R9 come from the first review of the plan. S1 comes from a
-second review, and was checked here with the landing model before the fix went in.
+second review, and was checked here with the landing model before the fix went in. R10 to R15 come
+from the review of the first cut, which worked on its logged operating points and AC ladders and ran
+two of the specification's crossings.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +96,58 @@ second review, and was checked here with the landing model before the fix went i
        and peaking up to 0.4 dB. The worst landing falls to 4.3% in the same model. With the
        design's a = 0.74 and r = 0.095 over the measured spread it is 4.6%.
      - tests/test_search.py, tests/test_landing.py, the project row trim_landing (landing
-       model, at most 5%), f0 and f0_mismatch rows
+       model, at most 5%), f0 and f0_mismatch rows. The second tier was later replaced by the
+       margin rule of R15.
+   * - R10
+     - At ff, 1.14 V, 85 C the output cascode MP3C kept about 0.06 V of VSD, because vcp from MPB
+       (0.5/4 um) left MP1 to MP4 0.26 to 0.30 V. HD3 was -33.6 dBc there.
+     - blocks hd3
+     - MPB and MPB2 1.1/4 um, cascodes 24/0.25 um in six fingers, load resistors 8 um, pair
+       10 um. MP1 to MP4 keep 0.19 to 0.24 V and HD3 is -43.3 dBc there on the schematic.
+     - project row hd3_ends (hd3 at both supply ends and both temperature ends, every corner)
+   * - R11
+     - No DC operating point at ss, 1.32 V, 0 C. Only the transient fallback converged.
+     - blocks every trimmed row there
+     - The start-up pull-up MS1 is 0.15/4 um (1.1 to 2.3 uA), so gmin stepping carries the bias
+       to its live state. The benches still refuse a transient-only point. The startup bench's
+       floor for a dead bias rose to 5 uA, so the planted start-up fault stays caught.
+     - project rows trim_ends_f0 and trim_ends_peaking (trim at both supply ends and both
+       temperature ends, every corner), the planted fault bias_startup_open
+   * - R12
+     - The OTA's excess delay was not absorbed, so Q ran 4 to 5% high and slow landed with
+       0.31 dB of peaking.
+     - likely blocks f0 between corners
+     - penlow/absorb.py solves gd for Q = 0.7071 with the delay to first order, taking tau from
+       the drawn OTA. The trim bench prints the Q error of every candidate code, and the landing
+       model takes its Q errors (-2.5% to +4%) and spread from those runs. a and r became 0.73
+       and 0.09.
+     - tests/test_absorb.py (the delay term's factor of 2), trim.q_err_mid_pct, the project rows
+       trim_landing and trim_margin, f0 and f0_mismatch rows
+   * - R13
+     - At slow the bleeds took 53% of the pair current, so the OTA's knee lay 23 mV above the
+       100 mV tone.
+     - costs margin on hd3
+     - Bleeds of 6.4 um with 40 um resistors take 41 to 46% of the pair current. Noise rose to
+       222 to 240 uVrms (doc/failures.md, 1.16).
+     - project row hd3_mismatch_slow (20 mismatch samples at slow)
+   * - R14
+     - No bench drove the input with 1 ns edges, so a step past the knee and any slewing were
+       never seen.
+     - breaks the check's rule on real edges
+     - The step bench (python3 -m penlow.step) drives 100 mV and 200 mV steps through the 200 ohm
+       source with 1 ns edges at the chosen code, and prints overshoot, 1% settling time and the
+       least cascode VSD and VDS over the run.
+     - project rows step_overshoot_100m, step_overshoot_200m, step_settle_100m and
+       step_settle_200m at every corner
+   * - R15
+     - The search stopped at its first tier once a code was within 4%, so tt landed at 9.61 MHz
+       with 1.1% of margin while other codes held more.
+     - costs margin on f0
+     - The search takes the code with the most margin on f0, peaking and attenuation at 40 MHz
+       together, each as a share of its window. The stretch row decides only between codes tied
+       on that margin.
+     - tests/test_search.py (margins pulling opposite ways, in both orders), the landing table
+       (doc/landing_table.md), the project row trim_margin
 
 2. Changes since the review
 ===========================
@@ -118,4 +171,11 @@ independent review yet, and each is listed so that the next review can take it u
        the landing table over the measured spread chose the new fractions
        (doc/landing_table.md).
    * - The search's second tier (S1)
-     - As in section 1.
+     - As in section 1, since replaced by the margin rule of R15.
+   * - Fixes of R10 to R15
+     - As in section 1. The repaired OTA, the margin rule and the drawn core have not been
+       reviewed independently.
+   * - The core drawn in Magic, the damping OTA as a cell of its own (ota_gd)
+     - LVS needs every device's size, so the core's values are written out in
+       spice/penlow_core.spice and spice/ota_gd.spice instead of parameters, and the wire loads
+       are gone from the schematic. Every bench of the whole filter runs on the extracted core.

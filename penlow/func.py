@@ -8,10 +8,11 @@ from scipy.integrate import trapezoid
 from . import bench, fixture, measure, ngspice, search
 
 RAMP = 1e-6
-QUIET = (5.5e-6, 6.5e-6)   # idle current window, after the bias has settled
-TONES_ON = 6.5e-6
-WINDOW = 7.5e-6             # two periods of 2 MHz after one period of settling
+QUIET = (2.0e-6, 2.5e-6)   # idle current window, after the bias has settled (1 us from the ramp)
+TONES_ON = 2.5e-6
+WINDOW = 3.0e-6             # two periods of 2 MHz after one period of settling
 PERIOD = 0.5e-6
+STEP = 0.4e-9               # 62 points a period of the 40 MHz tone
 PERIODS = 2
 PEAK_V = 0.05
 STOP = WINDOW + PERIODS * PERIOD
@@ -27,7 +28,7 @@ def main():
     body = "\n".join([
         f"vhigh sig_high cm dc 0 sin(0 {PEAK_V} 40meg {TONES_ON:g})",
         ".control", "set num_threads=1", "save v(out) v(vin) i(vdd)",
-        f"tran 0.25n {STOP:g} 0 0.25n", "wrdata wave.txt v(out) v(vin) i(vdd)", ".endc",
+        f"tran {STEP:g} {STOP:g} 0 {STEP:g}", "wrdata wave.txt v(out) v(vin) i(vdd)", ".endc",
     ])
     deck = fixture.deck(environment, body, code=chosen.code, signal=signal, supply=f"pwl(0 0 {RAMP:g} {vdd})",
                         title="penlow func", signal_return="sig_high")

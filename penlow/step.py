@@ -7,7 +7,7 @@ import numpy as np
 from . import bench, fixture, measure, ngspice, search
 
 EDGE = 1e-9
-HOLD = 1e-6
+HOLD = 0.5e-6               # over three times the 1% settling time of a 9.5 MHz part
 STEPS = [0.1, 0.2]
 INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
 OUTPUTS = {"xg0": "n1", "xg1": "out", "xg2": "n1", "xgd": "out"}
@@ -18,7 +18,7 @@ NMOS_CASCODES = [("nt", "yn1"), ("out", "yo")]
 
 
 def source():
-    """Each step up, then back down, each held 1 us after 0.5 us at rest."""
+    """Each step up, then back down, each held for HOLD after 0.5 us at rest."""
     points, time = [(0, 0)], 0.5e-6
     for size in STEPS:
         points += [(time, 0), (time + EDGE, size), (time + HOLD, size), (time + HOLD + EDGE, 0)]
