@@ -3,7 +3,7 @@
 * startup.sp    Bias start-up, two copies of the whole circuit
 * ----------------------------------------------------------------------------
 * Copy a powers up from a 1 us ramp. Copy b has vdd up from the start and its
-* bias held at zero current by .ic, which is released at t = 0. vsense_a and
+* bias held at zero current by two switches, which open at 20 ns. vsense_a and
 * vsense_b carry each bias cell's own supply current.
 
 .param vdd=1.2
@@ -47,8 +47,14 @@ rt2_1_b   t2_1_b 0 1k
 rt2_2_b   t2_2_b vdd_b 1k
 xload_b   out_b 0 cap_cmim w=25.75u l=25.75u
 
-* Zero-current state: NMOS gates down, PMOS mirror gate at vdd
-.ic v(vbn_b)=0 v(xbias_b.vp)={vdd} v(xbias_b.nr)=0
+* Zero-current state: NMOS gates down, PMOS mirror gate at vdd. Switches hold
+* it in the operating point itself, which .ic did not do everywhere: at ss,
+* 1.32 V, 0 C the held operating point failed and ngspice fell back to the
+* live one.
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vhold     hold 0 pwl(0 1 20n 1 21n 0)
+shold_n   vbn_b 0 hold 0 hold
+shold_p   xbias_b.vp vdd_b hold 0 hold
 
 .control
 set num_threads=1

@@ -11,9 +11,12 @@ from . import bench, measure, ngspice
 DEAD_FLOOR = 5e-6
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    time, ramp, held = ngspice.read_real(f"{folder}/bias.txt", 2)
+def figures(time, ramp, held):
+    """Settling of both starts. The held copy must begin at zero current, or its start was not
+    tested: an operating point that lost its hold would settle at once and read as 0 us."""
+    if abs(held[0]) > DEAD_FLOOR:
+        raise measure.MeasureError(f"the held copy begins at {held[0] * 1e6:.1f} uA, not at zero current: "
+                                   "its hold did not hold")
     times = {
         "ramp": measure.settle_time(time, ramp, floor=DEAD_FLOOR),
         "held": measure.settle_time(time, held, floor=DEAD_FLOOR),
@@ -24,6 +27,11 @@ def main():
         "bias_ua": ramp[-1] * 1e6,
         "settle_us": max(times.values()) * 1e6,
     }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return figures(*ngspice.read_real(f"{folder}/bias.txt", 2))
 
 
 if __name__ == "__main__":

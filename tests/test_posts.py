@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from penlow import absorb, bench, measure, ngspice, tian
+from penlow import absorb, bench, measure, ngspice, settle, tian
 
 FREQUENCY = np.logspace(5, np.log10(2e9), 300)
 
@@ -91,3 +91,31 @@ def test_stab_refuses_a_core_without_c2(tmp_path):
     core.write_text(".subckt penlow_core n1 out vss\nxc1 n1 vss cap_cmim w=12u l=12u\n.ends\n")
     with pytest.raises(absorb.AbsorbError):
         tian.core_values(core)
+
+
+def start(time, final, delay):
+    """A bias current that rises from zero to final after delay, with a 50 ns time constant."""
+    return np.where(time < delay, 0.0, final * (1 - np.exp(-(time - delay) / 50e-9)))
+
+
+def test_settling_of_both_starts():
+    time = np.linspace(0, 2e-6, 2001)
+    found = settle.figures(time, start(time, 26e-6, 0.5e-6), start(time, 26e-6, 0.0))
+    # 2% band: 50 ns * ln(50) = 195.6 ns after each start
+    assert found["settle_held_us"] == pytest.approx(0.1956, abs=0.002)
+    assert found["settle_ramp_us"] == pytest.approx(0.6956, abs=0.002)
+    assert found["settle_us"] == found["settle_ramp_us"]
+
+
+def test_held_copy_that_begins_live_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    live = np.full_like(time, 26e-6)
+    with pytest.raises(measure.MeasureError, match="hold did not hold"):
+        settle.figures(time, start(time, 26e-6, 0.5e-6), live)
+
+
+def test_dead_held_copy_gets_the_run_length():
+    time = np.linspace(0, 2e-6, 2001)
+    dead = np.full_like(time, 1.5e-6)
+    found = settle.figures(time, start(time, 26e-6, 0.5e-6), dead)
+    assert found["settle_us"] == pytest.approx(2.0)
