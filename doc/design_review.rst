@@ -179,3 +179,19 @@ independent review yet, and each is listed so that the next review can take it u
      - LVS needs every device's size, so the core's values are written out in
        spice/penlow_core.spice and spice/ota_gd.spice instead of parameters, and the wire loads
        are gone from the schematic. Every bench of the whole filter runs on the extracted core.
+   * - The startup bench holds its second copy at zero current by two switches that open at
+       20 ns, not by .ic
+     - At ss, 1.32 V, 0 C the .ic operating point failed and ngspice fell back to the live one,
+       so the held start read 0 us without having been tested (doc/failures.md, 4.12). The
+       settling time is counted from t = 0, so the 20 ns of hold are included. R2's case is
+       unchanged: the planted fault bias_startup_open is still judged by the startup row.
+   * - Rows of the whole circuit at the supply and temperature ends (func_ends_gain,
+       func_ends_rejection, func_ends_supply_current)
+     - The crossings (doc/crossings.md) put the 40 MHz rejection at 22.5 dB at ff, 1.14 V, 0 C
+       against 22.6 dB at the fast corner, and the supply current at typical process at
+       0.57 mA at 85 C and 1.32 V.
+   * - The trim array has its layout key in signoff/penlow.toml, and make check runs
+       python3 -m penlow.extracted after the sign-off
+     - The sign-off's table marks every whole-filter row "on the schematic" while the bias has
+       no layout (doc/failures.md, 4.13). The check reads each run's cells file; in the CI run
+       of 2026-12-24 every run of trim, hd3, func, step, startup and stab had the extracted core.

@@ -27,46 +27,140 @@ than +/-25%.
 
 ## 1. Results
 
+### 1.1 Specification rows
+
 The table below gives every row of the specification as the sign-off measured it on the
-schematic (xschem leaf cells, SPICE core with estimated wire loads), from the run
-`signoff run signoff/penlow.toml` of 2026-12-23. Trimmed rows are taken at the code that each
-run's own search chose (T1 word in the tens, T2 in the units: 43 at tt, 13 at slow, 67 at fast).
-The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and MIM +10%) and fast (ff,
-1.32 V, 85 C, rppd and MIM -10%). No figure comes from an extracted layout or from the model yet.
+extracted core: the core drawn by layout/penlow_core.tcl, extracted by Magic through the
+sign-off (capacitance, flat), with the bias as a schematic leaf. The figures come from the run
+`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone, 2026-12-24, except the
+phase margin, which comes from `signoff sim signoff/penlow.toml stab` of the same day after the
+trim array got its layout key. Beside each extracted figure stands the schematic's, from
+`signoff sim signoff/penlow.toml BENCH --schematic --samples 0` of the same day: the same core
+netlist with no wiring at all and the OTA schematic (its tau is 728 ps against the drawn 842 ps),
+so it is not the design point; the MIMs were absorbed for the drawn core. Trimmed rows are taken
+at the code that each run's own search chose (T1 word in the tens, T2 in the units): extracted
+36 at tt, 14 at slow, 64 at fast; schematic 44, 22, 64. The corners are tt (1.2 V, 27 C), slow
+(ss, 1.14 V, 0 C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM at bcs).
 
-| row | limit | tt | slow | fast | source |
+The sign-off's own table marks these rows "on the schematic", because it does so whenever one
+cell of a bench (here the bias) has no layout; `python3 -m penlow.extracted`, which make check
+runs, reads each run's cells file and shows the extracted core in every run (signoff/pending,
+extracted-table).
+
+| row | limit | tt | slow | fast | schematic tt / slow / fast |
 |---|---|---:|---:|---:|---|
-| f0 after trim (MHz) | 9.5 to 10.5 | 9.61 | 10.30 | 10.12 | schematic |
-| f0, 20 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.60 to 10.40 | | | schematic |
-| peaking (dB) | <= 0.5 | 0.00 | 0.31 | 0.08 | schematic |
-| peaking, 20 mismatch samples (dB) | <= 0.5 | <= 0.19 | | | schematic |
-| DC gain (dB) | -0.5 to 0.5 | -0.04 | -0.04 | -0.05 | schematic |
-| DC gain, 20 mismatch samples (dB) | -0.5 to 0.5 | -0.21 to 0.18 | | | schematic |
-| attenuation at 40 MHz (dB) | >= 20 | 24.7 | 25.8 | 25.1 | schematic |
-| HD3, 100 mV peak at 2 MHz (dBc) | <= -34 | -46.2 | -42.0 | -45.7 | schematic |
-| output noise, 1 kHz to 20 MHz (uVrms, from .noise) | <= 300 | 198 | 196 | 210 | schematic |
-| supply current (mA) | <= 0.8 at tt | 0.419 | | | schematic |
-| 2 MHz tone gain from a supply ramp (dB) | -0.5 to 0.5 | -0.11 | -0.01 | -0.06 | schematic |
-| 40 MHz tone rejection (dB) | >= 20 | 24.8 | 26.0 | 25.3 | schematic |
-| trim range up, code 000 against 011 (%) | >= 25 | 42.4 | 42.1 | 42.9 | schematic |
-| trim range down, code 111 against 011 (%) | >= 25 | 28.4 | 28.2 | 28.6 | schematic |
-| bias settling, ramp and zero-current starts, 0 C and 85 C (us) | <= 5 | 0.97 | 0.99 | 0.96 | schematic |
-| damping OTA phase margin (deg) | >= 60 | 84.7 | 85.3 | 83.8 | schematic |
+| f0 after trim (MHz) | 9.5 to 10.5 | 10.37 | 10.23 | 10.16 | 9.81 / 9.59 / 10.32 |
+| f0, 20 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.64 to 10.36 | | | |
+| peaking (dB) | <= 0.5 | 0.21 | 0.32 | 0.00 | 0.00 / 0.00 / 0.00 |
+| peaking, 20 mismatch samples (dB) | <= 0.5 | <= 0.23 | | | |
+| DC gain (dB) | -0.5 to 0.5 | -0.04 | -0.03 | -0.05 | -0.04 / -0.03 / -0.05 |
+| DC gain, 20 mismatch samples (dB) | -0.5 to 0.5 | -0.21 to 0.12 | | | |
+| attenuation at 40 MHz (dB) | >= 20 | 25.5 | 26.2 | 22.5 | 24.2 / 24.6 / 21.8 |
+| HD3, 100 mV peak at 2 MHz (dBc) | <= -34 | -48.5 | -44.8 | -50.2 | -49.0 / -45.6 / -50.6 |
+| output noise, 1 kHz to 20 MHz (uVrms, from .noise) | <= 300 | 222 | 219 | 240 | 222 / 219 / 240 |
+| supply current (mA) | <= 0.8 at tt | 0.438 | | | 0.438 |
+| 2 MHz tone gain from a supply ramp (dB) | -0.5 to 0.5 | -0.01 | 0.01 | -0.15 | -0.11 / -0.12 / -0.16 |
+| 40 MHz tone rejection (dB) | >= 20 | 25.7 | 26.4 | 22.6 | 24.2 / 24.7 / 21.8 |
+| trim range up, code 000 against 011 (%) | >= 25 | 41.2 | 41.2 | 41.3 | 43.3 / 42.9 / 43.7 |
+| trim range down, code 111 against 011 (%) | >= 25 | 27.9 | 27.9 | 27.9 | 28.6 / 28.5 / 28.7 |
+| bias settling, ramp and zero-current starts, 0 C and 85 C (us) | <= 5 | 0.98 | 0.98 | 0.97 | 0.97 / 0.98 / 0.97 |
+| damping OTA phase margin (deg) | >= 60 | 84.1 | 84.5 | 83.4 | 84.2 / 84.8 / 83.4 |
 | model f0 against transistors (%) | <= 3 | not built | | | |
-| peaking, stretch (dB) | <= 0.2 | 0.00 | 0.31 | 0.08 | schematic |
-| f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 10.54 | 8.45 | 13.22 | schematic |
-
-The project adds rows of its own, which gate CI like the specification's.
-
-| row | limit | tt | slow | fast | source |
-|---|---|---:|---:|---:|---|
-| OTA output conductance, ota_char (uS) | <= 1.5 | 0.41 | 0.34 | 0.55 | schematic |
-| OTA output capacitance, ota_char (fF) | <= 40 | 11.1 | 11.5 | 11.0 | schematic |
-| worst trim landing over the untrimmed spread (%) | <= 5 | 4.56 | | | landing model |
+| peaking, stretch (dB) | <= 0.2 | 0.21 | 0.32 | 0.00 | 0.00 / 0.00 / 0.00 |
+| f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 10.54 | 8.45 | 13.21 | 10.80 / 8.63 / 13.59 |
 
 The stretch rows gate nothing. The untrimmed row cannot hold at slow and fast, because rppd and
-cap_cmim each move 10% there. Slow lands with 0.31 dB of peaking because no code with 0.2 dB or
-less comes within 4% of 10 MHz (section 3.2).
+cap_cmim each move 10% there. The search weighs f0, peaking and attenuation together (section
+3.2), so tt and slow land with 0.21 and 0.32 dB of peaking where a flatter code sits further from
+10 MHz or nearer 20 dB at 40 MHz.
+
+### 1.2 Project rows
+
+The project adds rows of its own, which gate CI like the specification's. Those at the supply and
+temperature ends run every corner at 1.14 and 1.32 V and at 0 and 85 C (twelve points); the
+figure given is the worst of them, with its point. All are extracted, from the same CI run.
+
+| row | limit | worst | where |
+|---|---|---:|---|
+| OTA output conductance, ota_char on the drawn OTA (uS) | <= 1.5 | 0.57 | fast |
+| OTA output capacitance, ota_char on the drawn OTA (fF) | <= 40 | 33.6 | slow |
+| worst trim landing over the untrimmed spread (%), landing model | <= 5 | 4.30 | |
+| least margin of f0, peaking and attenuation over the landings, landing model | >= 0 | 0.141 | |
+| HD3 at the ends (dBc) | <= -34 | -43.0 | fast, 85 C, 1.14 V |
+| HD3, 20 mismatch samples at slow (dBc) | <= -34 | -41.8 | slow, sample 6 |
+| f0 after trim at the ends (MHz) | 9.5 to 10.5 | 9.63 to 10.41 | tt 85 C 1.32 V; slow 85 C 1.32 V |
+| peaking at the ends (dB) | <= 0.5 | 0.32 | slow, 0 C, 1.14 V |
+| DC gain at the ends (dB) | -0.5 to 0.5 | -0.08 | fast, 85 C, 1.14 V |
+| attenuation at 40 MHz at the ends (dB) | >= 20 | 22.5 | fast, 0 C, 1.14 V |
+| output noise at the ends (uVrms) | <= 300 | 267 | slow, 85 C, 1.14 V |
+| trim range up at the ends (%) | >= 25 | 41.0 | slow, 85 C, 1.14 V |
+| trim range down at the ends (%) | >= 25 | 27.8 | slow, 85 C, 1.14 V |
+| 2 MHz tone gain at the ends (dB) | -0.5 to 0.5 | -0.17 | fast, 85 C, 1.14 V |
+| 40 MHz tone rejection at the ends (dB) | >= 20 | 22.5 | fast, 0 C, 1.14 V |
+| supply current at typical process, at the ends (mA) | <= 0.8 | 0.567 | tt, 85 C, 1.32 V |
+| 100 mV step, overshoot (%) | <= 12 | 9.3 | slow |
+| 100 mV step, 1% settling (ns) | <= 150 | 118 | slow |
+| 200 mV step, overshoot (%) | <= 20 | 11.5 | slow |
+| 200 mV step, 1% settling (ns) | <= 400 | 253 | slow |
+
+The trim range up at the ends was added after that CI run, from the crossings (41.0% there), and
+the final CI run judges it. The step rows take 100 mV and 200 mV steps with 1 ns edges through
+the 200 ohm source. A 200 mV step drives g0 past its knee: at 0 C the cascodes' least VSD over
+the step falls to -7 mV for a moment (step.cas_vsd_min_mv), and the loop recovers within 253 ns.
+
+The drawn core, signoff/penlow_core.toml, ends in SIGNOFF PASS in the same CI run: zero DRC
+errors, an LVS match of ota, ota_gd, trim_array and penlow_core, pex, and core_f0 at 10.37,
+10.23 and 10.16 MHz on the extracted core. Its planted fault is caught.
+
+### 1.3 Crossings
+
+Every block's shortest bench (trim, hd3, func, startup, and step too) was run once outside CI at
+both supply ends and both temperature ends on every corner, and at passives against transistors:
+ss with rppd and MIM at bcs (slow_passives_fast), and ff with them at wcs (fast_passives_slow).
+doc/crossings.md, written by `python3 -m penlow.crossings` on 2026-12-24, holds every figure
+with its command; all are extracted. None fails. The worst of each:
+
+| figure | limit | worst | where |
+|---|---|---:|---|
+| f0 after trim (MHz) | 9.5 to 10.5 | 9.567 | fast_passives_slow, 85 C, 1.14 V |
+| peaking (dB) | <= 0.5 | 0.317 | slow, 0 C, 1.14 V |
+| DC gain (dB) | -0.5 to 0.5 | -0.082 | fast, 85 C, 1.14 V |
+| attenuation at 40 MHz (dB) | >= 20 | 21.36 | slow_passives_fast, 0 C, 1.14 V |
+| output noise (uVrms) | <= 300 | 266.9 | slow, 85 C, 1.14 V |
+| trim range up / down (%) | >= 25 | 41.0 / 27.78 | slow 85 C 1.14 V / fast_passives_slow 85 C 1.14 V |
+| HD3 (dBc) | <= -34 | -43.03 | fast, 85 C, 1.14 V |
+| 2 MHz tone gain (dB) | -0.5 to 0.5 | -0.174 | slow_passives_fast, 0 C, 1.14 V |
+| 40 MHz tone rejection (dB) | >= 20 | 21.40 | slow_passives_fast, 0 C, 1.14 V |
+| supply current (mA), any corner | (0.8 at tt) | 0.683 | fast, 85 C, 1.32 V |
+| bias settling (us) | <= 5 | 0.980 | slow_passives_fast, 0 C, 1.14 V |
+| 200 mV step overshoot / settling | (20%, 400 ns) | 15.7% / 310 ns | fast_passives_slow, 0 C, 1.32 V |
+
+Every crossing on the three corners that came closer to its limit than the corners themselves is
+a project row (section 1.2). Those that came closer only at passives against transistors are
+listed here instead, since the configuration's corners are the locked three:
+
+- f0 after trim, 9.567 MHz at fast_passives_slow, 85 C, 1.14 V: 0.067 MHz inside the limit,
+  against 0.13 MHz at tt. Q runs 3.0% low there at its codes (trim.q_err_min_pct), beyond the
+  landing model's -2.5%.
+- attenuation at 40 MHz, 21.36 dB, and the 40 MHz tone rejection, 21.40 dB, at
+  slow_passives_fast, 0 C, 1.14 V, against 22.5 dB at fast; Q runs up to 4.4% high there.
+- HD3, -44.2 dBc at fast_passives_slow, 85 C, 1.14 V, against -44.8 dBc at slow.
+- 2 MHz tone gain, -0.174 dB at slow_passives_fast, 0 C, 1.14 V, against -0.150 dB at fast.
+- trim range down, 27.78% at fast_passives_slow, 85 C, 1.14 V, against 27.85% at slow.
+- bias settling, 0.980 us at slow_passives_fast, 0 C, 1.14 V, against 0.9796 us at slow.
+- 100 mV step settling, 118.6 ns at slow_passives_fast, 85 C, 1.14 V, and 200 mV step, 15.7% and
+  310 ns at fast_passives_slow, 0 C, 1.32 V, against 118.4 ns, 11.5% and 253 ns at slow.
+
+### 1.4 Layout
+
+The core measures 371.5 um by 203.9 um, 0.0757 mm2 (pex figure penlow_core.area_um2, 75745 um2);
+each OTA cell 90.9 um by 109.4 um (9940 um2) and each trim array 3363 um2. Magic's extraction
+(`signoff extract signoff/penlow_core.toml penlow_core`) gives 2196 fF of wiring capacitance in
+all (penlow_core.wiring_fF), and per node, summing every extracted capacitor on it: n1 122.7 fF,
+out 115.5 fF, vref 78.1 fF, vbn 131.6 fF, vin 18.2 fF. The absorption counts n1 and out into the
+fixed MIMs. doc/layout.png, written by `make layout-picture`, shows the core:
+
+![core layout](doc/layout.png)
 
 ## 2. Ports
 
@@ -88,32 +182,37 @@ fault applies.
 
 ### 3.1 Parasitic absorption
 
-With G1 and G2 the conductance at n1 and out, the biquad is
+With G1 and G2 the conductance at n1 and out, and tau each OTA's excess delay, the biquad's
+denominator is, to first order in tau,
 
-    H(s) = g0 g1 / (C1 C2 s^2 + ((gd + G2) C1 + G1 C2) s + g1 g2 + (gd + G2) G1)
+    C1 (C2 - tau gd) s^2 + ((gd + G2) C1 + G1 (C2 - tau gd) - 2 tau g^2) s + g^2 + (gd + G2) G1
 
 Both node capacitors are grounded cap_cmim. Each fixed MIM is its node's share a of the nominal
-capacitance less the node's parasitics (OTA output and input capacitance, wire load, the arrays'
-residual and, on out, the 1 pF load). The damping OTA's Gm is the target less G2 and G1 C2/C1,
-set by the length of its degeneration resistor. `python3 -m penlow.absorb` computes these from the
-core netlist and the ota_char bench, and `make absorb` runs both at typical. The values in
-spice/penlow_core.spice come from that run: C1 fixed 2845 fF, C2 fixed 355 fF, gd 176.7 uS against
-a measured OTA Gm of 177.9 uS.
+capacitance less the node's parasitics (OTA output and input capacitance, the wiring that Magic
+extracts, the arrays' residual and, on out, the 1 pF load). The damping OTA's Gm is solved so that
+Q = 0.7071 with the delay term, and set by the length of its degeneration resistor
+(*Continuous-Time Active Filter Design*, section 9.11.2, for the absorption; the delay term is the
+project's own). `make absorb` extracts the core, runs ota_char on the OTA schematic and on the
+drawn OTA, and runs `python3 -m penlow.absorb`. The values in spice/penlow_core.spice and
+spice/ota_gd.spice come from that run at tt: n1 wiring 122.7 fF, out 115.5 fF, Gm 177.9 uS,
+Go 0.39 uS, Co 21.4 fF and Ci 20.1 fF from the OTA schematic, tau 842 ps from the drawn OTA; C1
+fixed 2673 fF, C2 fixed 231 fF, gd 183.4 uS (ldeg 18.96 um).
 
 ### 3.2 Trim
 
 Each node is C(k) = Cnom (a + r k). The -3 dB frequency follows C1 alone to first order, so T1 sets
-f0 and T2 holds Q. The search takes, among codes with abs(k1 - k2) <= 2 and peaking <= 0.2 dB,
-the one whose f0 lies nearest 10 MHz. When none of them lands within 4%, it also takes
-abs(k1 - k2) = 3 and peaking up to 0.4 dB, so that the binding f0 row is not given up for the
-stretch peaking row. The fractions a = 0.74 and r = 0.095 (a 190 fF unit) were chosen from the
-landing table in doc/landing_table.md, generated by `make landing` over the untrimmed spread that
-the trim bench measured at slow and fast. The table's model lands every part within 4.6% with a
-2% Q error. a = 0.74 with r = 0.090 lands within 4.2%, but leaves only 1.3% of margin on the
-downward trim range, so r = 0.095 was taken.
+f0 and T2 holds Q. The search takes, among codes with abs(k1 - k2) <= 3, the code with the most
+margin on the three binding rows together (f0 within 5%, peaking within 0.5 dB, attenuation at
+40 MHz above 20 dB, each as a share of its window); the stretch peaking row decides only between
+codes tied on that margin. The fractions a = 0.73 and r = 0.09 (a 180 fF unit on out, two on n1)
+were chosen from the landing table in doc/landing_table.md, generated by `make landing` over the
+untrimmed spread that the trim bench measured on the extracted core at slow and fast, widened by
+3% for mismatch, with the Q errors that the same runs measured over every candidate code (-2.5% to
++4%). Its model lands every part within 4.30% with a least margin of 0.141. The crossings measured
+Q errors of -3.0% to +4.4% (section 1.3); no crossing landed outside 9.5 to 10.5 MHz.
 
 Each trimmed bench searches its own code in the same run. One operating point is solved first,
-and its node voltages seed every code of the AC ladder as .nodeset, so a search of 47 codes takes
+and its node voltages seed every code of the AC ladder as .nodeset, so a search of 44 codes takes
 about 3 s.
 
 ### 3.3 Blocks
@@ -122,11 +221,26 @@ The following table lists the blocks, each in its own file.
 
 | block | file | content |
 |---|---|---|
-| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration, PMOS bleeds carrying 40% of the pair current, degenerated wide-swing cascode mirrors; 102 uA and Gm 177.9 uS at tt |
-| bias | cells/bias.sch | constant-gm beta multiplier with rppd, start-up injector and hold-off sink; 7.5 uA per tail finger at tt |
-| trim_array | cells/trim_array.sch | seven 190 fF cap_cmim units (1, 2, 4), one sg13_lv switch per unit |
-| penlow_core | spice/penlow_core.spice | four OTAs, three arrays, two fixed MIMs, estimated wire loads |
+| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration, PMOS bleeds carrying 41 to 46% of the pair current, degenerated wide-swing cascode mirrors; 133 uA and Gm 177.9 uS at tt (ota_char, schematic) |
+| ota_gd | spice/ota_gd.spice | the damping OTA: the OTA with its absorbed degeneration length |
+| bias | cells/bias.sch | constant-gm beta multiplier with rppd, start-up pull-up and injector |
+| trim_array | cells/trim_array.sch | seven 180 fF cap_cmim units (1, 2, 4), one sg13_lv switch per unit |
+| penlow_core | spice/penlow_core.spice | four OTAs, three arrays, two fixed MIMs; the schematic of the drawn core |
 | penlow | spice/penlow.spice | core and bias |
+
+The layout is drawn by one Magic script per cell, each placing the kit's own device generators:
+
+| cell | script | matching |
+|---|---|---|
+| ota, ota_gd | layout/ota.tcl | pair and tails common-centroid (ABBA), mirrors side by side in mirrored order, each MOS unit in its own guard ring so every finger sees the same edge, resistors in equal segments with dummy resistors at the row ends; sizes read from the OTA netlist, ldeg of ota_gd from spice/ota_gd.spice |
+| trim_array | layout/trim_array.tcl | seven units of one size in a row, the bits spread symmetrically about the middle (b2 b1 b2 b0 b2 b1 b2), a dummy unit on vss at each end so every unit in use has a unit on either side; each switch below its unit |
+| penlow_core | layout/penlow_core.tcl | the four OTAs in one row, g0 and g2 side by side and drawn alike, the three arrays stacked, each fixed MIM one cap_cmim of its absorbed size, ports labelled on metal |
+
+layout/extblock.py adds the rppd EXTBlock layer that Magic leaves off, and layout/snapshot.py
+draws doc/layout.png and doc/ota_layout.png. `python3 -m penlow.rules` checks the kit's LU.b rule
+(a substrate tie within 20 um of every N+ area outside a well) and the spacing beside wide Metal1
+to Metal5 and TopMetal2 lines, on every GDS, with the klayout module; its tests write small GDS
+cases at run time.
 
 The noise of the rppd resistors was checked by hand in .noise at tt: a lone 6.15 kohm rppd gave
 10.09 nV/sqrt(Hz), its 4kTR value. That run is not part of CI.
@@ -136,34 +250,45 @@ cells/bias_sch.py (`make schematics`). The trim array schematic is written by ha
 
 ## 4. Building and checking
 
-The sign-off command `signoff` is a tool the project needs, with ngspice 45, xschem, the IHP
-SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with the packages in requirements.txt (numpy,
-scipy, pytest, matplotlib). Only a run whose last line reads SIGNOFF PASS is signed off. On a
-fresh machine:
+The sign-off command `signoff` is a tool the project needs, with ngspice 45, xschem, Magic,
+netgen, the IHP SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with the packages in
+requirements.txt (numpy, scipy, pytest, matplotlib, klayout). Only a run whose last line reads
+SIGNOFF PASS is signed off. On a fresh machine:
 
-    make          # netlists, every bench at typical, and the results table
-    make check    # pytest, then signoff run on each configuration in signoff/
+    make          # netlists, layout, every bench at typical, and the results table
+    make check    # netlists, layout, pytest, the rules script, then signoff run on each configuration in signoff/
 
-`.ci/run` installs what it uses, runs `make check` and prints signoff/pending, the list of every
-row not met and every part not built yet. The benches are listed below.
+Other targets: `make layout` (the GDS from the scripts), `make layout-picture`, `make absorb`,
+`make landing`, `make crossings` (about 40 minutes on 8 cores, outside CI).
+
+`.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
+row not met and every part not built yet, and its wall time (876 s on 8 cores for the run of
+2026-12-24). The two configurations are signoff/penlow.toml (the whole filter, every row, on the
+extracted core) and signoff/penlow_core.toml (the drawn core: drc, lvs, pex and core_f0). The
+benches are listed below.
 
 | bench | kind | figures |
 |---|---|---|
-| trim | command, python3 -m penlow.trim | code, f0_mhz, peak_db, dc_gain_db, atten_40m_db, noise_uvrms, f0_mid_mhz, range_up_pct, range_down_pct |
+| trim | command, python3 -m penlow.trim | code, f0_mhz, peak_db, dc_gain_db, atten_40m_db, noise_uvrms, f0_mid_mhz, range_up_pct, range_down_pct, q_err_pct and the least, mid-code and greatest Q errors |
 | hd3 | command, python3 -m penlow.hd3 | code, hd3_dbc, tail_vds_min_mv |
 | func | command, python3 -m penlow.func | code, gain_2m_db, rej_40m_db, idd_ma |
-| startup | deck benches/startup.sp | settle_us (later of the ramp and zero-current starts), settle_ramp_us, settle_held_us |
-| stab | deck benches/stab.sp | pm_deg, unity_mhz (Tian probe, code 000 load) |
-| ota_char | deck benches/ota_char.sp | gm_us, gm3, go_us, co_ff, ci_ff, tau_ps |
-| landing | command, python3 -m penlow.landing --worst | worst_landing_pct of the search rule over the spread |
+| step | command, python3 -m penlow.step | code, overshoot and 1% settling of 100 mV and 200 mV steps, cas_vsd_min_mv, cas_vds_min_mv |
+| startup | deck benches/startup.sp, post python3 -m penlow.settle | settle_us (later of the ramp and zero-current starts), settle_ramp_us, settle_held_us, bias_ua |
+| stab | command, python3 -m penlow.tian | pm_deg, unity_mhz (Tian probe, code 000 load) |
+| ota_char | deck benches/ota_char.sp | gm_us, gm3, go_us, co_ff, ci_ff, tau_ps, idd_ua |
+| landing | command, python3 -m penlow.landing --worst | worst_landing_pct and least_margin of the search rule over the spread |
 
-The planted fault tests/faults/bias_startup_open.patch leaves the bias start-up branch
-unconnected. The startup row catches it, because the zero-current start then stays dead and the
-bench reports the run's length.
+Two faults are planted, each a patch that the sign-off applies to a copy.
+tests/faults/bias_startup_open.patch leaves the bias start-up branch unconnected; the startup
+row of signoff/penlow.toml catches it, because the zero-current start then stays dead and the
+bench reports the run's length. tests/faults/array_msb_unit_missing.patch leaves one MSB unit of
+an array out of the core's layout script; the lvs check of signoff/penlow_core.toml catches it.
 
 ## 5. Status
 
-The Verilog-A model and its model_f0 row, the layout of the core and its extraction, the model
-and layout faults and the datasheet are not built yet. signoff/pending lists them, and
-doc/failures.md keeps the failures met on the way. The plan's review and its own cases are in
-doc/design_review.rst.
+Every binding row of both configurations is met on the extracted core at every corner, and every
+project row with it; signoff/penlow_core.toml ends in SIGNOFF PASS. signoff/penlow.toml stays
+open on model_f0 alone, because the Verilog-A model, its bench, its fault and the datasheet are
+not built yet. signoff/pending lists them, with the sign-off table's marking of the whole
+filter's rows (section 1.1). doc/failures.md keeps the failures met on the way, and the plan's
+review, its own cases and the changes since are in doc/design_review.rst.

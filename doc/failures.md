@@ -63,6 +63,7 @@ switched side. Absorption takes it out of the fixed MIMs, so it costs only a 0.9
 | 4.10 | After the delay absorption the margin-based search chose code 31 at tt, with 22.2 dB at 40 MHz | the search weighed f0 and peaking only, and a low-Q code trades attenuation for f0 | attenuation at 40 MHz is a third margin, on the 4.1 dB that a Butterworth part on target holds |
 | 4.11 | The step measure called a ringing output settled | its last sample happened to fall inside the band | settling must leave the last tenth of the window inside the band |
 | 4.12 | The startup crossings read a held start of 0 us at ss, 1.32 V, 0 C, at typical and with passives fast (`python3 -m penlow.crossings --benches startup`, first run) | the .ic that held copy b at zero current lost its operating point there (gmin and source stepping failed), ngspice fell back to the live point, and the copy began at 26 uA, already settled | copy b is held by two switches that open at 20 ns, so the zero-current state is the operating point itself; settle.py now fails a held copy that begins above 5 uA; the held start reads 0.163 us there |
+| 4.13 | The first full run on the extracted core (`.ci/run`, 2026-12-24) marked every whole-filter row "met on the schematic", and named bias and trim_array as simulated from their netlists | the sign-off marks a row so whenever one cell of its bench has no layout; the bias is kept a schematic leaf, and the trim array had no layout key in signoff/penlow.toml | the trim array got its layout key (the stab bench now loads the extracted array: 84.1 deg at tt against 83.9); the bias stays a schematic, so the marking stays, listed in signoff/pending with a 'tool:' reason, and `python3 -m penlow.extracted` reads each run's cells file and fails unless the core it used is the extracted one |
 
 ## 5. Rows missed and their attempts
 
