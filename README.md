@@ -32,9 +32,8 @@ than +/-25%.
 The table below gives every row of the specification as the sign-off measured it on the
 extracted core: the core drawn by layout/penlow_core.tcl, extracted by Magic through the
 sign-off (capacitance, flat), with the bias as a schematic leaf. The figures come from the run
-`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone, 2026-12-24, except the
-phase margin, which comes from `signoff sim signoff/penlow.toml stab` of the same day after the
-trim array got its layout key. Beside each extracted figure stands the schematic's, from
+`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit 6f0b921,
+2026-12-24. Beside each extracted figure stands the schematic's, from
 `signoff sim signoff/penlow.toml BENCH --schematic --samples 0` of the same day: the same core
 netlist with no wiring at all and the OTA schematic (its tau is 728 ps against the drawn 842 ps),
 so it is not the design point; the MIMs were absorbed for the drawn core. Trimmed rows are taken
@@ -103,8 +102,7 @@ figure given is the worst of them, with its point. All are extracted, from the s
 | 200 mV step, overshoot (%) | <= 20 | 11.5 | slow |
 | 200 mV step, 1% settling (ns) | <= 400 | 253 | slow |
 
-The trim range up at the ends was added after that CI run, from the crossings (41.0% there), and
-the final CI run judges it. The step rows take 100 mV and 200 mV steps with 1 ns edges through
+The step rows take 100 mV and 200 mV steps with 1 ns edges through
 the 200 ohm source. A 200 mV step drives g0 past its knee: at 0 C the cascodes' least VSD over
 the step falls to -7 mV for a moment (step.cas_vsd_min_mv), and the loop recovers within 253 ns.
 
@@ -262,7 +260,7 @@ Other targets: `make layout` (the GDS from the scripts), `make layout-picture`, 
 `make landing`, `make crossings` (about 40 minutes on 8 cores, outside CI).
 
 `.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
-row not met and every part not built yet, and its wall time (876 s on 8 cores for the run of
+row not met and every part not built yet, and its wall time (921 s on 8 cores for the run of
 2026-12-24). The two configurations are signoff/penlow.toml (the whole filter, every row, on the
 extracted core) and signoff/penlow_core.toml (the drawn core: drc, lvs, pex and core_f0). The
 benches are listed below.
