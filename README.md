@@ -257,7 +257,7 @@ SIGNOFF PASS is signed off. On a fresh machine:
     make check    # netlists, layout, pytest, the rules script, then signoff run on each configuration in signoff/
 
 Other targets: `make layout` (the GDS from the scripts), `make layout-picture`, `make absorb`,
-`make landing`, `make crossings` (about 40 minutes on 8 cores, outside CI).
+`make landing`, `make crossings` (about half an hour on 8 cores, outside CI).
 
 `.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
 row not met and every part not built yet, and its wall time (921 s on 8 cores for the run of
