@@ -115,7 +115,8 @@ def write(results, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m penlow.crossings", description=__doc__.split("\n")[0])
-    parser.add_argument("--jobs", type=int, default=6, help="runs at once, one ngspice thread each")
+    parser.add_argument("--jobs", type=int, default=2,
+                        help="runs at once; each runs its four supply and temperature points at once")
     parser.add_argument("--benches", nargs="+", default=BENCHES)
     parser.add_argument("--out", default="-", help="Markdown file, or - for standard output")
     parser.add_argument("--report", action="store_true", help="write the table from the last runs' logs, run nothing")
