@@ -9,6 +9,7 @@ from . import absorb, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = ["t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
+OTAS = ["xg0", "xg1", "xg2", "xgd"]   # the core's four OTA instances
 LOAD = "xload out 0 cap_cmim w=25.75u l=25.75u"  # ADC sampling capacitor, 1.0 pF at typical
 
 

@@ -10,7 +10,6 @@ TONE_HZ = 2e6
 PEAK_V = 0.1
 SETTLE_PERIODS = 4
 PERIODS = 4
-INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
 
 
 def tail_nets(netlist):
@@ -36,7 +35,7 @@ def main():
     start = SETTLE_PERIODS * period
     stop = start + PERIODS * period
     nets = tail_nets(fixture.ROOT / "build" / "netlist" / "ota.spice")
-    tails = [fixture.inner(environment, instance, net) for instance in INSTANCES for net in nets]
+    tails = [fixture.inner(environment, instance, net) for instance in fixture.OTAS for net in nets]
     control = [".control", "set num_threads=1", "save v(out) " + " ".join(tails),
                f"tran 0.5n {stop:g} 0 0.5n", "wrdata tone.txt v(out)", "wrdata tails.txt " + " ".join(tails), ".endc"]
     signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"

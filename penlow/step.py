@@ -8,8 +8,8 @@ from . import bench, fixture, measure, ngspice, search
 
 EDGE = 1e-9
 HOLD = 0.5e-6               # over three times the 1% settling time of a 9.5 MHz part
+REST = 0.5e-6
 STEPS = [0.1, 0.2]
-INSTANCES = ["xg0", "xg1", "xg2", "xgd"]
 OUTPUTS = {"xg0": "n1", "xg1": "out", "xg2": "n1", "xgd": "out"}
 
 # Cascodes as (source, drain) inside the OTA, the PMOS ones first
@@ -17,13 +17,20 @@ PMOS_CASCODES = [("xpa", "dp"), ("xpb", "dn"), ("xo", "out"), ("xf", "nt")]
 NMOS_CASCODES = [("nt", "yn1"), ("out", "yo")]
 
 
+def edges():
+    """Start of every edge and its size: each step up, then back down, each held for HOLD, after
+    REST at rest."""
+    return [(REST + 2 * HOLD * index + HOLD * back, -size if back else size)
+            for index, size in enumerate(STEPS) for back in (0, 1)]
+
+
 def source():
-    """Each step up, then back down, each held for HOLD after 0.5 us at rest."""
-    points, time = [(0, 0)], 0.5e-6
-    for size in STEPS:
-        points += [(time, 0), (time + EDGE, size), (time + HOLD, size), (time + HOLD + EDGE, 0)]
-        time += 2 * HOLD
-    return points, time
+    """PWL points of the input from the edges, and the run's length."""
+    points, level = [(0, 0)], 0.0
+    for start, step in edges():
+        points += [(start, level), (start + EDGE, level + step)]
+        level += step
+    return points, REST + 2 * HOLD * len(STEPS)
 
 
 def node(environment, instance, net):
@@ -32,21 +39,12 @@ def node(environment, instance, net):
     return fixture.inner(environment, instance, net)
 
 
-def edges():
-    """Start of every edge and its size."""
-    found, time = [], 0.5e-6
-    for size in STEPS:
-        found += [(time, size), (time + HOLD, -size)]
-        time += 2 * HOLD
-    return found
-
-
 def main():
     environment = ngspice.environment()
     chosen, _, _, guess = search.search(environment)
     points, stop = source()
     pwl = " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
-    probes = sorted({node(environment, instance, net) for instance in INSTANCES for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
+    probes = sorted({node(environment, instance, net) for instance in fixture.OTAS for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
     control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(probes),
                f"tran 0.25n {stop:g} 0 0.25n", "wrdata step.txt v(out)", "wrdata inner.txt " + " ".join(probes), ".endc"]
     deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=f"pwl({pwl})", title="penlow step", guess=guess)
@@ -72,7 +70,7 @@ def main():
 
     def least(pairs):
         return 1e3 * min(float(np.min(voltage[node(environment, instance, high)] - voltage[node(environment, instance, low)]))
-                         for instance in INSTANCES for high, low in pairs)
+                         for instance in fixture.OTAS for high, low in pairs)
 
     figures["cas_vsd_min_mv"] = least(PMOS_CASCODES)
     figures["cas_vds_min_mv"] = least(NMOS_CASCODES)
