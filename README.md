@@ -32,7 +32,7 @@ than +/-25%.
 The table below gives every row of the specification as the sign-off measured it on the
 extracted core: the core drawn by layout/penlow_core.tcl, extracted by Magic through the
 sign-off (capacitance, flat), with the bias as a schematic leaf. The figures come from the run
-`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit 6f0b921,
+`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit 0826353,
 2026-12-24. Beside each extracted figure stands the schematic's, from
 `signoff sim signoff/penlow.toml BENCH --schematic --samples 0` of the same day: the same core
 netlist with no wiring at all and the OTA schematic (its tau is 728 ps against the drawn 842 ps),
@@ -260,7 +260,7 @@ Other targets: `make layout` (the GDS from the scripts), `make layout-picture`, 
 `make landing`, `make crossings` (about half an hour on 8 cores, outside CI).
 
 `.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
-row not met and every part not built yet, and its wall time (921 s on 8 cores for the run of
+row not met and every part not built yet, and its wall time (754 s on 8 cores for the run of
 2026-12-24). The two configurations are signoff/penlow.toml (the whole filter, every row, on the
 extracted core) and signoff/penlow_core.toml (the drawn core: drc, lvs, pex and core_f0). The
 benches are listed below.
