@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota bias trim_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := trim hd3 func step startup stab ota_char landing
+BENCHES  := trim hd3 func step startup stab ota_char model landing
 
-.PHONY: all netlists schematics typical check test rules signoff layout layout-picture landing crossings absorb clean
+.PHONY: all model netlists schematics typical check test rules signoff layout layout-picture landing crossings absorb clean
 
 all: typical
 
@@ -23,6 +23,16 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see $(@D)/$*.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+model: build/model/penlow_ota.osdi
+
+build/model/penlow_ota.osdi: model/penlow_ota.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >$(@D)/penlow_ota.log 2>&1 || { cat $(@D)/penlow_ota.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Layout, drawn by Magic scripts
@@ -67,7 +77,7 @@ layout-picture: build/gds/ota.gds build/gds/penlow_core.gds
 # Typical corner, every bench, results table
 # ----------------------------------------------------------------------------
 
-typical: netlists layout
+typical: netlists model layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/penlow.toml $$bench --corner tt --samples 0 >build/typical.$$bench.log 2>&1 \
 	    || { cat build/typical.$$bench.log; exit 1; }; \
@@ -78,7 +88,7 @@ typical: netlists layout
 # Checks run by CI
 # ----------------------------------------------------------------------------
 
-check: netlists layout test rules signoff
+check: netlists model layout test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -87,7 +97,7 @@ test:
 rules: layout
 	$(KLAYOUT_PY) -m penlow.rules $(LAYOUTS)
 
-signoff: netlists layout
+signoff: netlists model layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -22,10 +22,12 @@ def levels(code, vdd):
     return {pin: vdd * bit for pin, bit in zip(PINS, bits)}
 
 
-def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=(), signal_return="cm"):
+def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=(), signal_return="cm",
+         top="penlow", cells=()):
     """The filter from its pins: 0.7 V source through 200 ohm on vin and vref, trim pins through
     1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first. A second source can
-    sit in series with vsig between signal_return and cm."""
+    sit in series with vsig between signal_return and cm. Another top with the same pins (the
+    model biquad) can be given, with the lines that define it in cells."""
     vdd = float(environment["SIGNOFF_VDD"])
     supply = supply or f"dc {vdd}"
     lines = [
@@ -33,6 +35,7 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
         f'.include "{environment["SIGNOFF_HEADER"]}"',
         f'.include "{environment["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT / "spice" / "penlow.spice"}"',
+        *cells,
         ".options method=gear reltol=1e-4",
         "",
         "* supply and source",
@@ -49,7 +52,7 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
     lines += [
         "",
         "* filter and ADC load",
-        "xdut vin vref out " + " ".join(PINS) + " vdd 0 penlow",
+        f"xdut vin vref out {' '.join(PINS)} vdd 0 {top}",
         LOAD,
         "",
         *guess,

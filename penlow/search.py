@@ -67,7 +67,7 @@ def landing(code, frequency, response):
                    dc_gain - measure.gain_at(frequency, response, ATTEN_HZ))
 
 
-def ladder(environment, codes, guess, name="search"):
+def ladder(environment, codes, guess, name="search", **design):
     """One ngspice run: the AC response of every code. Returns {code: (frequency, response)}."""
     vdd = float(environment["SIGNOFF_VDD"])
     folder = environment["SIGNOFF_DIR"]
@@ -76,7 +76,7 @@ def ladder(environment, codes, guess, name="search"):
         control += fixture.alter_code(code, vdd)
         control += [SWEEP, "let h = v(out)/v(vin)", f"wrdata {name}_{code[0]}{code[1]}.txt h", "destroy all"]
     control.append(".endc")
-    ngspice.run(fixture.deck(environment, "\n".join(control), title=f"penlow {name}", guess=guess), folder, name)
+    ngspice.run(fixture.deck(environment, "\n".join(control), title=f"penlow {name}", guess=guess, **design), folder, name)
     found = {}
     for code in codes:
         found[code] = ngspice.read_complex(f"{folder}/{name}_{code[0]}{code[1]}.txt")
