@@ -82,7 +82,7 @@ typical: netlists model layout
 	  signoff sim signoff/penlow.toml $$bench --corner tt --samples 0 >build/typical.$$bench.log 2>&1 \
 	    || { cat build/typical.$$bench.log; exit 1; }; \
 	done
-	@$(PYTHON) -m penlow.table build/signoff/penlow.sim.*/spec/values.csv
+	@$(PYTHON) -m penlow.table $(BENCHES:%=build/signoff/penlow.sim.%/spec)
 
 # ----------------------------------------------------------------------------
 # Checks run by CI

@@ -1,35 +1,82 @@
 # ----------------------------------------------------------------------------
-# table.py    Results table from the sign-off's values files
+# table.py    Results table from the sign-off's tables
 # ----------------------------------------------------------------------------
 
 import csv
+import re
 import sys
 from pathlib import Path
 
+COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
-def rows(paths):
-    found = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} not found")
-        with path.open() as handle:
-            for row in csv.DictReader(handle):
-                found[(row["row"], row["where"])] = row
+
+class TableError(ValueError):
+    pass
+
+
+def _table(path):
+    lines = [line.strip() for line in path.read_text().split("\n") if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise TableError(f"{path} holds no table")
+    head = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if head != COLUMNS:
+        raise TableError(f"{path}: columns {head}, not {COLUMNS}")
+    found = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(COLUMNS):
+            raise TableError(f"{path}: garbled line {line!r}")
+        found.append(dict(zip(COLUMNS, cells)))
     return found
+
+
+def rows(folder):
+    """Rows of one sign-off spec folder: values.csv gives the names and each corner's figure, table.md
+    the limit and the verdict, row for row in the same order."""
+    folder = Path(folder)
+    for name in ("values.csv", "table.md"):
+        if not (folder / name).is_file():
+            raise TableError(f"{folder / name} not found")
+    values = {}
+    with (folder / "values.csv").open() as handle:
+        for line in csv.DictReader(handle):
+            try:
+                values.setdefault(line["row"], {})[line["where"]] = (float(line["value"]), line["unit"])
+            except (KeyError, TypeError, ValueError):
+                raise TableError(f"{folder / 'values.csv'}: garbled line {line}") from None
+    table = _table(folder / "table.md")
+    if len(table) != len(values):
+        raise TableError(f"{folder}: {len(values)} rows in values.csv against {len(table)} in table.md")
+    found = []
+    for (name, figures), line in zip(values.items(), table):
+        if any(unit != line["Unit"] for _, unit in figures.values()):
+            raise TableError(f"{folder}: row {name} and table line {line['Row']!r} differ in unit")
+        found.append({"name": name, "about": line["Row"], "limit": line["Limit"], "unit": line["Unit"],
+                      "least": line["Least"], "greatest": line["Greatest"], "status": line["Status"], "figures": figures})
+    return found
+
+
+def verdict(status):
+    """The sign-off's verdict without the netlist that it names: 'met', 'missed (stretch)'."""
+    return re.sub(r"\s+on the [^(]+", " ", status).strip()
 
 
 def main(argv):
     if not argv:
-        print("usage: python3 -m penlow.table VALUES.csv ...", file=sys.stderr)
+        print("usage: python3 -m penlow.table SPEC_FOLDER ...", file=sys.stderr)
         return 2
-    found = rows(argv)
+    try:
+        found = [row for folder in argv for row in rows(folder)]
+    except TableError as error:
+        print(error, file=sys.stderr)
+        return 1
     if not found:
         print("no figures found", file=sys.stderr)
         return 1
-    print(f"{'row':<24} {'corner':<8} {'value':>12} {'unit':<5} netlist")
-    for (name, where), row in sorted(found.items()):
-        print(f"{name:<24} {where:<8} {float(row['value']):>12.4g} {row['unit']:<5} {row['netlist']}")
+    print(f"{'row':<26} {'where':<20} {'value':>10} {'unit':<5} {'limit':<28} verdict")
+    for row in sorted(found, key=lambda one: one["name"]):
+        for where, (value, unit) in row["figures"].items():
+            print(f"{row['name']:<26} {where:<20} {value:>10.4g} {unit:<5} {row['limit']:<28} {verdict(row['status'])}")
     return 0
 
 
