@@ -15,22 +15,18 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-CORE = ".subckt penlow_core "
-EXTRACTED = "* penlow_core, extracted by magic"
-
-
-def core_of(path):
-    """'extracted', 'schematic', or None when the run has no core."""
+def core_of(path, cell="penlow_core"):
+    """'extracted', 'schematic', or None when the run has no such cell (by default the core)."""
     previous = ""
     for line in Path(path).read_text().splitlines():
-        if line.lower().startswith(CORE):
-            return "extracted" if previous.strip().lower() == EXTRACTED else "schematic"
+        if line.lower().startswith(f".subckt {cell} "):
+            return "extracted" if previous.strip().lower() == f"* {cell}, extracted by magic" else "schematic"
         if line.strip():
             previous = line
     return None
 
 
-def survey(folder):
+def survey(folder, cell="penlow_core"):
     """{bench: Counter of 'extracted', 'schematic' and 'no core'} over every run of the folder."""
     runs = sorted(Path(folder).glob("spec/*/*/cells.spice"))
     if not runs:
@@ -38,7 +34,7 @@ def survey(folder):
     found = {}
     for path in runs:
         bench = path.parent.parent.name
-        found.setdefault(bench, Counter())[core_of(path) or "no core"] += 1
+        found.setdefault(bench, Counter())[core_of(path, cell) or "no core"] += 1
     return found
 
 

@@ -32,7 +32,8 @@ def _table(path):
 
 def rows(folder):
     """Rows of one sign-off spec folder: values.csv gives the names and each corner's figure, table.md
-    the limit and the verdict, row for row in the same order."""
+    the limit and the verdict, row for row in the same order. A row that was not measured has a
+    line in table.md only, and no name."""
     folder = Path(folder)
     for name in ("values.csv", "table.md"):
         if not (folder / name).is_file():
@@ -45,10 +46,14 @@ def rows(folder):
             except (KeyError, TypeError, ValueError):
                 raise TableError(f"{folder / 'values.csv'}: garbled line {line}") from None
     table = _table(folder / "table.md")
-    if len(table) != len(values):
-        raise TableError(f"{folder}: {len(values)} rows in values.csv against {len(table)} in table.md")
+    measured = [line for line in table if line["Worst"]]
+    if len(measured) != len(values):
+        raise TableError(f"{folder}: {len(values)} rows in values.csv against {len(measured)} measured in table.md")
+    names = iter(values)
     found = []
-    for (name, figures), line in zip(values.items(), table):
+    for line in table:
+        name = next(names) if line["Worst"] else None
+        figures = values[name] if name else {}
         if any(unit != line["Unit"] for _, unit in figures.values()):
             raise TableError(f"{folder}: row {name} and table line {line['Row']!r} differ in unit")
         found.append({"name": name, "about": line["Row"], "limit": line["Limit"], "unit": line["Unit"],
@@ -74,7 +79,9 @@ def main(argv):
         print("no figures found", file=sys.stderr)
         return 1
     print(f"{'row':<26} {'where':<20} {'value':>10} {'unit':<5} {'limit':<28} verdict")
-    for row in sorted(found, key=lambda one: one["name"]):
+    for row in sorted(found, key=lambda one: one["name"] or ""):
+        if not row["figures"]:
+            print(f"{row['about'][:26]:<26} {'':<20} {'':>10} {row['unit']:<5} {row['limit']:<28} {row['status']}")
         for where, (value, unit) in row["figures"].items():
             print(f"{row['name']:<26} {where:<20} {value:>10.4g} {unit:<5} {row['limit']:<28} {verdict(row['status'])}")
     return 0

@@ -71,3 +71,10 @@ def test_garbled_value_fails(tmp_path):
 def test_garbled_table_fails(tmp_path):
     with pytest.raises(table.TableError):
         table.rows(folder(tmp_path, text=TABLE.replace("| Status |", "| Verdict |")))
+
+
+def test_unmeasured_row_has_no_name(tmp_path):
+    text = TABLE + "| model f0 against the transistors | at most 3 |  | % |  |  |  | not measured |\n"
+    found = table.rows(folder(tmp_path, text=text))
+    assert [row["name"] for row in found] == ["f0", "peaking_stretch", None]
+    assert found[2]["figures"] == {} and found[2]["status"] == "not measured"
