@@ -26,8 +26,8 @@ class DatasheetError(ValueError):
 
 def specs(config, origin="project"):
     """Every [[spec]] of a configuration (signoff/NAME.toml, with paths from the root above it) and the
-    files it includes, as {name: spec}. Each spec gets
-    its origin: "specification" from an included limits file, "project" from the configuration."""
+    files it includes, as {name: spec}. Each spec gets its origin: "specification" from an included
+    limits file, "project" from the configuration."""
     config = Path(config)
     if not config.is_file():
         raise DatasheetError(f"{config} not found")
