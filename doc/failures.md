@@ -98,3 +98,9 @@ and r = 0.095 bring it to 4.6%, and the f0 rows now land at 9.61, 10.30 and 10.1
 | 6.7 | The well-tie spines on the OTA's edges would short one cell's vdd to its neighbour's vss | spines on the cell edges | spines 0.5 um in from each edge; an abutted pair passes DRC |
 | 6.8 | The core gave 6 TV1.d and 2 TM1.b errors | the TopMetal1 risers ended flush with their via stacks, and the out riser came within 0.6 um of the east dummy's top plate | TopMetal1 carried 0.5 um past each stack, the risers moved 2.5 um east |
 | 6.9 | After the OTA was re-sized, ota.tcl stopped with "local columns dp and out fall together" | its sizes were a copy of the schematic's, and the new cascodes and pair moved the columns | the script reads its sizes from the schematic's netlist and checks its nets against it |
+
+## 7. Model
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| 7.1 | The first model biquad gave f0 = 10.27 MHz at the mid code against the transistors' 10.54 MHz at tt, 2.6% low (`signoff sim signoff/penlow.toml model --corner tt --samples 0`) | the core's extracted wiring on n1 and out (122.7 and 115.5 fF) already holds the wiring inside the OTAs and arrays, which the drawn OTA's Co and Ci and the extracted arrays hold as well: 88.8 fF on n1 and 80.4 fF on out were counted twice | only the wiring that the core adds between its cells goes into the model (33.9 fF on n1, 35.1 fF on out); 10.52 against 10.54 MHz, 0.20% |
