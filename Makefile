@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := trim hd3 func step startup stab ota_char model landing
 
-.PHONY: all model netlists schematics typical check test rules signoff layout layout-picture landing crossings absorb clean
+.PHONY: all model netlists schematic-pictures typical check test rules signoff layout layout-picture landing crossings absorb clean
 
 all: typical
 
@@ -116,10 +116,13 @@ landing:
 crossings: netlists
 	$(PYTHON) -m penlow.crossings --out doc/crossings.md
 
-# The OTA and bias schematics are typed out from their size tables
-schematics:
-	$(PYTHON) cells/ota_sch.py
-	$(PYTHON) cells/bias_sch.py cells/bias.sch
+# doc/ota_schematic.png and doc/bias_schematic.png are written by cells/snapshot.py,
+# which needs rsvg-convert (Debian librsvg2-bin) and ImageMagick
+schematic-pictures: doc/ota_schematic.png doc/bias_schematic.png
+
+doc/%_schematic.png: cells/%.sch cells/snapshot.py
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) cells/snapshot.py $< $@
 
 # Node wiring from the extracted core, Go, Co and Ci from the OTA schematic and
 # tau from the drawn OTA, all at tt

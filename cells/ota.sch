@@ -1,4 +1,8 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.8RC file_version=1.3
+*------------------------------------------------------------
+* ota.sch    Degenerated split-tail symmetrical OTA
+*------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @ldeg=20.27u @symname ldeg=@ldeg"
@@ -8,20 +12,183 @@ extra="ldeg"
 V {}
 S {}
 E {}
-T {ota.sch    Degenerated split-tail symmetrical OTA} 0 -400 0 0 0.6 0.6 {}
-T {Typed out by cells/ota_sch.py. Edit the sizes there and run it from the repository root.} 0 -350 0 0 0.3 0.3 {}
-T {Gm 178 uS at tt with ldeg 20.27u, out and inputs at 0.7 V} 0 -310 0 0 0.4 0.4 {}
+T {ota.sch    Degenerated split-tail symmetrical OTA} -1740 -330 0 0 0.6 0.6 {}
+T {Gm 178 uS at tt with ldeg 20.27u, out and inputs at 0.7 V} -1740 -240 0 0 0.4 0.4 {}
 T {The bleeds MB1 and MB2 carry 40% of the pair current, so the degenerated load and NMOS mirrors
-run at 16 uA with less noise for the same Gm.} 0 -270 0 0 0.25 0.25 {}
+run at 16 uA with less noise for the same Gm.} -300 -330 0 0 0.3 0.3 {}
 T {The @ldeg=20.27u token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.
-extra=ldeg keeps a hierarchical netlist from writing it twice. Change the default in format and template together.} 0 -200 0 0 0.25 0.25 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 60 0 0 {name=p2 lab=inn}
-C {opin.sym} -300 120 0 0 {name=p3 lab=out}
-C {ipin.sym} -400 180 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -400 240 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 300 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MT1
+extra=ldeg keeps a hierarchical netlist from writing it twice. Change the default in format and template together.} -300 -250 0 0 0.3 0.3 {}
+T {cascode and bleed bias} -1620 -70 0 0 0.4 0.4 {}
+T {tail, 4 unit fingers,
+30 uA} 490 735 0 0 0.2 0.2 {}
+T {as MT1} -490 735 0 1 0.2 0.2 {}
+T {narrow, keeps dp 0.1 V
+above triode at 1.14 V} 470 535 0 1 0.2 0.2 {}
+T {as M1} -470 535 0 0 0.2 0.2 {}
+T {short and wide, keeps dp
+high and its pole fast} 470 245 0 1 0.2 0.2 {}
+T {wide for a low VSD
+at 1.14 V} 470 365 0 1 0.2 0.2 {}
+T {as MP1} -470 245 0 0 0.2 0.2 {}
+T {as MP1C} -470 365 0 0 0.2 0.2 {}
+T {mirror of MP1 to out} 870 245 0 0 0.2 0.2 {}
+T {cascode for Go, wide for
+VSD at 1.14 V and 85 C} 870 365 0 0 0.2 0.2 {}
+T {mirror of MP2 to nt} -870 245 0 1 0.2 0.2 {}
+T {as MP3C} -870 365 0 1 0.2 0.2 {}
+T {wide, stays saturated
+at fast} -870 565 0 1 0.2 0.2 {}
+T {small for a fast nt} -870 685 0 1 0.2 0.2 {}
+T {as MN1C, for Go} 870 565 0 0 0.2 0.2 {}
+T {as MN1} 870 685 0 0 0.2 0.2 {}
+T {bleed, 40% of the
+pair current, 12 uA} 170 245 0 0 0.2 0.2 {}
+T {as MB1} -170 245 0 1 0.2 0.2 {}
+T {bleed reference,
+MB1 over 1.6} -1550 245 0 0 0.2 0.2 {}
+T {one bias unit
+7.5 uA} -1570 685 0 1 0.2 0.2 {}
+T {cascode bias sink,
+about 1.5 uA} -1310 685 0 0 0.2 0.2 {}
+T {sets vcp, VSD of
+MP1 to MP4 0.19
+to 0.24 V} -1330 245 0 1 0.2 0.2 {}
+T {copies the
+bias current} -1070 245 0 0 0.2 0.2 {}
+T {sets vcn, VDS of
+MN1 and MN2
+near 0.2 V} -1070 685 0 0 0.2 0.2 {}
+T {degeneration, l set per instance
+by ldeg, dGm/dldeg about -4.5 uS/um} 15 635 0 0 0.2 0.2 {}
+T {2.1 k, cuts load
+noise and flicker} 465 150 0 1 0.2 0.2 {}
+T {as RP1} -465 150 0 0 0.2 0.2 {}
+T {as RP1} 875 150 0 0 0.2 0.2 {}
+T {as RP1} -875 150 0 1 0.2 0.2 {}
+T {5.2 k mirror
+degeneration} 875 830 0 0 0.2 0.2 {}
+T {as RN2} -875 830 0 1 0.2 0.2 {}
+T {cuts bleed noise} 175 150 0 0 0.2 0.2 {}
+T {as RB1} -175 150 0 1 0.2 0.2 {}
+T {1.6 times RB1, as MB1
+is 1.6 times MBR} -1545 150 0 0 0.2 0.2 {}
+N 480 700 540 700 {}
+N -480 700 -540 700 {}
+N 480 500 420 500 {}
+N -480 500 -420 500 {}
+N 480 210 420 210 {}
+N 480 330 420 330 {}
+N -480 210 -420 210 {}
+N -480 330 -420 330 {}
+N 860 210 920 210 {}
+N 860 330 920 330 {}
+N -860 210 -920 210 {}
+N -860 330 -920 330 {}
+N -860 530 -920 530 {}
+N -860 650 -920 650 {}
+N 860 530 920 530 {}
+N 860 650 920 650 {}
+N 160 210 220 210 {}
+N -160 210 -220 210 {}
+N -1560 210 -1500 210 {}
+N -1560 650 -1620 650 {}
+N -1320 650 -1260 650 {}
+N -1320 210 -1380 210 {}
+N -1080 210 -1020 210 {}
+N -1080 650 -1020 650 {}
+N -1700 0 860 0 {}
+N -1700 880 860 880 {}
+N 480 0 480 60 {}
+N -480 0 -480 60 {}
+N 860 0 860 60 {}
+N -860 0 -860 60 {}
+N 160 0 160 60 {}
+N -160 0 -160 60 {}
+N -1560 0 -1560 60 {}
+N 480 120 480 180 {}
+N 480 240 480 300 {}
+N -480 120 -480 180 {}
+N -480 240 -480 300 {}
+N 860 120 860 180 {}
+N 860 240 860 300 {}
+N -860 120 -860 180 {}
+N -860 240 -860 300 {}
+N 160 120 160 180 {}
+N -160 120 -160 180 {}
+N -1560 120 -1560 180 {}
+N 480 360 480 470 {}
+N 160 240 160 420 {}
+N 160 420 480 420 {}
+N 520 210 820 210 {}
+N 600 210 600 420 {}
+N 600 420 480 420 {}
+N -480 360 -480 470 {}
+N -160 240 -160 420 {}
+N -160 420 -480 420 {}
+N -520 210 -820 210 {}
+N -600 210 -600 420 {}
+N -600 420 -480 420 {}
+N 520 330 700 330 {}
+N 700 330 820 330 {}
+N -520 330 -700 330 {}
+N -700 330 -820 330 {}
+N -120 210 0 210 {}
+N 0 210 120 210 {}
+N 480 530 480 670 {}
+N 0 560 480 560 {}
+N 480 730 480 880 {}
+N -480 530 -480 670 {}
+N 0 620 -480 620 {}
+N -480 730 -480 880 {}
+N -440 700 0 700 {}
+N 0 700 440 700 {}
+N 520 500 580 500 {}
+N -520 500 -580 500 {}
+N 860 360 860 500 {}
+N 860 420 1160 420 {}
+N 860 560 860 620 {}
+N 860 680 860 740 {}
+N 860 800 860 880 {}
+N -860 360 -860 500 {}
+N -860 560 -860 620 {}
+N -860 680 -860 740 {}
+N -860 800 -860 880 {}
+N -860 420 -760 420 {}
+N -760 420 -760 790 {}
+N -820 650 -760 650 {}
+N 820 650 760 650 {}
+N 760 650 760 790 {}
+N 760 790 -760 790 {}
+N -1560 240 -1560 620 {}
+N -1600 210 -1640 210 {}
+N -1640 210 -1640 420 {}
+N -1640 420 -1560 420 {}
+N -1560 500 -1500 500 {}
+N -1560 680 -1560 880 {}
+N -1520 650 -1360 650 {}
+N -1700 800 -1440 800 {}
+N -1440 800 -1440 650 {}
+N -1320 0 -1320 180 {}
+N -1320 240 -1320 620 {}
+N -1280 210 -1120 210 {}
+N -1200 210 -1200 420 {}
+N -1200 420 -1320 420 {}
+N -1320 500 -1260 500 {}
+N -1320 680 -1320 880 {}
+N -1080 0 -1080 180 {}
+N -1080 240 -1080 620 {}
+N -1120 650 -1160 650 {}
+N -1160 650 -1160 500 {}
+N -1160 500 -1080 500 {}
+N -1080 420 -1020 420 {}
+N -1080 680 -1080 880 {}
+C {ipin.sym} 580 500 0 1 {name=p1 lab=inp}
+C {ipin.sym} -580 500 0 0 {name=p2 lab=inn}
+C {opin.sym} 1160 420 0 0 {name=p3 lab=out}
+C {ipin.sym} -1700 800 0 0 {name=p4 lab=vbn}
+C {iopin.sym} -1700 0 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -1700 880 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=MT1
 l=1u
 w=8u
 ng=4
@@ -29,12 +196,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 670 0 1 {name=l1 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 180 700 0 0 {name=l2 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 220 730 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 700 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {tail, 4 unit fingers, 30 uA} 260 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MT2
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 700 0 1 {name=MT2
 l=1u
 w=8u
 ng=4
@@ -42,12 +204,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 670 0 1 {name=l5 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 580 700 0 0 {name=l6 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 620 730 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 700 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {tail, 4 unit fingers, 30 uA} 660 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 1 {name=M1
 l=0.5u
 w=10u
 ng=4
@@ -55,12 +212,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 470 0 1 {name=l9 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 180 500 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 220 530 0 1 {name=l11 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 220 500 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {pair, narrow enough to keep dp 0.1 V above triode at 1.14 V} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 500 0 0 {name=M2
 l=0.5u
 w=10u
 ng=4
@@ -68,12 +220,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 470 0 1 {name=l13 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 580 500 0 0 {name=l14 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 620 530 0 1 {name=l15 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 620 500 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {pair, narrow enough to keep dp 0.1 V above triode at 1.14 V} 660 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 210 0 1 {name=MP1
 l=0.3u
 w=10u
 ng=2
@@ -81,12 +228,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 130 0 1 {name=l17 sig_type=std_logic lab=xpa}
-C {lab_pin.sym} 180 100 0 0 {name=l18 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 220 70 0 1 {name=l19 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 220 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {load, short and wide to keep dp high and its pole fast} 260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MP1C
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 330 0 1 {name=MP1C
 l=0.25u
 w=24u
 ng=6
@@ -94,12 +236,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 330 0 1 {name=l21 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 180 300 0 0 {name=l22 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 220 270 0 1 {name=l23 sig_type=std_logic lab=xpa}
-C {lab_pin.sym} 220 300 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {cascode, wide for a low VSD at 1.14 V} 260 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MP2
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 210 0 0 {name=MP2
 l=0.3u
 w=10u
 ng=2
@@ -107,12 +244,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 130 0 1 {name=l25 sig_type=std_logic lab=xpb}
-C {lab_pin.sym} 580 100 0 0 {name=l26 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 620 70 0 1 {name=l27 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 620 100 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {load, same as MP1} 660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MP2C
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 330 0 0 {name=MP2C
 l=0.25u
 w=24u
 ng=6
@@ -120,12 +252,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 330 0 1 {name=l29 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 580 300 0 0 {name=l30 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 620 270 0 1 {name=l31 sig_type=std_logic lab=xpb}
-C {lab_pin.sym} 620 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {cascode, same as MP1C} 660 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MP3
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 210 0 0 {name=MP3
 l=0.3u
 w=10u
 ng=2
@@ -133,12 +260,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 880 100 0 0 {name=l34 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 920 70 0 1 {name=l35 sig_type=std_logic lab=po}
-C {lab_pin.sym} 920 100 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {mirror of MP1 to out} 960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MP3C
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 330 0 0 {name=MP3C
 l=0.25u
 w=24u
 ng=6
@@ -146,12 +268,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 330 0 1 {name=l37 sig_type=std_logic lab=out}
-C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 920 270 0 1 {name=l39 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 920 300 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {cascode for Go, wide for VSD to 1.14 V, 85 C} 960 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MP4
+C {sg13g2_pr/sg13_lv_pmos.sym} -840 210 0 1 {name=MP4
 l=0.3u
 w=10u
 ng=2
@@ -159,12 +276,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 130 0 1 {name=l41 sig_type=std_logic lab=xf}
-C {lab_pin.sym} 1180 100 0 0 {name=l42 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1220 70 0 1 {name=l43 sig_type=std_logic lab=pf}
-C {lab_pin.sym} 1220 100 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {mirror of MP2 to the NMOS mirror} 1260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP4C
+C {sg13g2_pr/sg13_lv_pmos.sym} -840 330 0 1 {name=MP4C
 l=0.25u
 w=24u
 ng=6
@@ -172,12 +284,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 330 0 1 {name=l45 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 1180 300 0 0 {name=l46 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1220 270 0 1 {name=l47 sig_type=std_logic lab=xf}
-C {lab_pin.sym} 1220 300 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {cascode, same as MP3C} 1260 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MN1C
+C {sg13g2_pr/sg13_lv_nmos.sym} -840 530 0 1 {name=MN1C
 l=0.5u
 w=8u
 ng=2
@@ -185,12 +292,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 470 0 1 {name=l49 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 1180 500 0 0 {name=l50 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1220 530 0 1 {name=l51 sig_type=std_logic lab=yn1}
-C {lab_pin.sym} 1220 500 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {cascode, wide so it stays saturated at fast} 1260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MN1
+C {sg13g2_pr/sg13_lv_nmos.sym} -840 650 0 1 {name=MN1
 l=0.5u
 w=2u
 ng=1
@@ -198,12 +300,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 670 0 1 {name=l53 sig_type=std_logic lab=yn1}
-C {lab_pin.sym} 1180 700 0 0 {name=l54 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 1220 730 0 1 {name=l55 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1220 700 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {mirror input, small for a fast nt} 1260 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MN2C
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 530 0 0 {name=MN2C
 l=0.5u
 w=8u
 ng=2
@@ -211,12 +308,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 470 0 1 {name=l57 sig_type=std_logic lab=out}
-C {lab_pin.sym} 880 500 0 0 {name=l58 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 920 530 0 1 {name=l59 sig_type=std_logic lab=yo}
-C {lab_pin.sym} 920 500 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {cascode for Go} 960 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 650 0 0 {name=MN2
 l=0.5u
 w=2u
 ng=1
@@ -224,12 +316,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 670 0 1 {name=l61 sig_type=std_logic lab=yo}
-C {lab_pin.sym} 880 700 0 0 {name=l62 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 920 730 0 1 {name=l63 sig_type=std_logic lab=no}
-C {lab_pin.sym} 920 700 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {mirror output, same as MN1} 960 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=MB1
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 210 0 0 {name=MB1
 l=1u
 w=6.4u
 ng=2
@@ -237,12 +324,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 130 0 1 {name=l65 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1480 100 0 0 {name=l66 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1520 70 0 1 {name=l67 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 1520 100 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {bleed, 40% of the pair current, 12 uA} 1560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MB2
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 210 0 1 {name=MB2
 l=1u
 w=6.4u
 ng=2
@@ -250,12 +332,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 130 0 1 {name=l69 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1780 100 0 0 {name=l70 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1820 70 0 1 {name=l71 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 1820 100 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {bleed, same as MB1} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=MBR
+C {sg13g2_pr/sg13_lv_pmos.sym} -1580 210 0 0 {name=MBR
 l=1u
 w=4u
 ng=1
@@ -263,12 +340,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 130 0 1 {name=l73 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2080 100 0 0 {name=l74 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 70 0 1 {name=l75 sig_type=std_logic lab=rbr}
-C {lab_pin.sym} 2120 100 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {bleed reference, MB1 over 1.6} 2160 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MBS
+C {sg13g2_pr/sg13_lv_nmos.sym} -1540 650 0 1 {name=MBS
 l=1u
 w=2u
 ng=1
@@ -276,12 +348,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 670 0 1 {name=l77 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2080 700 0 0 {name=l78 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 730 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 700 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {one bias unit, 7.5 uA} 2160 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MTB
+C {sg13g2_pr/sg13_lv_nmos.sym} -1340 650 0 0 {name=MTB
 l=8u
 w=2u
 ng=1
@@ -289,12 +356,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 670 0 1 {name=l81 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2380 700 0 0 {name=l82 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2420 730 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 700 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {cascode bias sink, about 1.5 uA} 2460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MPB
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 210 0 1 {name=MPB
 l=4u
 w=1.1u
 ng=1
@@ -302,12 +364,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 130 0 1 {name=l85 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2380 100 0 0 {name=l86 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2420 70 0 1 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 100 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {sets vcp, VSD of MP1 to MP4 0.19 to 0.24 V} 2460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 100 0 0 {name=MPB2
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 210 0 0 {name=MPB2
 l=4u
 w=1.1u
 ng=1
@@ -315,12 +372,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 130 0 1 {name=l89 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2680 100 0 0 {name=l90 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2720 70 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 100 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {copies the bias current} 2760 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 700 0 0 {name=MNB
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 650 0 0 {name=MNB
 l=12u
 w=0.5u
 ng=1
@@ -328,12 +380,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 670 0 1 {name=l93 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2680 700 0 0 {name=l94 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2720 730 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 700 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {sets vcn, VDS of MN1 and MN2 near 0.2 V} 2760 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RDEG
+C {sg13g2_pr/rppd.sym} 0 590 0 0 {name=RDEG
 w=1e-6
 l=\{ldeg\}
 model=rppd
@@ -342,10 +389,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 400 570 0 1 {name=l97 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 400 630 0 1 {name=l98 sig_type=std_logic lab=sn}
-T {degeneration, l set per instance by ldeg, dGm/dldeg about -4.5 uS/um} 460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RP1
+C {sg13g2_pr/rppd.sym} 480 90 0 1 {name=RP1
 w=1e-6
 l=8u
 model=rppd
@@ -354,10 +398,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 -130 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 -70 0 1 {name=l100 sig_type=std_logic lab=pa}
-T {load degeneration, 2.1 k, cuts load noise and flicker} 260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RP2
+C {sg13g2_pr/rppd.sym} -480 90 0 0 {name=RP2
 w=1e-6
 l=8u
 model=rppd
@@ -366,10 +407,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 600 -130 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 -70 0 1 {name=l102 sig_type=std_logic lab=pb}
-T {same as RP1} 660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -100 0 0 {name=RP3
+C {sg13g2_pr/rppd.sym} 860 90 0 0 {name=RP3
 w=1e-6
 l=8u
 model=rppd
@@ -378,10 +416,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 -130 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 -70 0 1 {name=l104 sig_type=std_logic lab=po}
-T {same as RP1} 960 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=RP4
+C {sg13g2_pr/rppd.sym} -860 90 0 1 {name=RP4
 w=1e-6
 l=8u
 model=rppd
@@ -390,10 +425,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 -130 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 -70 0 1 {name=l106 sig_type=std_logic lab=pf}
-T {same as RP1} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=RN2
+C {sg13g2_pr/rppd.sym} 860 770 0 0 {name=RN2
 w=1e-6
 l=20u
 model=rppd
@@ -402,10 +434,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 870 0 1 {name=l107 sig_type=std_logic lab=no}
-C {lab_pin.sym} 900 930 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {mirror degeneration, 5.2 k} 960 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RN1
+C {sg13g2_pr/rppd.sym} -860 770 0 1 {name=RN1
 w=1e-6
 l=20u
 model=rppd
@@ -414,10 +443,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 870 0 1 {name=l109 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1200 930 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {same as RN2} 1260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=RB1
+C {sg13g2_pr/rppd.sym} 160 90 0 0 {name=RB1
 w=1e-6
 l=40u
 model=rppd
@@ -426,10 +452,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1500 -130 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1500 -70 0 1 {name=l112 sig_type=std_logic lab=rb1}
-T {bleed degeneration, cuts bleed noise} 1560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=RB2
+C {sg13g2_pr/rppd.sym} -160 90 0 1 {name=RB2
 w=1e-6
 l=40u
 model=rppd
@@ -438,10 +461,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1800 -130 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1800 -70 0 1 {name=l114 sig_type=std_logic lab=rb2}
-T {same as RB1} 1860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -100 0 0 {name=RBR
+C {sg13g2_pr/rppd.sym} -1560 90 0 0 {name=RBR
 w=1e-6
 l=64u
 model=rppd
@@ -450,6 +470,56 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 -130 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 -70 0 1 {name=l116 sig_type=std_logic lab=rbr}
-T {1.6 times RB1, as MB1 is 1.6 times MBR} 2160 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 700 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -540 700 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 500 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -420 500 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 210 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 330 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 210 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 330 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 210 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 330 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -920 210 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -920 330 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -920 530 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -920 650 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 530 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 650 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 210 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -220 210 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1500 210 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1620 650 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1260 650 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 210 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1020 210 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1020 650 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 330 0 1 {name=l25 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -700 330 0 0 {name=l26 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 0 210 0 1 {name=l27 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 0 700 0 1 {name=l28 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 530 0 0 {name=l29 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -820 530 0 1 {name=l30 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -1500 500 0 1 {name=l31 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -1260 500 0 1 {name=l32 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -1020 420 0 1 {name=l33 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 480 150 0 1 {name=l34 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 480 270 0 1 {name=l35 sig_type=std_logic lab=xpa}
+C {lab_pin.sym} 480 440 0 1 {name=l36 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 480 600 0 1 {name=l37 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 160 150 0 0 {name=l38 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 860 150 0 0 {name=l39 sig_type=std_logic lab=po}
+C {lab_pin.sym} 860 270 0 0 {name=l40 sig_type=std_logic lab=xo}
+C {lab_pin.sym} 860 590 0 0 {name=l41 sig_type=std_logic lab=yo}
+C {lab_pin.sym} 860 710 0 0 {name=l42 sig_type=std_logic lab=no}
+C {lab_pin.sym} -480 150 0 0 {name=l43 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -480 270 0 0 {name=l44 sig_type=std_logic lab=xpb}
+C {lab_pin.sym} -480 440 0 0 {name=l45 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -480 600 0 0 {name=l46 sig_type=std_logic lab=sn}
+C {lab_pin.sym} -160 150 0 1 {name=l47 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} -860 150 0 1 {name=l48 sig_type=std_logic lab=pf}
+C {lab_pin.sym} -860 270 0 1 {name=l49 sig_type=std_logic lab=xf}
+C {lab_pin.sym} -860 590 0 1 {name=l50 sig_type=std_logic lab=yn1}
+C {lab_pin.sym} -860 710 0 1 {name=l51 sig_type=std_logic lab=na}
+C {lab_pin.sym} -760 460 0 1 {name=l52 sig_type=std_logic lab=nt}
+C {lab_pin.sym} -1560 150 0 0 {name=l53 sig_type=std_logic lab=rbr}

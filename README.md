@@ -243,8 +243,10 @@ cases at run time.
 The noise of the rppd resistors was checked by hand in .noise at tt: a lone 6.15 kohm rppd gave
 10.09 nV/sqrt(Hz), its 4kTR value. That run is not part of CI.
 
-The OTA and bias schematics are typed out from size tables by cells/ota_sch.py and
-cells/bias_sch.py (`make schematics`). The trim array schematic is written by hand.
+The OTA and bias schematics are drawn in xschem, and the trim array schematic is written by
+hand. cells/snapshot.py draws doc/ota_schematic.png and doc/bias_schematic.png from the first
+two (`make schematic-pictures`, which needs rsvg-convert from Debian's librsvg2-bin and
+ImageMagick).
 
 ## 4. Building and checking
 
