@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := trim hd3 func step startup stab ota_char model landing
 
-.PHONY: all model netlists schematic-pictures typical check test rules signoff layout layout-picture landing crossings absorb clean
+.PHONY: all model netlists schematic-pictures typical check test rules signoff layout layout-picture landing crossings absorb records datasheet clean
 
 all: typical
 
@@ -104,6 +104,29 @@ signoff: netlists model layout
 	done
 	@echo "Core of each whole-filter run (the sign-off's table marks them all schematic, for the bias):"
 	$(PYTHON) -m penlow.extracted build/signoff/penlow
+
+# ----------------------------------------------------------------------------
+# Records and datasheet plots
+# ----------------------------------------------------------------------------
+# The model records and the datasheet curves run at three corners, outside CI.
+# Each run has a folder of its own (--out), so that two can run at once.
+
+RUN_CORNERS := tt slow fast
+RUN_BENCH   := signoff sim signoff/penlow.toml $$1 --corner $$2 --samples 0 --out build/signoff/penlow.sim.$$1-$$2 \
+               >build/$$1.$$2.log 2>&1 || { echo "$$1 at $$2 failed, see build/$$1.$$2.log"; exit 1; }
+
+records: netlists model layout
+	@status=0; \
+	for corner in $(RUN_CORNERS); do echo records $$corner; done | xargs -P 2 -n 2 sh -c '$(RUN_BENCH)' run || status=1; \
+	$(PYTHON) -m penlow.records_doc --out doc/records.md || status=1; \
+	exit $$status
+
+datasheet: netlists model layout
+	@status=0; \
+	for corner in $(RUN_CORNERS); do echo records $$corner; echo curves $$corner; done | xargs -P 2 -n 2 sh -c '$(RUN_BENCH)' run || status=1; \
+	$(PYTHON) -m penlow.records_doc --out doc/records.md || status=1; \
+	$(PYTHON) -m penlow.plots --out doc || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Design aids

@@ -10,6 +10,8 @@ TONE_HZ = 2e6
 PEAK_V = 0.1
 SETTLE_PERIODS = 4
 PERIODS = 4
+START = SETTLE_PERIODS * (1 / TONE_HZ)
+STOP = START + PERIODS * (1 / TONE_HZ)
 
 
 def tail_nets(netlist):
@@ -28,26 +30,32 @@ def tail_nets(netlist):
     return nets
 
 
-def main():
-    environment = ngspice.environment()
-    chosen, _, _, guess = search.search(environment)
-    period = 1 / TONE_HZ
-    start = SETTLE_PERIODS * period
-    stop = start + PERIODS * period
+def transient(environment, code, guess, name="hd3"):
+    """The tone at a code: time and output over the run, and the least VDS of the eight tail
+    sources over the window."""
     nets = tail_nets(fixture.ROOT / "build" / "netlist" / "ota.spice")
     tails = [fixture.inner(environment, instance, net) for instance in fixture.OTAS for net in nets]
     control = [".control", "set num_threads=1", "save v(out) " + " ".join(tails),
-               f"tran 0.5n {stop:g} 0 0.5n", "wrdata tone.txt v(out)", "wrdata tails.txt " + " ".join(tails), ".endc"]
+               f"tran 0.5n {STOP:g} 0 0.5n", f"wrdata {name}_tone.txt v(out)", f"wrdata {name}_tails.txt " + " ".join(tails),
+               ".endc"]
     signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"
-    deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=signal, title="penlow hd3", guess=guess)
-    ngspice.run(deck, environment["SIGNOFF_DIR"], "hd3")
-    time, out = ngspice.read_real(f"{environment['SIGNOFF_DIR']}/tone.txt")
-    columns = ngspice.read_columns(f"{environment['SIGNOFF_DIR']}/tails.txt", 2 * len(tails))
-    inside = (columns[0] >= start) & (columns[0] <= stop)
+    deck = fixture.deck(environment, "\n".join(control), code=code, signal=signal, title="penlow hd3", guess=guess)
+    folder = environment["SIGNOFF_DIR"]
+    ngspice.run(deck, folder, name)
+    time, out = ngspice.read_real(f"{folder}/{name}_tone.txt")
+    columns = ngspice.read_columns(f"{folder}/{name}_tails.txt", 2 * len(tails))
+    inside = (columns[0] >= START) & (columns[0] <= STOP)
+    return time, out, float(np.min(columns[1::2][:, inside]))
+
+
+def main():
+    environment = ngspice.environment()
+    chosen, _, _, guess = search.search(environment)
+    time, out, tail_vds_min = transient(environment, chosen.code, guess)
     return {
         "code": search.code_number(chosen.code),
-        "hd3_dbc": measure.hd3_dbc(time, out, start, TONE_HZ, PERIODS),
-        "tail_vds_min_mv": 1e3 * float(np.min(columns[1::2][:, inside])),
+        "hd3_dbc": measure.hd3_dbc(time, out, START, TONE_HZ, PERIODS),
+        "tail_vds_min_mv": 1e3 * tail_vds_min,
     }
 
 

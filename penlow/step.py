@@ -39,20 +39,25 @@ def node(environment, instance, net):
     return fixture.inner(environment, instance, net)
 
 
-def main():
-    environment = ngspice.environment()
-    chosen, _, _, guess = search.search(environment)
+def transient(environment, code, guess, name="step"):
+    """The steps at a code: time and output over the run, and every cascode probe's voltage."""
     points, stop = source()
     pwl = " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
     probes = sorted({node(environment, instance, net) for instance in fixture.OTAS for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
     control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(probes),
-               f"tran 0.25n {stop:g} 0 0.25n", "wrdata step.txt v(out)", "wrdata inner.txt " + " ".join(probes), ".endc"]
-    deck = fixture.deck(environment, "\n".join(control), code=chosen.code, signal=f"pwl({pwl})", title="penlow step", guess=guess)
+               f"tran 0.25n {stop:g} 0 0.25n", f"wrdata {name}.txt v(out)", f"wrdata {name}_inner.txt " + " ".join(probes), ".endc"]
+    deck = fixture.deck(environment, "\n".join(control), code=code, signal=f"pwl({pwl})", title="penlow step", guess=guess)
     folder = environment["SIGNOFF_DIR"]
-    ngspice.run(deck, folder, "step")
-    time, out = ngspice.read_real(f"{folder}/step.txt")
-    columns = ngspice.read_columns(f"{folder}/inner.txt", 2 * len(probes))
-    voltage = dict(zip(probes, columns[1::2]))
+    ngspice.run(deck, folder, name)
+    time, out = ngspice.read_real(f"{folder}/{name}.txt")
+    columns = ngspice.read_columns(f"{folder}/{name}_inner.txt", 2 * len(probes))
+    return time, out, dict(zip(probes, columns[1::2]))
+
+
+def main():
+    environment = ngspice.environment()
+    chosen, _, _, guess = search.search(environment)
+    time, out, voltage = transient(environment, chosen.code, guess)
 
     figures = {"code": search.code_number(chosen.code)}
     for size in STEPS:
