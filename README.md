@@ -250,16 +250,19 @@ ImageMagick).
 
 ## 4. Building and checking
 
-The sign-off command `signoff` is a tool the project needs, with ngspice 45, xschem, Magic,
-netgen, the IHP SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with the packages in
+The sign-off command `signoff` is a tool the project needs, with ngspice 45, OpenVAF, xschem,
+Magic, netgen, the IHP SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with the packages in
 requirements.txt (numpy, scipy, pytest, matplotlib, klayout). Only a run whose last line reads
 SIGNOFF PASS is signed off. On a fresh machine:
 
-    make          # netlists, layout, every bench at typical, and the results table
-    make check    # netlists, layout, pytest, the rules script, then signoff run on each configuration in signoff/
+    make          # netlists, model, layout, every bench at typical, each figure beside its limit with met or missed
+    make check    # netlists, model, layout, pytest, the rules script, then signoff run on each configuration in signoff/
 
-Other targets: `make layout` (the GDS from the scripts), `make layout-picture`, `make absorb`,
-`make landing`, `make crossings` (about half an hour on 8 cores, outside CI).
+Other targets: `make model` (the OSDI file from model/penlow_ota.va by OpenVAF), `make layout`
+(the GDS from the scripts), `make layout-picture`, `make schematic-pictures`, `make absorb`,
+`make landing`, `make crossings` (about half an hour on 8 cores), `make records` (the model's
+long records into doc/records.md, about 10 minutes) and `make datasheet` (the records and the
+datasheet's curves, about 11 minutes), all outside CI.
 
 `.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
 row not met and every part not built yet, and its wall time (754 s on 8 cores for the run of
@@ -276,12 +279,18 @@ benches are listed below.
 | startup | deck benches/startup.sp, post python3 -m penlow.settle | settle_us (later of the ramp and zero-current starts), settle_ramp_us, settle_held_us, bias_ua |
 | stab | command, python3 -m penlow.tian | pm_deg, unity_mhz (Tian probe, code 000 load) |
 | ota_char | deck benches/ota_char.sp | gm_us, gm3, go_us, co_ff, ci_ff, tau_ps, idd_ua |
+| model | command, python3 -m penlow.model | f0_mhz of the model biquad and f0_transistors_mhz of the extracted core at the mid code, f0_err_pct, and the OTA figures that set the model |
 | landing | command, python3 -m penlow.landing --worst | worst_landing_pct and least_margin of the search rule over the spread |
+| records | command, python3 -m penlow.records, no row | the model's long records and the hd3 row's transistor point (`make records`) |
+| curves | command, python3 -m penlow.curves, no row | response, f0 per code, noise density and steps for the datasheet's curves (`make datasheet`) |
 
-Two faults are planted, each a patch that the sign-off applies to a copy.
+Three faults are planted, each a patch that the sign-off applies to a copy.
 tests/faults/bias_startup_open.patch leaves the bias start-up branch unconnected; the startup
 row of signoff/penlow.toml catches it, because the zero-current start then stays dead and the
-bench reports the run's length. tests/faults/array_msb_unit_missing.patch leaves one MSB unit of
+bench reports the run's length. tests/faults/ota_output_mirror_half.patch draws the output
+devices of the OTA's load mirrors (MP3 and MP4) at half width; the f0 row catches it at slow,
+where code 000 reaches only 7.9 MHz, and the model bench sees it as gm_us falling from 177.9 to
+124.6 uS and the model's mid-code f0 from 10.52 to 7.20 MHz at tt. tests/faults/array_msb_unit_missing.patch leaves one MSB unit of
 an array out of the core's layout script; the lvs check of signoff/penlow_core.toml catches it.
 
 ## 5. Status
