@@ -54,7 +54,8 @@ two of the specification's crossings.
        against the 3% row.
      - blocks model_f0
      - ota_char prints tau_ps from the phase of Gm at 10 MHz, for a one-pole model OTA.
-     - ota_char.tau_ps now; model_f0 once the model exists (pending)
+     - model_f0 at every corner: the model bench runs ota_char on both OTA cells and puts tau
+       into the Verilog-A OTA's pole; 0.2 to 0.3% in the first runs, 7.6% low at tt with tau = 0
    * - R5
      - No matching budget. Small mirrors give sigma(g0/g2) near 2.6%, and a 20-sample run at
        +/-5.6% fails with 44% probability.
@@ -195,3 +196,10 @@ independent review yet, and each is listed so that the next review can take it u
      - The sign-off's table marks every whole-filter row "on the schematic" while the bias has
        no layout (doc/failures.md, 4.13). The check reads each run's cells file; in the CI run
        of 2026-12-24 every run of trim, hd3, func, step, startup and stab had the extracted core.
+   * - The model biquad takes only the wiring that the core adds between its cells
+     - The core's extraction holds the OTAs' and arrays' own wiring, which their characterised
+       Co and Ci and their extraction hold as well; counted twice it put the model 2.6% low at
+       tt (doc/failures.md, 7.1).
+   * - The OTA and bias schematics are drawn with wires in xschem, no longer typed out by a script
+     - xschem writes the same netlists as before, device for device. The fault patch of the bias
+       now deletes the start-up injector's drain wire.
