@@ -32,14 +32,17 @@ than +/-25%.
 The table below gives every row of the specification as the sign-off measured it on the
 extracted core: the core drawn by layout/penlow_core.tcl, extracted by Magic through the
 sign-off (capacitance, flat), with the bias as a schematic leaf. The figures come from the run
-`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit 0826353,
-2026-12-24. Beside each extracted figure stands the schematic's, from
+`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit 3e80bff,
+2026-12-24, which ended in SIGNOFF PASS. Beside each extracted figure stands the schematic's, from
 `signoff sim signoff/penlow.toml BENCH --schematic --samples 0` of the same day: the same core
 netlist with no wiring at all and the OTA schematic (its tau is 728 ps against the drawn 842 ps),
-so it is not the design point; the MIMs were absorbed for the drawn core. Trimmed rows are taken
-at the code that each run's own search chose (T1 word in the tens, T2 in the units): extracted
-36 at tt, 14 at slow, 64 at fast; schematic 44, 22, 64. The corners are tt (1.2 V, 27 C), slow
-(ss, 1.14 V, 0 C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM at bcs).
+so it is not the design point; the MIMs were absorbed for the drawn core. The model row compares
+the Verilog-A model with the extracted core, and in the last column with the schematic core.
+Trimmed rows are taken at the code that each run's own search chose (T1 word in the tens, T2 in
+the units): extracted 36 at tt, 14 at slow, 64 at fast; schematic 44, 22, 64. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 C, rppd and
+MIM at bcs). doc/datasheet.md gives the same run's figures with their least, typical and
+greatest values.
 
 The sign-off's own table marks these rows "on the schematic", because it does so whenever one
 cell of a bench (here the bias) has no layout; `python3 -m penlow.extracted`, which make check
@@ -64,7 +67,7 @@ extracted-table).
 | trim range down, code 111 against 011 (%) | >= 25 | 27.9 | 27.9 | 27.9 | 28.6 / 28.5 / 28.7 |
 | bias settling, ramp and zero-current starts, 0 C and 85 C (us) | <= 5 | 0.98 | 0.98 | 0.97 | 0.97 / 0.98 / 0.97 |
 | damping OTA phase margin (deg) | >= 60 | 84.1 | 84.5 | 83.4 | 84.2 / 84.8 / 83.4 |
-| model f0 against transistors (%) | <= 3 | not built | | | |
+| model f0 against transistors at the mid code (%) | <= 3 | 0.20 | 0.17 | 0.30 | 0.23 / 0.18 / 0.33 |
 | peaking, stretch (dB) | <= 0.2 | 0.21 | 0.32 | 0.00 | 0.00 / 0.00 / 0.00 |
 | f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 10.54 | 8.45 | 13.21 | 10.80 / 8.63 / 13.59 |
 
@@ -160,6 +163,31 @@ fixed MIMs. doc/layout.png, written by `make layout-picture`, shows the core:
 
 ![core layout](doc/layout.png)
 
+### 1.5 Model
+
+The Verilog-A model (model/penlow_ota.va, section 3.4) takes its OTA figures from ota_char on the
+drawn OTA cells at each corner. The following table gives the model bench's figures from the same
+CI run, at the mid code.
+
+| figure | tt | slow | fast |
+|---|---:|---:|---:|
+| f0 of the model (MHz) | 10.52 | 8.44 | 13.17 |
+| f0 of the extracted core (MHz) | 10.54 | 8.45 | 13.21 |
+| model against extracted (%) | 0.20 | 0.17 | 0.30 |
+
+The model's long records (HD3 against amplitude and frequency, two-tone IM3, an output spectrum
+sampled at 40 MS/s) are in doc/records.md, made by `make records` on 2026-12-24. At the hd3 row's
+point, 100 mV at 2 MHz, the model reads -49.8, -45.4 and -51.6 dBc against the extracted core's
+-48.5, -44.8 and -50.2 dBc.
+
+### 1.6 Datasheet
+
+doc/datasheet.md is the datasheet: description, block diagram and schematics, ports, electrical
+characteristics from the CI run above, typical curves, trim procedure, layout, application with
+the ADC and the source, and the model. `make datasheet` draws its curves (penlow/plots.py), and
+`python3 -m penlow.datasheet signoff/penlow.toml build/signoff/penlow --into doc/datasheet.md`
+writes its tables from a sign-off run.
+
 ## 2. Ports
 
 The top cell `penlow` (spice/penlow.spice) has these ports.
@@ -248,6 +276,18 @@ hand. cells/snapshot.py draws doc/ota_schematic.png and doc/bias_schematic.png f
 two (`make schematic-pictures`, which needs rsvg-convert from Debian's librsvg2-bin and
 ImageMagick).
 
+### 3.4 Model
+
+model/penlow_ota.va is one OTA as its equations read: i = gm v + gm3 v^3 of the differential
+input, through one pole of time constant tau (an internal node built with ddt), into Go parallel
+with Co, and Ci on each input. OpenVAF compiles it (`make model`), and signoff/penlow.toml loads
+the OSDI file through [spice] osdi. The model bench, penlow/model.py, runs benches/ota_char.sp on
+ota and ota_gd through the sign-off's header and netlist, turns the four OTA instances of
+spice/penlow_core.spice into the model with those figures, keeps the kit's MIMs and the trim
+arrays, adds the wiring that the core's extraction puts between its cells, and compares the
+mid-code f0 with the extracted core's. Without the pole the model reads 7.6% low at tt (a run by
+hand of the model deck with tau = 0, not part of CI).
+
 ## 4. Building and checking
 
 The sign-off command `signoff` is a tool the project needs, with ngspice 45, OpenVAF, xschem,
@@ -265,8 +305,8 @@ long records into doc/records.md, about 10 minutes) and `make datasheet` (the re
 datasheet's curves, about 11 minutes), all outside CI.
 
 `.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
-row not met and every part not built yet, and its wall time (754 s on 8 cores for the run of
-2026-12-24). The two configurations are signoff/penlow.toml (the whole filter, every row, on the
+row not met and every part not built yet, and its wall time (1059 s on 8 cores for the run of
+2026-12-24 on commit 3e80bff). The two configurations are signoff/penlow.toml (the whole filter, every row, on the
 extracted core) and signoff/penlow_core.toml (the drawn core: drc, lvs, pex and core_f0). The
 benches are listed below.
 
@@ -288,16 +328,19 @@ Three faults are planted, each a patch that the sign-off applies to a copy.
 tests/faults/bias_startup_open.patch leaves the bias start-up branch unconnected; the startup
 row of signoff/penlow.toml catches it, because the zero-current start then stays dead and the
 bench reports the run's length. tests/faults/ota_output_mirror_half.patch draws the output
-devices of the OTA's load mirrors (MP3 and MP4) at half width; the f0 row catches it at slow,
-where code 000 reaches only 7.9 MHz, and the model bench sees it as gm_us falling from 177.9 to
-124.6 uS and the model's mid-code f0 from 10.52 to 7.20 MHz at tt. tests/faults/array_msb_unit_missing.patch leaves one MSB unit of
-an array out of the core's layout script; the lvs check of signoff/penlow_core.toml catches it.
+devices of the OTA's load mirrors (MP3 and MP4) at half width, which takes Gm to 0.70 of its
+value. The f0 row catches it at slow, where code 000 reaches only 7.9 MHz. In a copy with that
+change, the model bench read gm_us 124.6 uS against 177.9 uS and the model's mid-code f0
+7.20 MHz against 10.52 MHz at tt. tests/faults/array_msb_unit_missing.patch leaves one MSB unit
+of an array out of the core's layout script, and the lvs check of signoff/penlow_core.toml
+catches it.
 
 ## 5. Status
 
-Every binding row of both configurations is met on the extracted core at every corner, and every
-project row with it; signoff/penlow_core.toml ends in SIGNOFF PASS. signoff/penlow.toml stays
-open on model_f0 alone, because the Verilog-A model, its bench, its fault and the datasheet are
-not built yet. signoff/pending lists them, with the sign-off table's marking of the whole
-filter's rows (section 1.1). doc/failures.md keeps the failures met on the way, and the plan's
-review, its own cases and the changes since are in doc/design_review.rst.
+Every row of both configurations is met at every corner, and both end in SIGNOFF PASS in the CI
+run of commit 3e80bff: the whole filter on the extracted core with the bias as a schematic, the
+model within 0.30% of the extracted core, and all three planted faults caught. The stretch rows
+are printed and gate nothing. signoff/pending holds one item of the project's own, the sign-off
+table's marking of the whole filter's rows (section 1.1). doc/failures.md keeps the failures met
+on the way, and the plan's review, its own cases and the changes since are in
+doc/design_review.rst.
