@@ -339,8 +339,10 @@ catches it.
 
 Every row of both configurations is met at every corner, and both end in SIGNOFF PASS in the CI
 run of commit 3e80bff: the whole filter on the extracted core with the bias as a schematic, the
-model within 0.30% of the extracted core, and all three planted faults caught. The stretch rows
-are printed and gate nothing. signoff/pending holds one item of the project's own, the sign-off
+model within 0.30% of the extracted core, and all three planted faults caught. CI passed again on
+a clean clone of 1641c41 (1038 s) with the same tables, and `signoff run --release` on each
+configuration of that clone ended in SIGNOFF PASS on 2026-12-24. The stretch rows are printed and
+gate nothing. signoff/pending holds one item of the project's own, the sign-off
 table's marking of the whole filter's rows (section 1.1). doc/failures.md keeps the failures met
 on the way, and the plan's review, its own cases and the changes since are in
 doc/design_review.rst.
