@@ -115,15 +115,18 @@ RUN_CORNERS := tt slow fast
 RUN_BENCH   := signoff sim signoff/penlow.toml $$1 --corner $$2 --samples 0 --out build/signoff/penlow.sim.$$1-$$2 \
                >build/$$1.$$2.log 2>&1 || { echo "$$1 at $$2 failed, see build/$$1.$$2.log"; exit 1; }
 
+RUN_BENCHES = for corner in $(RUN_CORNERS); do for bench in $(1); do echo $$bench $$corner; done; done \
+              | xargs -P 2 -n 2 sh -c '$(RUN_BENCH)' run
+
 records: netlists model layout
 	@status=0; \
-	for corner in $(RUN_CORNERS); do echo records $$corner; done | xargs -P 2 -n 2 sh -c '$(RUN_BENCH)' run || status=1; \
+	$(call RUN_BENCHES,records) || status=1; \
 	$(PYTHON) -m penlow.records_doc --out doc/records.md || status=1; \
 	exit $$status
 
 datasheet: netlists model layout
 	@status=0; \
-	for corner in $(RUN_CORNERS); do echo records $$corner; echo curves $$corner; done | xargs -P 2 -n 2 sh -c '$(RUN_BENCH)' run || status=1; \
+	$(call RUN_BENCHES,records curves) || status=1; \
 	$(PYTHON) -m penlow.records_doc --out doc/records.md || status=1; \
 	$(PYTHON) -m penlow.plots --out doc || status=1; \
 	exit $$status

@@ -21,7 +21,7 @@ def main():
 
     # Extracted core and model at the chosen code
     frequency, response = responses[code]
-    design = records.model_design(environment)
+    _, design = model.design(environment)
     model_frequency, model_response = search.ladder(environment, [code], [], name="model", **design)[code]
     if len(model_frequency) != len(frequency) or not np.allclose(model_frequency, frequency, rtol=1e-9):
         raise ngspice.SimulationError("the model's sweep does not match the extracted core's")

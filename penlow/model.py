@@ -150,15 +150,20 @@ def f0_error_pct(model_hz, transistor_hz):
     return 100 * abs(model_hz / transistor_hz - 1)
 
 
+def design(environment):
+    """ota_char on both OTA cells at the run's corner, and the fixture's top and cell lines that put
+    the model biquad in place of the transistors."""
+    characterised = {cell: characterise(environment, cell) for cell in CHARACTERISED}
+    return characterised, {"top": "penlow_model", "cells": model_cells(environment, characterised)}
+
+
 def main():
     environment = ngspice.environment()
-    characterised = {cell: characterise(environment, cell) for cell in CHARACTERISED}
+    characterised, modelled = design(environment)
 
     guess = fixture.operating_point(environment, code=MID)
     transistors = search.landing(MID, *search.ladder(environment, [MID], guess, name="transistors")[MID])
-
-    cells = model_cells(environment, characterised)
-    model = search.landing(MID, *search.ladder(environment, [MID], [], name="model", top="penlow_model", cells=cells)[MID])
+    model = search.landing(MID, *search.ladder(environment, [MID], [], name="model", **modelled)[MID])
 
     ota, damping = characterised["ota"], characterised["ota_gd"]
     return {

@@ -110,13 +110,6 @@ def intercept(level, im3):
 # Model runs
 # ----------------------------------------------------------------------------
 
-def model_design(environment):
-    """The top and cell lines that put the model biquad in the fixture, from ota_char on both OTA
-    cells at the run's corner."""
-    characterised = {cell: model.characterise(environment, cell) for cell in model.CHARACTERISED}
-    return {"top": "penlow_model", "cells": model.model_cells(environment, characterised)}
-
-
 def model_tones(environment, code, design, name, tones, stop, step=STEP):
     """Model biquad driven by one or two tones (peak volts, Hz) in series through the 200 ohm
     source. Returns time and output."""
@@ -174,7 +167,7 @@ def main():
     folder = environment["SIGNOFF_DIR"]
     chosen, _, _, guess = search.search(environment)
     code = chosen.code
-    design = model_design(environment)
+    _, design = model.design(environment)
     frequency, response = search.ladder(environment, [code], [], name="model", **design)[code]
     modelled = search.landing(code, frequency, response)
     figures = {"code": search.code_number(code), "f0_mhz": chosen.f0 / 1e6, "model_f0_mhz": modelled.f0 / 1e6,
