@@ -11,6 +11,21 @@ ROOT = Path(__file__).resolve().parent.parent
 PINS = ["t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
 OTAS = ["xg0", "xg1", "xg2", "xgd"]   # the core's four OTA instances
 LOAD = "xload out 0 cap_cmim w=25.75u l=25.75u"  # ADC sampling capacitor, 1.0 pF at typical
+COMMON = 0.7   # input common level, moved by the sign-off's vcm parameter where a row sets it
+
+
+def common_level(environment):
+    """The common level of vin and vref: SIGNOFF_VCM where the row gives it, else 0.7 V."""
+    text = environment.get("SIGNOFF_VCM", "")
+    if not text:
+        return COMMON
+    try:
+        level = float(text)
+    except ValueError:
+        raise ngspice.SimulationError(f"SIGNOFF_VCM = {text!r} is no voltage") from None
+    if not 0.4 <= level <= 1.0:
+        raise ngspice.SimulationError(f"SIGNOFF_VCM = {level} V lies outside 0.4 to 1.0 V")
+    return level
 
 
 def levels(code, vdd):
@@ -24,7 +39,7 @@ def levels(code, vdd):
 
 def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=(), signal_return="cm",
          top="penlow", cells=()):
-    """The filter from its pins: 0.7 V source through 200 ohm on vin and vref, trim pins through
+    """The filter from its pins: the common-level source (0.7 V) through 200 ohm on vin and vref, trim pins through
     1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first. A second source can
     sit in series with vsig between signal_return and cm. Another top with the same pins (the
     model biquad) can be given, with the lines that define it in cells."""
@@ -40,7 +55,7 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
         "",
         "* supply and source",
         f"vdd vdd 0 {supply}",
-        "vcm cm 0 dc 0.7",
+        f"vcm cm 0 dc {common_level(environment):g}",
         f"vsig sig {signal_return} {signal}",
         "rsig sig vin 200",
         "rref cm vref 200",

@@ -23,7 +23,10 @@ def environment():
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by the sign-off: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in needed}
+    found = {name: os.environ[name] for name in needed}
+    if os.environ.get("SIGNOFF_VCM"):
+        found["SIGNOFF_VCM"] = os.environ["SIGNOFF_VCM"]
+    return found
 
 
 def run(deck, folder, name, minutes=20):
