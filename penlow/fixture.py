@@ -40,7 +40,8 @@ def levels(code, vdd):
 def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=(), signal_return="cm",
          top="penlow", cells=()):
     """The filter from its pins: the common-level source (0.7 V) through 200 ohm on vin and vref, trim pins through
-    1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first. A second source can
+    1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first, and a .temp line
+    after them where the environment gives SIGNOFF_TEMP, since ngspice takes the last one. A second source can
     sit in series with vsig between signal_return and cm. Another top with the same pins (the
     model biquad) can be given, with the lines that define it in cells."""
     vdd = float(environment["SIGNOFF_VDD"])
@@ -51,6 +52,7 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
         f'.include "{environment["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT / "spice" / "penlow.spice"}"',
         *cells,
+        *([f".temp {float(environment['SIGNOFF_TEMP']):g}"] if environment.get("SIGNOFF_TEMP") else []),
         ".options method=gear reltol=1e-4",
         "",
         "* supply and source",

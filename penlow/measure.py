@@ -196,10 +196,16 @@ def settle_time(time, value, band=0.02, floor=1e-6):
     return float(time[last] + share * (time[last + 1] - time[last]))
 
 
-def step_figures(time, value, step, band=0.01, tail=0.1):
-    """Overshoot (share of the step) and settling time into +/-band of the step, for a step that
-    starts at time 0. The final level is the mean of the last tail share of the window, and the
-    start level the first sample, so a DC offset or gain error does not count."""
+def step_figures(time, value, step, target, band=0.01, tail=0.1):
+    """Overshoot, settling time and static compression of a step that starts at time 0, all against
+    the ideal step: step is the ideal change (the DC gain times the input step) and target the ideal
+    level after it. The settled level is the mean of the last tail share of the window.
+
+    Overshoot is the largest excursion past target, as a share of the step. Settling is the last
+    time outside +/-band of the step around target. An output that never stays inside that band,
+    because it rings on or settles short, gets the window's length, which lies past every settling
+    limit. Compression is the share of the step by which the settled level falls short of target
+    (negative when it goes past)."""
     time, value = _checked(time, value)
     if np.any(np.diff(time) < 0):
         raise MeasureError("time must not fall")
@@ -207,11 +213,12 @@ def step_figures(time, value, step, band=0.01, tail=0.1):
     moved = final - value[0]
     if step == 0 or moved * step <= 0 or abs(moved) < 0.2 * abs(step):
         raise MeasureError("the output did not follow the step")
-    overshoot = max(float(np.max((value - final) / moved)), 0.0)
-    outside = np.nonzero(np.abs(value - final) > band * abs(moved))[0]
-    if len(outside) and outside[-1] == len(value) - 1:
-        raise MeasureError("the output never settled inside the window")
-    settle = float(time[outside[-1] + 1]) if len(outside) else float(time[0])
-    if settle > time[-1] * (1 - tail):
-        raise MeasureError("the output settled only inside the window's tail")
-    return overshoot, settle
+    overshoot = max(float(np.max((value - target) / step)), 0.0)
+    outside = np.nonzero(np.abs(value - target) > band * abs(step))[0]
+    if len(outside) == 0:
+        settle = float(time[0])
+    elif outside[-1] == len(value) - 1 or time[outside[-1] + 1] > time[-1] * (1 - tail):
+        settle = float(time[-1])
+    else:
+        settle = float(time[outside[-1] + 1])
+    return overshoot, settle, (target - final) / step

@@ -24,8 +24,9 @@ def environment():
     if missing:
         raise SimulationError("not run by the sign-off: " + ", ".join(missing) + " unset")
     found = {name: os.environ[name] for name in needed}
-    if os.environ.get("SIGNOFF_VCM"):
-        found["SIGNOFF_VCM"] = os.environ["SIGNOFF_VCM"]
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_VCM"):
+        if os.environ.get(name):
+            found[name] = os.environ[name]
     return found
 
 

@@ -148,7 +148,7 @@ def steps(curves, out, span=step.HOLD):
     source_time, source_level = np.array(points).T
     figure, panels = plt.subplots(1, len(step.STEPS), figsize=SIZE, sharey=True)
     for panel, size in zip(panels, step.STEPS):
-        start = next(time for time, change in step.edges() if change == size)
+        start = next(time for time, change, _ in step.edges() if change == size)
         for corner, folder in curves.items():
             time, output = columns(folder, "step.txt", 2)
             window = (time >= start - 20e-9) & (time <= start + span)

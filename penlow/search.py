@@ -29,10 +29,11 @@ class Landing:
     peak_db: float
     dc_gain_db: float
     atten_db: float
+    target: float = TARGET_HZ
 
     @property
     def error(self):
-        return abs(self.f0 / TARGET_HZ - 1)
+        return abs(self.f0 / self.target - 1)
 
     @property
     def margin(self):
@@ -61,10 +62,10 @@ def code_number(code):
     return 10 * code[0] + code[1]
 
 
-def landing(code, frequency, response):
+def landing(code, frequency, response, target=TARGET_HZ):
     dc_gain = measure.gain_at(frequency, response, frequency[0])
     return Landing(code, measure.f3db(frequency, response), measure.peaking_db(frequency, response), dc_gain,
-                   dc_gain - measure.gain_at(frequency, response, ATTEN_HZ))
+                   dc_gain - measure.gain_at(frequency, response, ATTEN_HZ), target)
 
 
 def ladder(environment, codes, guess, name="search", **design):
@@ -83,12 +84,13 @@ def ladder(environment, codes, guess, name="search", **design):
     return found
 
 
-def search(environment, extra=()):
-    """Measure every candidate code (and any extra codes) in one run; return the chosen landing and all."""
+def search(environment, extra=(), target=TARGET_HZ):
+    """Measure every candidate code (and any extra codes) in one run; return the chosen landing and all.
+    The f0 margin is taken about target."""
     codes = list(dict.fromkeys([*candidates(), *extra]))
     guess = fixture.operating_point(environment)
     responses = ladder(environment, codes, guess)
-    landings = {code: landing(code, *responses[code]) for code in codes}
+    landings = {code: landing(code, *responses[code], target) for code in codes}
     for one in landings.values():
         if not all(map(math.isfinite, (one.f0, one.peak_db, one.dc_gain_db, one.atten_db))):
             raise ngspice.SimulationError(f"code {one.code} gave no finite figures")

@@ -18,16 +18,16 @@ NMOS_CASCODES = [("nt", "yn1"), ("out", "yo")]
 
 
 def edges():
-    """Start of every edge and its size: each step up, then back down, each held for HOLD, after
-    REST at rest."""
-    return [(REST + 2 * HOLD * index + HOLD * back, -size if back else size)
+    """Start of every edge, its size and the input's level after it, taken from rest: each step up,
+    then back down, each held for HOLD, after REST at rest."""
+    return [(REST + 2 * HOLD * index + HOLD * back, -size if back else size, 0.0 if back else size)
             for index, size in enumerate(STEPS) for back in (0, 1)]
 
 
 def source():
     """PWL points of the input from the edges, and the run's length."""
     points, level = [(0, 0)], 0.0
-    for start, step in edges():
+    for start, step, _ in edges():
         points += [(start, level), (start + EDGE, level + step)]
         level += step
     return points, REST + 2 * HOLD * len(STEPS)
@@ -59,19 +59,24 @@ def main():
     chosen, _, _, guess = search.search(environment)
     time, out, voltage = transient(environment, chosen.code, guess)
 
+    # Ideal levels: the output at rest plus the DC gain times the input's move from rest
+    gain = 10 ** (chosen.dc_gain_db / 20)
+    rest = float(np.mean(out[(time >= 0.8 * REST) & (time <= REST)]))
     figures = {"code": search.code_number(chosen.code)}
     for size in STEPS:
-        overshoot, settle = [], []
-        for start, step in edges():
+        overshoot, settle, compression = [], [], []
+        for start, step, level in edges():
             if abs(step) != size:
                 continue
             window = (time >= start) & (time <= start + HOLD)
-            shape = measure.step_figures(time[window] - start, out[window], step)
+            shape = measure.step_figures(time[window] - start, out[window], gain * step, rest + gain * level)
             overshoot.append(shape[0])
             settle.append(shape[1])
+            compression.append(shape[2])
         label = f"{round(size * 1e3)}m"
         figures[f"overshoot_{label}_pct"] = 100 * max(overshoot)
         figures[f"settle_{label}_ns"] = 1e9 * max(settle)
+        figures[f"compression_{label}_pct"] = 100 * max(compression, key=abs)
 
     def least(pairs):
         return 1e3 * min(float(np.min(voltage[node(environment, instance, high)] - voltage[node(environment, instance, low)]))

@@ -230,33 +230,54 @@ def butterworth_step(time, f0=10e6, size=1.0, gain=1.0):
 STEP_TIME = np.linspace(0, 1e-6, 40001)
 
 
+def step_of(value, step):
+    """Step figures of a waveform that starts at 0.7 V, against the ideal step of gain 1."""
+    return measure.step_figures(STEP_TIME, value, step, 0.7 + step)
+
+
 def test_butterworth_overshoot_and_settling():
     # Overshoot exp(-pi) = 4.32%; the envelope exp(-w0 t / sqrt 2) sqrt 2 falls to 1% after 118.5 ns,
     # and the last crossing out of the band lies a little before that
-    overshoot, settle = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME), 1.0)
+    overshoot, settle, compression = step_of(butterworth_step(STEP_TIME), 1.0)
     assert overshoot == pytest.approx(np.exp(-np.pi), abs=1e-4)
     assert 90e-9 < settle < 118.5e-9
+    assert compression == pytest.approx(0, abs=1e-4)
 
 
 def test_step_settling_tells_a_factor_of_two_and_sign():
-    _, fast = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME), 0.1)
-    _, slow = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, f0=5e6), 0.1)
-    overshoot, falling = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, size=-0.1), -0.1)
+    _, fast, _ = step_of(butterworth_step(STEP_TIME, size=0.1), 0.1)
+    _, slow, _ = step_of(butterworth_step(STEP_TIME, f0=5e6, size=0.1), 0.1)
+    overshoot, falling, _ = step_of(butterworth_step(STEP_TIME, size=-0.1), -0.1)
     assert slow == pytest.approx(2 * fast, rel=1e-3)
     assert falling == pytest.approx(fast, rel=1e-6)
     assert overshoot == pytest.approx(np.exp(-np.pi), abs=1e-4)
 
 
-def test_step_gain_error_does_not_count():
-    overshoot, _ = measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, gain=0.9), 0.1)
-    assert overshoot == pytest.approx(np.exp(-np.pi), abs=1e-4)
+def test_step_short_of_the_ideal_counts():
+    # A part that settles 10% short never enters the 1% band about the ideal level, so it gets the
+    # window's length; against its own gain it settles as the ideal part does
+    short = butterworth_step(STEP_TIME, size=0.1, gain=0.9)
+    overshoot, settle, compression = step_of(short, 0.1)
+    assert settle == pytest.approx(STEP_TIME[-1])
+    assert compression == pytest.approx(0.1, abs=1e-4)
+    assert overshoot == 0
+    own = measure.step_figures(STEP_TIME, short, 0.09, 0.79)
+    assert own[0] == pytest.approx(np.exp(-np.pi), abs=1e-4)
+    assert own[1] < 118.5e-9
+    assert own[2] == pytest.approx(0, abs=1e-4)
 
 
-def test_step_that_never_comes_or_never_settles_fails():
+def test_step_past_the_ideal_reads_negative_compression():
+    _, _, rising = step_of(butterworth_step(STEP_TIME, size=0.1, gain=1.05), 0.1)
+    _, _, falling = step_of(butterworth_step(STEP_TIME, size=-0.1, gain=1.05), -0.1)
+    assert rising == pytest.approx(-0.05, abs=1e-4)
+    assert falling == pytest.approx(-0.05, abs=1e-4)
+
+
+def test_step_that_never_comes_fails_and_ringing_never_settles():
     with pytest.raises(measure.MeasureError):
-        measure.step_figures(STEP_TIME, 0.7 + 0 * STEP_TIME, 0.1)
+        step_of(0.7 + 0 * STEP_TIME, 0.1)
     with pytest.raises(measure.MeasureError):
-        measure.step_figures(STEP_TIME, butterworth_step(STEP_TIME, size=-0.1), 0.1)
+        step_of(butterworth_step(STEP_TIME, size=-0.1), 0.1)
     ringing = 0.7 + 0.1 * (1 - np.exp(-STEP_TIME / 10e-9)) + 0.005 * np.sin(2 * np.pi * 10e6 * STEP_TIME)
-    with pytest.raises(measure.MeasureError):
-        measure.step_figures(STEP_TIME, ringing, 0.1)
+    assert step_of(ringing, 0.1)[1] == pytest.approx(STEP_TIME[-1])

@@ -80,3 +80,13 @@ def test_no_landing_fails():
         choose([])
     with pytest.raises(ValueError):
         fixture.levels((8, 0), 1.2)
+
+
+def test_target_moves_the_choice_in_either_order():
+    # 9.9 MHz is nearer 10 MHz and 10.25 MHz nearer 10.2 MHz, with equal peaking and attenuation
+    low = (9.9e6, 0.0, 0.0, 24.0)
+    high = (10.25e6, 0.0, 0.0, 24.0)
+    for target, expected in ((10e6, (5, 5)), (10.2e6, (4, 4))):
+        pair = [Landing((5, 5), *low, target), Landing((4, 4), *high, target)]
+        assert choose(pair).code == expected
+        assert choose(pair[::-1]).code == expected
