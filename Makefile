@@ -102,8 +102,6 @@ signoff: netlists model layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-	@echo "Core of each whole-filter run (the sign-off's table marks them all schematic, for the bias):"
-	$(PYTHON) -m penlow.extracted build/signoff/penlow
 
 # ----------------------------------------------------------------------------
 # Records and datasheet plots

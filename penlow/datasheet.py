@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import extracted, ngspice, table
+from . import ngspice, table
 
 TABLES = ("specification", "project")
 CORNERS = ("tt", "slow", "fast")
@@ -29,10 +29,8 @@ AGREEMENT = [
     ("model f0 against the extracted core (%)", "f0_err_pct"),
 ]
 
-# Benches whose figure is not a circuit's as simulated. The bias settles in the
-# start-up bench, and the bias is a schematic in every run.
+# Benches whose figure is not a circuit's as simulated
 DECLARED = {
-    "startup": "schematic",
     "model": "model against extracted",
     "landing": "landing model",
 }
@@ -58,23 +56,11 @@ def specs(config, origin="project"):
     return found
 
 
-def sources(run):
-    """What each bench of a run simulated: extracted, schematic or a model."""
-    cores = extracted.survey(run)
-    otas = extracted.survey(run, "ota")
-    found = {}
-    for bench, counts in cores.items():
-        if bench in DECLARED:
-            found[bench] = DECLARED[bench]
-        elif counts["schematic"]:
-            found[bench] = "schematic"
-        elif counts["extracted"]:
-            found[bench] = "extracted"
-        elif otas[bench]["extracted"] and not otas[bench]["schematic"]:
-            found[bench] = "extracted"
-        else:
-            found[bench] = "schematic"
-    return found
+def source(bench, netlists):
+    """What a row's figures were simulated on, as the sign-off names it, or what the bench declares."""
+    if bench in DECLARED:
+        return DECLARED[bench]
+    return ", ".join(sorted(netlists))
 
 
 def typical(figures):
@@ -89,7 +75,6 @@ def electrical(config, run, origin="specification"):
     """The rows of one origin as a markdown table."""
     rows = table.rows(Path(run) / "spec")
     spec = specs(config)
-    made = sources(run)
     lines = ["| row | limit | least | typical | greatest | unit | from | bench | verdict |",
              "|---|---|---:|---:|---:|---|---|---|---|"]
     for row in rows:
@@ -104,11 +89,11 @@ def electrical(config, run, origin="specification"):
         if one["origin"] != origin:
             continue
         bench = one["figure"].split(".")[0]
-        if bench not in made and row["figures"]:
-            raise DatasheetError(f"bench {bench} of row {row['name']} has no runs under {run}")
+        if row["figures"] and not all(row["netlists"]):
+            raise DatasheetError(f"row {row['name']} names no netlist for some of its figures")
         name = row["about"] + (f" ({', '.join(one['corners'])} only)" if "corners" in one else "") + (" (stretch)" if one.get("stretch") else "")
         lines.append(f"| {name} | {row['limit']} | {number(row['least'])} | {number(typical(row['figures']))} | "
-                     f"{number(row['greatest'])} | {row['unit']} | {made.get(bench, '')} | {bench} | {table.verdict(row['status'])} |")
+                     f"{number(row['greatest'])} | {row['unit']} | {source(bench, row['netlists'])} | {bench} | {table.verdict(row['status'])} |")
     return lines
 
 

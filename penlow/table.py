@@ -31,18 +31,19 @@ def _table(path):
 
 
 def rows(folder):
-    """Rows of one sign-off spec folder: values.csv gives the names and each corner's figure, table.md
-    the limit and the verdict, row for row in the same order. A row that was not measured has a
+    """Rows of one sign-off spec folder: values.csv gives the names, each corner's figure and the
+    netlists simulated, table.md the limit and the verdict, row for row in the same order. A row that was not measured has a
     line in table.md only, and no name."""
     folder = Path(folder)
     for name in ("values.csv", "table.md"):
         if not (folder / name).is_file():
             raise TableError(f"{folder / name} not found")
-    values = {}
+    values, netlists = {}, {}
     with (folder / "values.csv").open() as handle:
         for line in csv.DictReader(handle):
             try:
                 values.setdefault(line["row"], {})[line["where"]] = (float(line["value"]), line["unit"])
+                netlists.setdefault(line["row"], set()).add(line["netlist"].strip())
             except (KeyError, TypeError, ValueError):
                 raise TableError(f"{folder / 'values.csv'}: garbled line {line}") from None
     table = _table(folder / "table.md")
@@ -57,7 +58,8 @@ def rows(folder):
         if any(unit != line["Unit"] for _, unit in figures.values()):
             raise TableError(f"{folder}: row {name} and table line {line['Row']!r} differ in unit")
         found.append({"name": name, "about": line["Row"], "limit": line["Limit"], "unit": line["Unit"],
-                      "least": line["Least"], "greatest": line["Greatest"], "status": line["Status"], "figures": figures})
+                      "least": line["Least"], "greatest": line["Greatest"], "status": line["Status"], "figures": figures,
+                      "netlists": netlists.get(name, set())})
     return found
 
 

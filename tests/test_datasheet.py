@@ -30,9 +30,9 @@ about   = "third harmonic at slow"
 """
 
 VALUES = """row,where,value,unit,netlist
-f0,tt,10.37,MHz,schematic
-f0,slow,10.23,MHz,schematic
-hd3_slow,slow,-41.8,dBc,schematic
+f0,tt,10.37,MHz,extracted
+f0,slow,10.23,MHz,extracted
+hd3_slow,slow,-41.8,dBc,{hd3}
 """
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -42,22 +42,14 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | third harmonic at slow | at most -34 | -41.8 | dBc | slow | -41.8 | -41.8 | met on the schematic |
 """
 
-DRAWN = "* penlow_core, extracted by Magic\n.subckt penlow_core vin vref out\n.ends\n"
-SCHEMATIC = ".subckt penlow_core vin vref out\nxg0 a b n1 ota\n.ends\n"
-
-
-def project(tmp_path, hd3=DRAWN):
+def project(tmp_path, hd3="extracted"):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "case.limits.toml").write_text(LIMITS)
     (tmp_path / "signoff" / "case.toml").write_text(CONFIG)
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
-    (run / "spec" / "values.csv").write_text(VALUES)
+    (run / "spec" / "values.csv").write_text(VALUES.format(hd3=hd3))
     (run / "spec" / "table.md").write_text(TABLE)
-    for bench, text in (("trim", DRAWN), ("hd3", hd3)):
-        for point in ("tt", "slow"):
-            (run / "spec" / bench / point).mkdir(parents=True)
-            (run / "spec" / bench / point / "cells.spice").write_text(text)
     return tmp_path / "signoff" / "case.toml", run
 
 
@@ -76,7 +68,7 @@ def test_project_rows_say_their_corners(tmp_path):
 
 
 def test_schematic_core_is_marked_schematic(tmp_path):
-    config, run = project(tmp_path, hd3=SCHEMATIC)
+    config, run = project(tmp_path, hd3="schematic")
     assert "| schematic | hd3 |" in datasheet.electrical(config, run, "project")[2]
 
 
@@ -134,3 +126,9 @@ def test_bench_table_without_a_corner_fails(tmp_path):
     model_logs(tmp_path, corners=("tt", "slow"))
     with pytest.raises(datasheet.DatasheetError, match="fast"):
         datasheet.bench_table(tmp_path, "model", datasheet.AGREEMENT)
+
+
+def test_row_without_its_netlist_fails(tmp_path):
+    config, run = project(tmp_path, hd3="")
+    with pytest.raises(datasheet.DatasheetError, match="netlist"):
+        datasheet.electrical(config, run, "project")
