@@ -15,7 +15,7 @@ vss   vss  0  0
 * Bias, as in the filter
 * ----------------------------------------------------------------------------
 vsense vdd  bias_supply  dc 0
-xbias  vbn  bias_supply  vss  bias
+xbias  vdd  vbn  bias_supply  vss  bias
 
 * ----------------------------------------------------------------------------
 * Device under test

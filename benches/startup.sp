@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 * Copy a powers up from a 1 us ramp. Copy b has vdd up from the start and its
 * bias held at zero current by two switches, which open at 20 ns. vsense_a and
-* vsense_b carry each bias cell's own supply current.
+* vsense_b carry each bias cell's own supply current. en is tied to each copy's
+* own vdd.
 
 .param vdd=1.2
 
@@ -18,7 +19,7 @@ vcm cm 0 dc 0.7
 * ----------------------------------------------------------------------------
 vdd_a     vdd_a 0 pwl(0 0 1u {vdd})
 vsense_a  vdd_a bias_supply_a dc 0
-xbias_a   vbn_a bias_supply_a 0 bias
+xbias_a   vdd_a vbn_a bias_supply_a 0 bias
 xcore_a   vin_a vref_a out_a t1_0_a t1_1_a t1_2_a t2_0_a t2_1_a t2_2_a vbn_a vdd_a 0 penlow_core
 rsig_a    cm vin_a 200
 rref_a    cm vref_a 200
@@ -35,7 +36,7 @@ xload_a   out_a 0 cap_cmim w=25.75u l=25.75u
 * ----------------------------------------------------------------------------
 vdd_b     vdd_b 0 dc {vdd}
 vsense_b  vdd_b bias_supply_b dc 0
-xbias_b   vbn_b bias_supply_b 0 bias
+xbias_b   vdd_b vbn_b bias_supply_b 0 bias
 xcore_b   vin_b vref_b out_b t1_0_b t1_1_b t1_2_b t2_0_b t2_1_b t2_2_b vbn_b vdd_b 0 penlow_core
 rsig_b    cm vin_b 200
 rref_b    cm vref_b 200

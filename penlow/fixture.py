@@ -38,9 +38,9 @@ def levels(code, vdd):
 
 
 def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title="penlow bench", guess=(), signal_return="cm",
-         top="penlow", cells=()):
+         top="penlow", cells=(), enable=None):
     """The filter from its pins: the common-level source (0.7 V) through 200 ohm on vin and vref, trim pins through
-    1 kohm, 1 pF cap_cmim on out. The sign-off's header and cells come first, and a .temp line
+    1 kohm, en through 1 kohm from vdd unless enable gives its source, 1 pF cap_cmim on out. The sign-off's header and cells come first, and a .temp line
     after them where the environment gives SIGNOFF_TEMP, since ngspice takes the last one. A second source can
     sit in series with vsig between signal_return and cm. Another top with the same pins (the
     model biquad) can be given, with the lines that define it in cells."""
@@ -66,10 +66,11 @@ def deck(environment, body, code=(0, 0), signal="dc 0 ac 1", supply=None, title=
     ]
     for pin, volts in levels(code, vdd).items():
         lines += [f"v{pin} {pin}_drive 0 dc {volts:g}", f"r{pin} {pin}_drive {pin} 1k"]
+    lines += [f"ven en_drive 0 {enable or f'dc {vdd:g}'}", "ren en_drive en 1k"]
     lines += [
         "",
         "* filter and ADC load",
-        f"xdut vin vref out {' '.join(PINS)} vdd 0 {top}",
+        f"xdut vin vref out {' '.join(PINS)} en vdd 0 {top}",
         LOAD,
         "",
         *guess,

@@ -116,7 +116,7 @@ def core_wires(netlist, core, nodes=("n1", "out")):
 
 
 def model_core(core, wires, name="penlow_model"):
-    lines = [f".subckt {name} vin vref out t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 vdd vss"]
+    lines = [f".subckt {name} vin vref out t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 en vdd vss"]
     turned = []
     for line in absorb.subcircuit(core, "penlow_core"):
         words = line.split()

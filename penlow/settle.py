@@ -6,9 +6,10 @@ import os
 
 from . import bench, measure, ngspice
 
-# A dead bias still draws its start-up pull-up (1.1 to 2.3 uA over the corners), so a start that
-# ends under 5 uA is taken as dead. A live bias draws 23 uA or more.
-DEAD_FLOOR = 5e-6
+# A dead bias still draws its start-up pull-up and the vpc pull-down that it drives (2 to 4.4 uA
+# over the corners), so a start that ends under 10 uA is taken as dead. A live bias draws 22 uA or
+# more.
+DEAD_FLOOR = 10e-6
 
 
 def figures(time, ramp, held):

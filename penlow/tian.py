@@ -48,7 +48,7 @@ DECK = """* penlow stab: damping OTA in unity feedback, Tian probe, code 000 loa
 vdd  vdd  0 dc {vdd}
 vcm  cm   0 dc 0.7
 rref cm   vref 200
-xbias vbn vdd 0 bias
+xbias vdd vbn vdd 0 bias
 
 * damping OTA, loop broken between out and its inn
 * va and vb sense the currents on either side of the break; vi injects a voltage and ii a current.
