@@ -5,35 +5,40 @@ v {xschem version=3.4.8RC file_version=1.3
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @ldeg=20.27u @symname ldeg=@ldeg"
-template="name=x1 ldeg=20.27u"
+format="@name @pinlist @ldeg=21.0u @symname ldeg=@ldeg"
+template="name=x1 ldeg=21.0u"
 extra="ldeg"
 }
 V {}
 S {}
 E {}
 T {ota.sch    Degenerated split-tail symmetrical OTA} -1740 -330 0 0 0.6 0.6 {}
-T {Gm 178 uS at tt with ldeg 20.27u, out and inputs at 0.7 V} -1740 -240 0 0 0.4 0.4 {}
+T {Gm 178 uS at tt with ldeg 21.0u, out and inputs at 0.7 V} -1740 -240 0 0 0.4 0.4 {}
 T {The bleeds MB1 and MB2 carry 40% of the pair current, so the degenerated load and NMOS mirrors
 run at 16 uA with less noise for the same Gm.} -300 -330 0 0 0.3 0.3 {}
-T {The @ldeg=20.27u token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.
+T {The @ldeg=21.0u token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.
 extra=ldeg keeps a hierarchical netlist from writing it twice. Change the default in format and template together.} -300 -250 0 0 0.3 0.3 {}
 T {cascode and bleed bias} -1620 -70 0 0 0.4 0.4 {}
+T {vcp comes from a column that copies the output branch: RC drops what RP3 drops, MPA stands where MP3 stands,
+and MPB is one MP3C finger near its current density, so xo sits on the same VSG. MPA's gate is on vcp, which holds
+it just out of saturation, and MP3 gets its VSD. At ff, 1.14 V, 85 C with out at 0.75 V the column RP3, MP3, MP3C
+holds about 38, 158 and 194 mV, which leaves MP3C 40 mV above its saturation voltage.} -1740 -170 0 0 0.3 0.3 {}
 T {tail, 4 unit fingers,
 30 uA} 490 735 0 0 0.2 0.2 {}
 T {as MT1} -490 735 0 1 0.2 0.2 {}
 T {narrow, keeps dp 0.1 V
 above triode at 1.14 V} 470 535 0 1 0.2 0.2 {}
 T {as M1} -470 535 0 0 0.2 0.2 {}
-T {short and wide, keeps dp
-high and its pole fast} 470 245 0 1 0.2 0.2 {}
-T {wide for a low VSD
-at 1.14 V} 470 365 0 1 0.2 0.2 {}
+T {short, keeps dp high
+and its pole fast; wide
+for a low VDSAT} 470 245 0 1 0.2 0.2 {}
+T {eight fingers of MPB's
+size, wide for a low VDSAT} 470 365 0 1 0.2 0.2 {}
 T {as MP1} -470 245 0 0 0.2 0.2 {}
 T {as MP1C} -470 365 0 0 0.2 0.2 {}
 T {mirror of MP1 to out} 870 245 0 0 0.2 0.2 {}
-T {cascode for Go, wide for
-VSD at 1.14 V and 85 C} 870 365 0 0 0.2 0.2 {}
+T {cascode for Go, keeps 40 mV over
+VDSAT at ff, 1.14 V, 85 C, out 0.75 V} 870 365 0 0 0.2 0.2 {}
 T {mirror of MP2 to nt} -870 245 0 1 0.2 0.2 {}
 T {as MP3C} -870 365 0 1 0.2 0.2 {}
 T {wide, stays saturated
@@ -48,20 +53,25 @@ T {bleed reference,
 MB1 over 1.6} -1550 245 0 0 0.2 0.2 {}
 T {one bias unit
 7.5 uA} -1570 685 0 1 0.2 0.2 {}
-T {cascode bias sink,
-about 1.5 uA} -1310 685 0 0 0.2 0.2 {}
-T {sets vcp, VSD of
-MP1 to MP4 0.19
-to 0.24 V} -1330 245 0 1 0.2 0.2 {}
-T {copies the
-bias current} -1070 245 0 0 0.2 0.2 {}
+T {column sink, 1.7 uA; long, so
+it barely follows the bias
+current at the hot corners} -1310 685 0 0 0.2 0.2 {}
+T {held in triode by
+vcp, gives MP3 its
+VSD, 0.15 to 0.18 V} -1330 245 0 1 0.2 0.2 {}
+T {replica of one MP3C
+finger, sets vcp} -1330 365 0 1 0.2 0.2 {}
+T {RP3's drop at the
+column's 3.4 uA} -1280 135 0 0 0.2 0.2 {}
+T {as MPB, feeds MNB} -1070 365 0 0 0.2 0.2 {}
 T {sets vcn, VDS of
 MN1 and MN2
 near 0.2 V} -1070 685 0 0 0.2 0.2 {}
 T {degeneration, l set per instance
 by ldeg, dGm/dldeg about -4.5 uS/um} 15 635 0 0 0.2 0.2 {}
-T {2.1 k, cuts load
-noise and flicker} 465 150 0 1 0.2 0.2 {}
+T {1.6 k, cuts load noise and
+flicker; 6 um, so it drops
+38 mV at ff, 85 C} 465 150 0 1 0.2 0.2 {}
 T {as RP1} -465 150 0 0 0.2 0.2 {}
 T {as RP1} 875 150 0 0 0.2 0.2 {}
 T {as RP1} -875 150 0 1 0.2 0.2 {}
@@ -94,7 +104,7 @@ N -1560 210 -1500 210 {}
 N -1560 650 -1620 650 {}
 N -1320 650 -1260 650 {}
 N -1320 210 -1380 210 {}
-N -1080 210 -1020 210 {}
+N -1080 330 -1020 330 {}
 N -1080 650 -1020 650 {}
 N -1700 0 860 0 {}
 N -1700 880 860 880 {}
@@ -168,15 +178,20 @@ N -1560 680 -1560 880 {}
 N -1520 650 -1360 650 {}
 N -1700 800 -1440 800 {}
 N -1440 800 -1440 650 {}
-N -1320 0 -1320 180 {}
-N -1320 240 -1320 620 {}
-N -1280 210 -1120 210 {}
+N -1320 0 -1320 60 {}
+N -1320 120 -1320 180 {}
+N -1320 240 -1320 300 {}
+N -1320 360 -1320 620 {}
+N -1320 330 -1380 330 {}
+N -1280 210 -1200 210 {}
+N -1280 330 -1200 330 {}
+N -1200 330 -1120 330 {}
 N -1200 210 -1200 420 {}
 N -1200 420 -1320 420 {}
 N -1320 500 -1260 500 {}
 N -1320 680 -1320 880 {}
-N -1080 0 -1080 180 {}
-N -1080 240 -1080 620 {}
+N -1080 300 -1080 270 {}
+N -1080 360 -1080 620 {}
 N -1120 650 -1160 650 {}
 N -1160 650 -1160 500 {}
 N -1160 500 -1080 500 {}
@@ -222,64 +237,64 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 210 0 1 {name=MP1
 l=0.3u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 330 0 1 {name=MP1C
 l=0.25u
-w=24u
-ng=6
+w=32u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 210 0 0 {name=MP2
 l=0.3u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 330 0 0 {name=MP2C
 l=0.25u
-w=24u
-ng=6
+w=32u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 210 0 0 {name=MP3
 l=0.3u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 330 0 0 {name=MP3C
 l=0.25u
-w=24u
-ng=6
+w=32u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -840 210 0 1 {name=MP4
 l=0.3u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -840 330 0 1 {name=MP4C
 l=0.25u
-w=24u
-ng=6
+w=32u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -356,24 +371,32 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 210 0 1 {name=MPB
-l=4u
-w=1.1u
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 210 0 1 {name=MPA
+l=1.6u
+w=2.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 210 0 0 {name=MPB2
-l=4u
-w=1.1u
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 330 0 1 {name=MPB
+l=0.25u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 330 0 0 {name=MPB2
+l=0.25u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 650 0 0 {name=MNB
-l=12u
+l=12.5u
 w=0.5u
 ng=1
 m=1
@@ -391,7 +414,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 480 90 0 1 {name=RP1
 w=1e-6
-l=8u
+l=6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -400,7 +423,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -480 90 0 0 {name=RP2
 w=1e-6
-l=8u
+l=6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -409,7 +432,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 860 90 0 0 {name=RP3
 w=1e-6
-l=8u
+l=6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -418,7 +441,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -860 90 0 1 {name=RP4
 w=1e-6
-l=8u
+l=6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -461,6 +484,15 @@ spiceprefix=X
 b=0
 m=1
 }
+C {sg13g2_pr/rppd.sym} -1320 90 0 0 {name=RC
+w=1e-6
+l=32u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
 C {sg13g2_pr/rppd.sym} -1560 90 0 0 {name=RBR
 w=1e-6
 l=64u
@@ -492,7 +524,11 @@ C {lab_pin.sym} -1500 210 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1620 650 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1260 650 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1380 210 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -1020 210 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1020 330 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1380 330 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 270 0 1 {name=l55 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} -1080 270 0 1 {name=l56 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} -1320 150 0 1 {name=l57 sig_type=std_logic lab=pc}
 C {lab_pin.sym} -1020 650 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 330 0 1 {name=l25 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -700 330 0 0 {name=l26 sig_type=std_logic lab=vcp}

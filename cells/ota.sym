@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @ldeg=20.27u @symname ldeg=@ldeg"
-template="name=x1 ldeg=20.27u"
+format="@name @pinlist @ldeg=21.0u @symname ldeg=@ldeg"
+template="name=x1 ldeg=21.0u"
 extra="ldeg"
 }
 V {}
