@@ -43,7 +43,7 @@ build/model/penlow_ota.osdi: model/penlow_ota.va
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 OTA_GDS    := build/gds/ota.gds build/gds/ota_gd.gds
-LAYOUTS    := $(OTA_GDS) build/gds/trim_array.gds build/gds/penlow_core.gds
+LAYOUTS    := $(OTA_GDS) build/gds/trim_array.gds build/gds/penlow_core.gds build/gds/bias.gds
 
 layout: $(LAYOUTS)
 
@@ -52,6 +52,14 @@ build/gds/trim_array.gds: layout/trim_array.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_array.tcl </dev/null >build/layout/trim_array.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for trim_array; see build/layout/trim_array.log"; exit 1; }
+
+build/gds/bias.gds: layout/bias.tcl layout/extblock.py build/netlist/bias.spice
+	@mkdir -p build/layout build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl </dev/null >build/layout/bias.log 2>&1
+	@test -s $@ || { tail -5 build/layout/bias.log; echo "magic wrote no GDS for bias"; exit 1; }
+	@grep '^bias:' build/layout/bias.log
+	$(KLAYOUT_PY) layout/extblock.py $@
 
 $(OTA_GDS) &: layout/ota.tcl layout/extblock.py build/netlist/ota.spice spice/ota_gd.spice
 	@mkdir -p build/layout build/gds

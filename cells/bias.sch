@@ -310,8 +310,8 @@ C {lab_pin.sym} 880 200 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 230 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 200 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MS8
-l=4u
-w=0.15u
+l=8u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -336,8 +336,8 @@ C {lab_pin.sym} 1580 -400 0 0 {name=l72 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1620 -370 0 1 {name=l73 sig_type=std_logic lab=su}
 C {lab_pin.sym} 1640 -400 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MS1
-l=4u
-w=0.15u
+l=8u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -35,8 +35,9 @@ set transistors {
     MBR     p     vbp    vbp    rbr
     MBS     n     vbp    vbn    vss
     MTB     n     vcp    vbn    vss
-    MPB     p     vcp    vcp    vdd
-    MPB2    p     vcn    vcp    vdd
+    MPA     p     pa2    vcp    pc
+    MPB     p     vcp    vcp    pa2
+    MPB2    p     vcn    vcp    pa2
     MNB     n     vcn    vcn    vss
 }
 
@@ -56,6 +57,7 @@ set resistors {
     RB1     vdd    rb1
     RB2     vdd    rb2
     RBR     vdd    rbr
+    RC      vdd    pc
 }
 set resistor_width 1
 
@@ -82,9 +84,10 @@ set resistor_width 1
 
 #   row      gates  left groups                                                   right groups
 set floorplan {
-    res8     up     {{RD RP1 RP2 RB1 RBR RB2 RB1 RBR RB1 RB2 RBR RBR
-                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RP3 RP4 RD}}            {{MNB}}
-    loads    up     {{MB1 MB2} {MBR} {MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {}
+    res8     up     {{RD RC RC RB1 RBR RB2 RB1 RBR RB1 RB2 RBR RBR
+                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RC RC RD}
+                     {RD RP1 RP3 RP4 RP2 RD}}                                    {{MNB}}
+    loads    up     {{MB1 MB2} {MBR} {MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {{MPA}}
     cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                     {{MPB MPB2}}
     pair     down   {{M1 M2 M2 M1} {MN2C MN1C}}                                     {{MBS}}
     tail     up     {{MT1 MT2 MT2 MT1} {MN1 MN2}}                                   {{MTB}}
@@ -105,7 +108,7 @@ set local_columns {dp dn out nt}
 # cascode's other stripes short.
 set net_order {
     dp vbp dn out vcp nt vss vcn sp inp vbn inn sn yo na yn1 no
-    vdd pa po pb pf rb1 rbr rb2 xpa xo xpb xf
+    vdd pa po pb pf rb1 rbr rb2 pc pa2 xpa xo xpb xf
 }
 
 # ----------------------------------------------------------------------------

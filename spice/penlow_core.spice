@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 * The fixed MIMs here and the damping resistor length in ota_gd.spice are
 * the output of `make absorb` at tt: node wiring from the extracted core
-* (n1 122.7 fF, out 115.5 fF), Gm 177.9 uS, Go 0.39 uS, Co 21.4 fF and
-* Ci 20.1 fF from the OTA schematic, tau 842 ps from the drawn OTA, and
-* a = 0.73, r = 0.09 from the landing table. C1 fixed 2673 fF, C2 fixed
-* 231 fF, gd 183.4 uS. The core is drawn by layout/penlow_core.tcl, so it
+* (n1 126.0 fF, out 120.5 fF), Gm 180.1 uS, Go 0.41 uS, Co 25.8 fF and
+* Ci 19.0 fF from the OTA schematic, tau 933 ps from the drawn OTA, and
+* a = 0.73, r = 0.09 from the landing table. C1 fixed 2662 fF, C2 fixed
+* 219 fF, gd 186.5 uS. The core is drawn by layout/penlow_core.tcl, so it
 * carries no estimated wire loads.
 
 .subckt penlow_core vin vref out t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 vbn vdd vss
@@ -24,7 +24,7 @@ xgd vref out  out vbn vdd vss ota_gd
 * Node n1, 4 pF nominal
 * ----------------------------------------------------------------------------
 * a C1 less Co(g0), Co(g2), Ci(g1) and wire
-xc1  n1 vss cap_cmim w=42.161u l=42.161u
+xc1  n1 vss cap_cmim w=42.075u l=42.075u
 * two arrays on T1 make a unit of 2 x 180 fF
 xa1a n1 t1_0 t1_1 t1_2 vss trim_array
 xa1b n1 t1_0 t1_1 t1_2 vss trim_array
@@ -33,7 +33,7 @@ xa1b n1 t1_0 t1_1 t1_2 vss trim_array
 * Node out, 2 pF nominal with the 1 pF ADC load outside
 * ----------------------------------------------------------------------------
 * a C2 less the load, Co(g1), Co(gd), Ci(gd), Ci(g2) and wire
-xc2  out vss cap_cmim w=12.353u l=12.353u
+xc2  out vss cap_cmim w=12.038u l=12.038u
 xa2  out t2_0 t2_1 t2_2 vss trim_array
 
 .ends penlow_core
