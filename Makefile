@@ -76,10 +76,11 @@ build/gds/penlow_core.gds: layout/penlow_core.tcl $(OTA_GDS) build/gds/trim_arra
 	@test -s $@ || { tail -5 build/layout/penlow_core.log; echo "magic wrote no GDS for penlow_core"; exit 1; }
 	$(KLAYOUT_PY) layout/extblock.py $@
 
-# doc/layout.png and doc/ota_layout.png are written by layout/snapshot.py
-layout-picture: build/gds/ota.gds build/gds/penlow_core.gds
+# doc/layout.png, doc/ota_layout.png and doc/bias_layout.png are written by layout/snapshot.py
+layout-picture: build/gds/ota.gds build/gds/penlow_core.gds build/gds/bias.gds
 	$(KLAYOUT_PY) layout/snapshot.py build/gds/ota.gds doc/ota_layout.png 600
 	$(KLAYOUT_PY) layout/snapshot.py build/gds/penlow_core.gds doc/layout.png 800
+	$(KLAYOUT_PY) layout/snapshot.py build/gds/bias.gds doc/bias_layout.png 900
 
 # ----------------------------------------------------------------------------
 # Typical corner, every bench, results table

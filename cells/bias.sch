@@ -27,12 +27,12 @@ T {8 unit fingers} 60 -70 0 0 0.2 0.2 {}
 T {2 unit fingers, vbn diode,
 7.5 uA a finger} 460 130 0 0 0.2 0.2 {}
 T {R1, four 5.91 um units,
-trimmed for 30 uA a tail} -340 250 0 0 0.2 0.2 {}
+29.9 uA a tail at tt} -340 250 0 0 0.2 0.2 {}
 T {RC, seven units of R1} 700 -330 0 0 0.2 0.2 {}
 T {vpc diode and its
-feed, about 2 uA} 860 -470 0 0 0.2 0.2 {}
-T {pull-up, 1.1 to 2.3 uA,
-live only while dead} 1660 -270 0 0 0.2 0.2 {}
+feed, about 4 uA} 860 -470 0 0 0.2 0.2 {}
+T {pull-up, 0.3/4, strong enough for
+gmin stepping at ss, 0 C} 1660 -270 0 0 0.2 0.2 {}
 T {cuts the pull-up
 when en is low} 1660 -470 0 0 0.2 0.2 {}
 T {lv high once live} 1260 -470 0 0 0.2 0.2 {}
@@ -336,7 +336,7 @@ C {lab_pin.sym} 1580 -400 0 0 {name=l72 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1620 -370 0 1 {name=l73 sig_type=std_logic lab=su}
 C {lab_pin.sym} 1640 -400 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MS1
-l=8u
+l=4u
 w=0.3u
 ng=1
 m=1

@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "penlow.toml"
-BENCHES = ["trim", "hd3", "func", "startup", "step"]
+BENCHES = ["trim", "hd3", "func", "startup", "step", "supply", "headroom", "powerdown"]
 CORNERS = ["tt", "slow", "fast", "slow_passives_fast", "fast_passives_slow"]
 SUPPLIES = "1.14,1.32"
 TEMPERATURES = "0,85"
@@ -93,7 +93,7 @@ def write(results, out):
     out.write("Each bench at both supply ends (1.14 and 1.32 V) and both temperature ends (0 and 85 C) on\n"
               "every corner, and at passives against transistors: slow_passives_fast is ss with rppd and\n"
               "MIM at bcs, fast_passives_slow is ff with them at wcs. Every figure comes from the extracted\n"
-              "core (Magic extraction of the drawn penlow_core) with the bias schematic, by the commands\n"
+              "core and bias (Magic extraction of the drawn penlow_core and bias), by the commands\n"
               "listed under each table, each with its own copy of signoff/penlow.toml (build/crossings/).\n"
               "Trimmed benches search their own code at each point.\n\n")
     for bench in dict.fromkeys(b for _, found in results for b, *_ in found):

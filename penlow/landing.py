@@ -21,12 +21,14 @@ from . import absorb, search
 
 NOMINAL_HZ = 10e6
 # Untrimmed spread: f0 at the mid code from the trim bench on the extracted core at slow and fast
-# (8.23 and 12.86 MHz with a = 0.74, r = 0.095, that is 0.844 and 1.318 of the ideal design's
-# 9.756 MHz), widened by 3% each way for mismatch.
+# was 8.23 and 12.86 MHz with a = 0.74, r = 0.095 (0.844 and 1.318 of that design's ideal
+# 9.756 MHz), widened by 3% each way for mismatch. The redrawn OTA and the cascoded bias give 8.86
+# and 13.03 MHz (0.886 and 1.303 of the ideal 10 MHz with a = 0.73, r = 0.09), inside it, so the
+# wider spread is kept.
 SPREAD = (-0.186, 0.348)
-# Q errors: the least and greatest over every candidate code in the same runs (q_err_min_pct and
-# q_err_max_pct, -2.35% at slow to +3.90% at fast), rounded outward.
-Q_ERRORS = (-0.025, 0.0, 0.04)
+# Q errors: the least and greatest over every candidate code at the corners (q_err_min_pct and
+# q_err_max_pct, -2.80% at slow to +4.80% at fast with the redrawn OTA), rounded outward.
+Q_ERRORS = (-0.03, 0.0, 0.05)
 STEP = 0.005
 
 

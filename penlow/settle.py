@@ -6,7 +6,7 @@ import os
 
 from . import bench, measure, ngspice
 
-# A dead bias still draws its start-up pull-up and the vpc pull-down that it drives (1.4 to 3.1 uA
+# A dead bias still draws its start-up pull-up and the vpc pull-down that it drives (2.6 to 5.7 uA
 # over the corners), so a start that ends under 10 uA is taken as dead. A live bias draws 22 uA or
 # more.
 DEAD_FLOOR = 10e-6
