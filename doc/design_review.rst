@@ -14,7 +14,9 @@ finding below names the failing case, its severity, the fix taken into the desig
 test or run that covers it now. R1 to R9 come from the first review of the plan. S1 comes from a
 second review, and was checked here with the landing model before the fix went in. R10 to R15 come
 from the review of the first cut, which worked on its logged operating points and AC ladders and ran
-two of the specification's crossings.
+two of the specification's crossings. R16 to R28 come from the reviews of the work beyond the
+specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24) and the revised plan
+(R25 to R28).
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +151,103 @@ two of the specification's crossings.
        on that margin.
      - tests/test_search.py (margins pulling opposite ways, in both orders), the landing table
        (doc/landing_table.md), the project row trim_margin
+   * - R16
+     - A bisection over the admissible codes, in groups of near-equal f0 7 to 12% apart, ends
+       on two codes of one group for 8 of 23 target positions, and at tt keeps 10.52 MHz while
+       dropping 9.67 MHz.
+     - blocks tuned f0
+     - The tuning logic keeps the nearest probe above and the nearest below in two registers and
+       chooses the nearer at the end.
+     - Not built yet. The tuning logic and its bench come after the fine word.
+   * - R17
+     - With abs(T1 - T2) <= 1 the list keeps T1's gaps, so a part at 8.64 MHz untrimmed lands
+       5.03% off with ideal parts, and one count of a 512-clock gate is 0.78%.
+     - likely blocks tuned f0
+     - A two-bit fine word on C1 before the loop, and reciprocal timing over 64 master periods.
+     - Not built yet (the fine word and the tuning loop). The f0_held rows (R21) show the landing
+       error that the fine word must close.
+   * - R18
+     - The OTA's delay alone gives the master 10 to 15 uS of negative conductance, so g1 and g2
+       limit its amplitude and shift f_osc by -2.6 to -4.1%.
+     - likely blocks tuned f0 at slow and fast
+     - Linear positive damping above that, with a negative-conductance cell under an amplitude
+       loop at 50 mV peak.
+     - Not built yet (the master of the tuning loop).
+   * - R19
+     - Master and slave track to a sigma of about 1.5% at one code, not 1%.
+     - blocks the 20-sample tuned f0 as first budgeted
+     - The tracking budget is sigma 1.5%, with larger matched devices as the remedy.
+     - Not built yet (the tuning loop).
+   * - R20
+     - A 76 us tune transient on the core takes 25 to 100 minutes a run.
+     - breaks the CI's 30-minute aim
+     - The master alone in the transient, the slave's AC afterwards, samples on the model.
+     - Not built yet (the tuning loop). .ci/run prints its wall time.
+   * - R21
+     - A code held over supply and temperature spans 8 to 9% (10.78 MHz at 0 C, 1.32 V and
+       9.94 MHz at 85 C, 1.14 V at tt, code 36), because the bias current rose 12% from 1.14 to
+       1.32 V. The held bench of this project reproduced both figures on the old bias.
+     - serious
+     - A cascoded constant-gm bias, whose tail current moves 0.39 to 0.47% over the supply, and
+       a held-code row. The OTA's own Gm still moves 1.55% at tt (doc/failures.md, 1.18), so a
+       held code spans 5.2 to 6.3%.
+     - project rows itail_supply (every corner, 0 and 85 C), f0_held_low and f0_held_high
+       (every corner, the code from 1.2 V and 27 C held at the four ends); both f0_held rows miss
+       by the 3-bit landing error and are listed in signoff/pending
+   * - R22
+     - MP3C kept 8 mV of saturation margin at ff, 1.14 V, 85 C, so HD3 read -36.7 dBc with the
+       common level at 0.75 V.
+     - likely blocks hd3 for a real source
+     - vcp from a replica column that tracks VSG(MP3C) and MP3's VDSAT, with RP1 to RP4 at 6 um
+       and wider mirrors and cascodes. The ports table states the common level as 0.7 V
+       +/-50 mV.
+     - project rows mp3c_margin (85.5 mV at 0.70 V), mp3c_margin_high (37.8 mV at 0.75 V),
+       hd3_common (every corner at 0.65 and 0.75 V) and hd3_common_ends (ff, 1.14 V, 85 C)
+   * - R23
+     - The output offset was neither measured nor stated (sigma 6.1 mV over 45 seeds).
+     - costs margin
+     - An offset bench from a supply ramp, never from an operating point, with its sigma in the
+       datasheet.
+     - project row offset_sigma (20 samples at tt, at most 8 mV)
+   * - R24
+     - The step rows timed settling to the output's own final level, so a step that settled
+       7.4% short read as settled.
+     - a row does not measure what it claims
+     - Settling and overshoot against the ideal step, the DC gain times the input step, and the
+       static compression printed on its own (step.compression_100m_pct and
+       compression_200m_pct).
+     - step rows and tests/test_measure.py (a part 10% short); step_settle_200m then misses at
+       every corner and is listed in signoff/pending
+   * - R25
+     - A supply-proof bias still leaves the temperature drift of a held code, 3 to 4.4%, most of
+       it above 27 C.
+     - blocks f0_held until the fine word lands
+     - A part is trimmed at 1.2 V and 27 C toward 10.1 MHz, the centre of the window that the
+       drift leaves (penlow/held.py). No PTAT share was added.
+     - f0_held_low and f0_held_high at every corner
+   * - R26
+     - A tracking vcp alone leaves MP3C 23 mV at 0.75 V, since RP3 and MP3 take the rest of
+       1.14 V.
+     - blocks the margin row as first written
+     - The output column is budgeted inside 1.14 V (RP3 6 um, MP3 20u/0.3u, MP3C 32u/0.25u),
+       and the margin row is at least 60 mV at 0.70 V and at least 24 mV, three times the offset
+       row's limit, at 0.75 V.
+     - mp3c_margin and mp3c_margin_high; the headroom bench reads the margin from a replica of
+       MP3C held at the extracted filter's operating point
+   * - R27
+     - The bias cell's supply current holds the start-up pull-up, which grows with the supply
+       and would break the power-down row.
+     - likely blocks the supply and power-down rows
+     - The supply row takes the tail current through replica tails. MS1 is turned off once the
+       bias is live (MS8 on lv) and its source is opened by en.
+     - itail_supply; idd_off (42 nA at tt); planted fault bias_startup_open with en high
+   * - R28
+     - Every code that the search chose had abs(T1 - T2) of 2 or 3, so a tuning list with
+       abs(T1 - T2) <= 1 misses them.
+     - costs margin
+     - The search keeps abs(T1 - T2) <= 3, and the tuning list takes one T2 for each T1 and F.
+     - Not built yet (the fine word and the tuning list). The search keeps abs(T1 - T2) <= 3
+       now (tests/test_search.py).
 
 2. Changes since the review
 ===========================
@@ -203,3 +302,15 @@ independent review yet, and each is listed so that the next review can take it u
    * - The OTA and bias schematics are drawn with wires in xschem, no longer typed out by a script
      - xschem writes the same netlists as before, device for device. The fault patch of the bias
        now deletes the start-up injector's drain wire.
+   * - The bias is a cascoded constant-gm core with en, a pull-up that turns off once the
+       bias is live, and power-down devices; it is drawn by layout/bias.tcl
+     - R21 and R27. The pull-up is 0.3/4 um, because a weaker one left no operating point at ss,
+       1.14 V, 0 C once the bias was extracted (doc/failures.md, 2.9). signoff/bias.toml ends in
+       SIGNOFF PASS, and every whole-filter row now runs on the extracted core and bias.
+   * - The OTA's vcp comes from a replica column, with 6 um load resistors and wider mirrors and
+       cascodes
+     - R22 and R26. The core was re-absorbed: C1 fixed 2662 fF, C2 fixed 219 fF, ldeg of gd
+       19.55 um. The landing model took the new Q errors (-3% to +5%).
+   * - penlow.extracted and its make step are gone
+     - It stood in while the bias had no layout. The sign-off's own table now says which netlist
+       each row used, and the datasheet reads that from its values.

@@ -23,6 +23,23 @@ OTA = [
     ("damping OTA Gm (uS)", "gd_us"),
     ("damping OTA tau (ps)", "gd_tau_ps"),
 ]
+POWERDOWN = [
+    ("supply current with en low (nA)", "idd_off_na"),
+    ("wake-up, the slowest of the four charge states (us)", "wake_us"),
+    ("wake-up with n1 and out at vss (us)", "wake_low_us"),
+    ("wake-up with n1 and out at vdd (us)", "wake_high_us"),
+    ("wake-up with n1 at vss and out at vdd (us)", "wake_n1_low_us"),
+    ("wake-up with n1 at vdd and out at vss (us)", "wake_n1_high_us"),
+]
+HELD = [
+    ("code chosen at 1.2 V and 27 C (T1 tens, T2 units)", "code"),
+    ("f0 there (MHz)", "f0_trim_mhz"),
+    ("f0 at 1.14 V, 0 C (MHz)", "f0_low_cold_mhz"),
+    ("f0 at 1.14 V, 85 C (MHz)", "f0_low_hot_mhz"),
+    ("f0 at 1.32 V, 0 C (MHz)", "f0_high_cold_mhz"),
+    ("f0 at 1.32 V, 85 C (MHz)", "f0_high_hot_mhz"),
+    ("drift, greatest less least over the trimmed f0 (%)", "drift_pct"),
+]
 AGREEMENT = [
     ("f0 of the model at the mid code (MHz)", "f0_mhz"),
     ("f0 of the extracted core at the mid code (MHz)", "f0_transistors_mhz"),
@@ -56,11 +73,20 @@ def specs(config, origin="project"):
     return found
 
 
-def source(bench, netlists):
+def all_drawn(config):
+    """True when every library cell of a configuration has a layout, so that the netlists that the
+    sign-off calls "configured" are Magic's extractions."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    layouts = {cell["name"]: cell.get("layout", library.get("layout", "")) for cell in data.get("cell", [])}
+    return all(layouts.get(name, library.get("layout", "")) for name in library.get("cells", []))
+
+
+def source(bench, netlists, drawn):
     """What a row's figures were simulated on, as the sign-off names it, or what the bench declares."""
     if bench in DECLARED:
         return DECLARED[bench]
-    return ", ".join(sorted(netlists))
+    return ", ".join(sorted({"extracted" if drawn and netlist == "configured" else netlist for netlist in netlists}))
 
 
 def typical(figures):
@@ -75,6 +101,7 @@ def electrical(config, run, origin="specification"):
     """The rows of one origin as a markdown table."""
     rows = table.rows(Path(run) / "spec")
     spec = specs(config)
+    drawn = all_drawn(config)
     lines = ["| row | limit | least | typical | greatest | unit | from | bench | verdict |",
              "|---|---|---:|---:|---:|---|---|---|---|"]
     for row in rows:
@@ -93,7 +120,7 @@ def electrical(config, run, origin="specification"):
             raise DatasheetError(f"row {row['name']} names no netlist for some of its figures")
         name = row["about"] + (f" ({', '.join(one['corners'])} only)" if "corners" in one else "") + (" (stretch)" if one.get("stretch") else "")
         lines.append(f"| {name} | {row['limit']} | {number(row['least'])} | {number(typical(row['figures']))} | "
-                     f"{number(row['greatest'])} | {row['unit']} | {source(bench, row['netlists'])} | {bench} | {table.verdict(row['status'])} |")
+                     f"{number(row['greatest'])} | {row['unit']} | {source(bench, row['netlists'], drawn)} | {bench} | {table.verdict(row['status'])} |")
     return lines
 
 
@@ -119,6 +146,8 @@ def tables(config, run):
     found = {f"{origin} rows": electrical(config, run, origin) for origin in TABLES}
     found["OTA figures"] = bench_table(run, "model", OTA)
     found["model agreement"] = bench_table(run, "model", AGREEMENT)
+    found["power-down figures"] = bench_table(run, "powerdown", POWERDOWN)
+    found["held trim figures"] = bench_table(run, "held", HELD)
     return found
 
 

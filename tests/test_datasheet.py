@@ -21,6 +21,9 @@ about  = "model f0 against the transistors"
 """
 
 CONFIG = """include = "signoff/case.limits.toml"
+[library]
+cells  = ["core", "bias"]
+layout = "build/gds/{cell}.gds"
 [[spec]]
 name    = "hd3_slow"
 figure  = "hd3.hd3_dbc"
@@ -126,6 +129,17 @@ def test_bench_table_without_a_corner_fails(tmp_path):
     model_logs(tmp_path, corners=("tt", "slow"))
     with pytest.raises(datasheet.DatasheetError, match="fast"):
         datasheet.bench_table(tmp_path, "model", datasheet.AGREEMENT)
+
+
+def test_configured_netlists_read_as_extracted(tmp_path):
+    config, run = project(tmp_path, hd3="configured")
+    assert "| extracted | hd3 |" in datasheet.electrical(config, run, "project")[2]
+
+
+def test_configured_netlists_with_a_cell_undrawn_stay_configured(tmp_path):
+    config, run = project(tmp_path, hd3="configured")
+    config.write_text(CONFIG.replace('layout = "build/gds/{cell}.gds"', '[[cell]]\nname = "core"\nlayout = "core.gds"'))
+    assert "| configured | hd3 |" in datasheet.electrical(config, run, "project")[2]
 
 
 def test_row_without_its_netlist_fails(tmp_path):

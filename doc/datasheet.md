@@ -12,23 +12,27 @@ into the circuit rather than left to load it (section 9.11.2 of the same book): 
 capacitors are grounded cap_cmim sized to their target less the node's parasitics, the 1 pF load
 included, and the damping OTA's Gm is its target less the loss that both nodes' output
 conductances add, with the OTAs' excess delay taken into the same solve. Two 3-bit binary
-capacitor arrays, switched from pins, trim f0 by +41% and -28% about the mid code.
+capacitor arrays, switched from pins, trim f0 by +42% and -28% about the mid code. A cascoded
+constant-gm bias holds the tail current within 0.5% over the supply range, and an enable input
+stops every current of the macro.
 
 | feature | value |
 |---|---|
 | response | second-order Butterworth lowpass, f0 = 10 MHz +/-5% after trim |
-| supply | 1.14 to 1.32 V, 0.44 mA at 1.2 V and 27 C |
+| supply | 1.14 to 1.32 V, TBD_IDD mA at 1.2 V and 27 C, TBD_IOFF nA with en low |
 | temperature | 0 to 85 C |
 | input | single-ended, biased at 0.7 V, from a 200 ohm source |
 | load | 1 pF cap_cmim (the ADC's sampling capacitor) |
 | trim | two 3-bit words from pins, T1 sets f0 and T2 holds Q |
-| core area | 371.5 um x 203.9 um (0.0757 mm2) |
+| power-down | en low, wake-up within TBD_WAKE us |
+| area | core TBD_CORE, bias TBD_BIAS |
 
 ## 2. Block diagram
 
 The signal enters g0, whose output current charges n1. g1 integrates n1 onto out, g2 feeds out
 back into n1, and gd, an OTA with its output tied to its inverting input, damps out as a grounded
-resistor. All four OTAs take their bias current from one constant-gm bias block.
+resistor. All four OTAs take their bias current from one constant-gm bias block, which en
+turns off.
 
 ```
               +------+                 +------+
@@ -44,17 +48,22 @@ resistor. All four OTAs take their bias current from one constant-gm bias block.
                         vss                  (T2)        ^------+
                                               |
                                              vss
-   bias (constant-gm, rppd, start-up) ---> vbn, the eight tail sources
+   en ---> bias (cascoded constant-gm, rppd, start-up) ---> vbn, the eight tail sources
 ```
 
 The OTA is a symmetrical OTA whose NMOS pair is split-tail source-degenerated with rppd, so no DC
 current crosses the resistor. PMOS bleeds carry about 40% of the pair current, and degenerated
-wide-swing cascode mirrors copy the rest to the output. Its schematic, cells/ota.sch:
+wide-swing cascode mirrors copy the rest to the output. The PMOS cascodes take vcp from a replica
+of the output column (RC for RP3, MPA for MP3 and one MP3C finger), so MP3C stays saturated at
+the low supply end with the common level 50 mV high. Its schematic, cells/ota.sch:
 
 ![OTA schematic](ota_schematic.png)
 
-The bias is a constant-gm beta multiplier with an rppd resistor and a start-up branch
-(cells/bias.sch):
+The bias is a constant-gm beta multiplier with an rppd resistor, both of its mirrors cascoded, so
+that the tail current does not follow the supply. The NMOS cascodes take vnc, which is vbn plus
+the bias current through RC, seven units of R1. A start-up branch injects current into the core
+while it is dead and turns its own pull-up off once the core is live, and en low holds every node
+of the bias at its off level (cells/bias.sch):
 
 ![bias schematic](bias_schematic.png)
 
@@ -64,15 +73,18 @@ The top cell `penlow` (spice/penlow.spice) has the following ports.
 
 | port | direction | level | description |
 |---|---|---|---|
-| vin | input | 0.7 V DC | signal input |
-| vref | input | 0.7 V DC | reference, the other input of every OTA |
-| out | output | 0.7 V DC | lowpass output, drives the 1 pF load |
+| vin | input | 0.7 V +/-50 mV DC | signal input |
+| vref | input | as vin | reference, the other input of every OTA |
+| out | output | vin plus the offset | lowpass output, drives the 1 pF load; offset sigma TBD_OFFSET mV at tt |
 | t1_0, t1_1, t1_2 | input | 0 or vdd | trim word of n1, binary, bit 0 first, 1 switches its units in |
 | t2_0, t2_1, t2_2 | input | 0 or vdd | trim word of out, the same coding |
+| en | input | 0 or vdd | 1 runs the filter, 0 stops every current |
 | vdd | supply | 1.14 to 1.32 V | |
 | vss | supply | 0 V | |
 
-Penlow has no digital logic. The trim words are static levels from pins.
+Penlow has no digital logic. The trim words and en are static levels from pins. The source's
+common level (vin and vref together) may sit anywhere from 0.65 to 0.75 V, and the rows of the
+common level hold HD3 within its limit at both ends.
 
 ## 4. Electrical characteristics
 
@@ -82,11 +94,10 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and cap_cmim at their 
 corner) and fast (ff, 1.32 V, 85 C, rppd and cap_cmim at best case). The least and greatest
 figures cover every corner and every point that a row runs (supply and temperature ends, mismatch
 samples). The typical figure is the one at tt, and stays empty for a row that runs only at other
-points. The column "from" gives what the bench simulated: "extracted" is the core drawn by
-layout/penlow_core.tcl and extracted by Magic with its wiring capacitance, and the bias as a
-schematic in every run. "schematic" is a schematic, and "model" the Verilog-A model of section 9
-or the landing model of the trim search. Each trimmed row is taken at the code that its own run's
-search chose.
+points. The column "from" gives what the bench simulated, as the sign-off names it: "extracted"
+is the core and the bias drawn by layout/penlow_core.tcl and layout/bias.tcl and extracted by
+Magic with their wiring capacitance. "model" is the Verilog-A model of section 9 or the landing
+model of the trim search. Each trimmed row is taken at the code that its own run's search chose.
 
 The following table gives every row of the specification.
 
@@ -118,7 +129,8 @@ The following table gives every row of the specification.
 
 The project holds rows of its own as well, which gate the sign-off like the specification's. They
 cover the OTA's block figures, the trim landing model, the supply and temperature ends of every
-corner, mismatch at slow and steps with 1 ns edges. The following table gives them.
+corner, mismatch at slow, steps with 1 ns edges, the bias over the supply, power-down, the held
+trim code, the common level and the output offset. The following table gives them.
 
 <!-- project rows: generated by python3 -m penlow.datasheet -->
 | row | limit | least | typical | greatest | unit | from | bench | verdict |
@@ -148,30 +160,28 @@ corner, mismatch at slow and steps with 1 ns edges. The following table gives th
 These tables and those of sections 4.2 and 9 are written into this document by `python3 -m penlow.datasheet signoff/penlow.toml
 build/signoff/penlow --into doc/datasheet.md` from that run's spec/values.csv and spec/table.md.
 
-The sign-off's own table marks every whole-filter row "on the schematic", because it does so
-whenever one cell of a bench, here the bias, has no layout. `python3 -m penlow.extracted`, run by
-`make check`, reads each run's cells file and confirms the extracted core in every run that the
-"from" column calls extracted.
+Three project rows are not met and are listed in signoff/pending: f0_held_low and f0_held_high
+miss by the landing error of the 3-bit word (section 6), and step_settle_200m because a 200 mV
+step settles short of the ideal step (section 4.1).
 
 ### 4.1 Large-signal gain
 
 At DC, g0 and g2 each carry the whole input as their differential voltage. Near 0.2 V the load
 mirror on one side of each OTA runs out of current, because the bleeds take 40% of the pair
-current, and the loop that holds out equal to vin loses its gain, so a large step settles short.
-The following table gives the settled output change, 495 ns after each edge of the step input,
-from the curves bench (`make datasheet`, extracted core, 2026-12-24). Downward steps settle to the
-same magnitude.
+current, and the loop that holds out equal to vin loses its gain, so a large step settles short
+of the ideal step (the DC gain times the input step). The step bench measures settling and
+overshoot against that ideal step and prints the shortfall on its own as the static compression.
+The following table gives it from the sign-off run (extracted, worst of the up and down edges).
 
-| step at vin (mV) | tt (mV) | slow (mV) | fast (mV) |
+| step at vin | tt | slow | fast |
 |---|---:|---:|---:|
-| 100 | 99.0 | 99.2 | 98.8 |
-| 200 | 193.6 | 185.3 | 195.9 |
+| 100 mV, compression (%) | TBD_C100 |
+| 200 mV, compression (%) | TBD_C200 |
+| 100 mV, 1% settling (ns) | TBD_S100 |
 
-An operating point of the slow corner's deck with vin at 0.9 V, run by hand outside CI, put out at
-0.885 V, and g2's mirror gate on the cut-off side 0.22 V below the supply with no current in its
-source resistors. The specification's figures hold for a 100 mV peak signal. At 200 mV the slow
-corner settles 7.4% short, and the model's HD3 record passes -34 dBc there (doc/records.md,
-section 2).
+A 200 mV step never enters the 1% band about the ideal level in its 500 ns window, so the
+step_settle_200m row reads 500 ns at every corner and is listed in signoff/pending. The
+specification's figures hold for a 100 mV peak signal, which settles within the 1% band.
 
 ### 4.2 OTA
 
@@ -191,6 +201,19 @@ run, which runs ota_char on both OTA cells at each corner.
 | damping OTA Gm (uS) | 183.9 | 162.2 | 207.1 |
 | damping OTA tau (ps) | 843.3 | 950.6 | 769 |
 <!-- end of OTA figures -->
+
+### 4.3 Power-down
+
+With en low the bias pulls vbn to vss and its PMOS gates to vdd, and opens its start-up pull-up,
+so every tail of the four OTAs and every bias branch stops. out is then left at high impedance.
+When en rises, the bias restarts through its own start-up branch. The power-down bench holds n1
+and out at either rail before en rises (1 ns edge), in all four combinations, and times until
+out is within 1% of its settled level and the supply current within 2% of its own. The following
+table gives its figures from the sign-off run (extracted). The row on the off current is set at
+tt, and the other corners print it.
+
+<!-- power-down figures: generated by python3 -m penlow.datasheet -->
+<!-- end of power-down figures -->
 
 ## 5. Typical curves
 
@@ -228,54 +251,78 @@ Steps of 100 mV and 200 mV with 1 ns edges through the 200 ohm source, on the ex
 Each node capacitor is a fixed cap_cmim plus switched units: two 3-bit arrays on n1 and one on out,
 with units of 1, 2 and 4 times 180 fF on out and twice that on n1. A 1 on a trim pin switches its
 units in, so code 0 gives the highest f0 and code 7 the lowest. The -3 dB frequency follows C1,
-so T1 sets f0, and T2 moves C2 to hold Q. About the mid code (T1 = T2 = 3) the trim reaches +41%
+so T1 sets f0, and T2 moves C2 to hold Q. About the mid code (T1 = T2 = 3) the trim reaches +42%
 at code 000 and -28% at code 111 at every corner.
 
-A part is trimmed as the benches trim it (penlow/search.py):
+A part is trimmed once, at test, at 1.2 V and 27 C, toward 10.1 MHz, as penlow/held.py does it
+with the search of penlow/search.py:
 
 1. Measure the response at every code with abs(T1 - T2) <= 3, 44 codes in all.
-2. For each code, take the margins of f0 against 9.5 to 10.5 MHz, of peaking against 0.5 dB and of
-   the attenuation at 40 MHz against 20 dB, each as a share of its window. The attenuation's
+2. For each code, take the margins of f0 against 10.1 MHz +/-5%, of peaking against 0.5 dB and
+   of the attenuation at 40 MHz against 20 dB, each as a share of its window. The attenuation's
    window is the 4.1 dB that a Butterworth part on target holds over 20 dB.
 3. Choose the code whose least margin is largest. Among codes within 0.02 of that margin, the
    stretch row's 0.2 dB of peaking decides, then the lower peaking.
 
-The untrimmed mid-code f0 spreads from 8.45 MHz at slow to 13.21 MHz at fast (trim bench, extracted
-core), because rppd and cap_cmim each move by 10% at their corners. The landing model
-(doc/landing_table.md, `make landing`) puts every part of that spread, widened by 3% for mismatch,
-within 4.3% of 10 MHz. The trim words are static: an on-chip tuning loop is not part of Penlow.
+A held code loses f0 from cold to hot and gains it with the supply. 10.1 MHz is the centre of the
+window that this drift leaves, because most of it lies above 27 C. The following table gives the
+code held at both supply ends and both temperature ends of each process corner with its
+passives, from the sign-off run (extracted).
+
+<!-- held trim figures: generated by python3 -m penlow.datasheet -->
+<!-- end of held trim figures -->
+
+The 3-bit word lands up to 4.5% from its aim (landing model), and 3.1% in these runs, so a held
+code leaves 9.5 to 10.5 MHz at tt and fast. The rows f0_held_low and f0_held_high are listed in
+signoff/pending until a fine trim word cuts the landing error. The specification's own rows trim
+at each corner's supply and temperature, and the trim bench searches there.
+
+The untrimmed mid-code f0 spreads from 8.86 MHz at slow to 13.03 MHz at fast (trim bench,
+extracted), because rppd and cap_cmim each move by 10% at their corners. The landing model
+(doc/landing_table.md, `make landing`) puts every part of a wider spread, with the measured Q
+errors, within 4.5% of the aim. An on-chip tuning loop is not part of Penlow.
 
 ## 7. Layout
 
 The core (four OTAs, both sets of arrays and their switches, the fixed MIMs) is drawn by
-layout/penlow_core.tcl in Magic from the kit's device generators and measures 371.5 um by
-203.9 um. The four OTAs stand in one row, drawn alike, g0 beside g2 in the same orientation. In
-each OTA the pair and its split tails are common-centroid, the mirrors stand side by side, and the
-resistors are cut into equal segments with dummies at the row ends. The arrays' units share one
-size and each array has a dummy unit at either end. The bias is not drawn. The extracted wiring
-puts 122.7 fF on n1 and 115.5 fF on out, and the absorption counts it into the fixed MIMs.
+layout/penlow_core.tcl in Magic from the kit's device generators and measures TBD_CORE. The four
+OTAs stand in one row, drawn alike, g0 beside g2 in the same orientation. In each OTA the pair
+and its split tails are common-centroid, the mirrors stand side by side, and the resistors are
+cut into equal segments with dummies at the row ends. The arrays' units share one size and each
+array has a dummy unit at either end. The extracted wiring puts TBD_WIRE on n1 and out, and the
+absorption counts it into the fixed MIMs.
 
 ![core layout](layout.png)
 
-The layout passes the kit's DRC, matches its schematic in netgen, and holds a substrate tie within
-20 um of every N+ area (`signoff run signoff/penlow_core.toml` and `python3 -m penlow.rules`).
+The bias is drawn by layout/bias.tcl as one row of single-finger units, each in its own guard
+ring, over a channel of Metal3 tracks, and measures TBD_BIAS. The two mirror halves of the core
+and of its cascodes are interleaved about the middle of their groups with a dummy at each end,
+and R1 sits in the middle of RC's units with a dummy segment at either end. The start-up and
+power-down devices stand beside them. Every port leaves on Metal3 at the west edge.
+
+![bias layout](bias_layout.png)
+
+Both layouts pass the kit's DRC, match their schematics in netgen, and hold a substrate tie within
+20 um of every N+ area (`signoff run signoff/penlow_core.toml`, `signoff run signoff/bias.toml`
+and `python3 -m penlow.rules`).
 
 ## 8. Application
 
 The source drives vin and vref from the same 0.7 V level, each through 200 ohm in every bench.
-vref is the other input of every OTA and carries no signal. A 100 mV
-step with 1 ns edges settles to 1% in 97 to 118 ns, and a 200 mV step within 253 ns, against 400 ns
-or 16 periods of the 40 MS/s ADC.
+vref is the other input of every OTA and carries no signal. Their common level may lie from 0.65
+to 0.75 V. A 100 mV step with 1 ns edges settles to 1% of the ideal step in TBD_S100R ns. A 200 mV
+step settles short (section 4.1).
 
 The ADC's 1 pF sampling capacitor is part of the out node's capacitance, which the absorption
 counts into C2. Penlow was designed and simulated with the 1 pF as a fixed capacitor on out. A
 sampler that lifts its capacitor off out in its hold phase leaves C2 short by 1 pF during that
 phase, which raises f0 and Q, and that case was not simulated. The output sits at 0.7 V, so the
-ADC must take a 0.7 V common level.
+ADC must take the source's common level.
 
-The benches drive the trim pins with static 0 or vdd levels through 1 kohm. The supply takes
-0.44 mA at 1.2 V and 27 C, and up to 0.68 mA at ff, 1.32 V and 85 C. From a 1 us supply ramp the
-bias settles to 2% within 1 us at every corner and at both temperature ends.
+The benches drive the trim pins and en with static 0 or vdd levels through 1 kohm. The supply
+takes TBD_IDD mA at 1.2 V and 27 C. From a 1 us supply ramp the bias settles to 2% within
+TBD_SETTLE us at every corner and at both temperature ends. The output offset (out less vin) has a
+sigma of TBD_OFFSET mV over 20 mismatch samples at tt, which the ADC sees as a DC level.
 
 ## 9. Model
 

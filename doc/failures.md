@@ -1,7 +1,7 @@
 # Penlow design failures
 
 Each failure met while building Penlow is listed with its cause and fix. Figures name the run that
-showed them. Sections 1 to 5 come from the schematic, section 6 from the drawn cells.
+showed them. Sections 1 to 5 come from the schematic unless a row names the extracted cells, section 6 from the drawn cells.
 
 ## 1. OTA
 
@@ -23,6 +23,8 @@ showed them. Sections 1 to 5 come from the schematic, section 6 from the drawn c
 | 1.14 | With the bleeds cut to 40% alone, the OTA's own HD3 at ff, 1.14 V, 85 C fell to -31.6 dBc (DC sweep of a lone OTA) and MN1 and MN2 went into triode | more load current lowered dp and pushed the NMOS mirror down | pair 10 um, RP 8 um, MN1C and MN2C 8 um in 2 fingers |
 | 1.15 | MPB at 1.3 um gave -35.1 dBc at ff, 1.14 V | MP3 too near triode | MPB 1.0 to 1.1 um is the usable range; 1.1 um taken |
 | 1.16 | Output noise rose from 196 to 210 uVrms to 223 to 240 uVrms, and to 265 uVrms at ss, 85 C (trim bench) | RP halved to 8 um, the 40% bleeds and the narrower pair | kept: RP 10 um gave 257 uVrms but -41.1 dBc at ff, 1.14 V, and RP 12 um -38.2 dBc. The noise row holds 35 uVrms of margin at its worst crossing |
+| 1.17 | MP3C of g1 and gd kept 8 mV over its saturation voltage at ff, 1.14 V, 85 C, and HD3 read -36.7 dBc with the common level at 0.75 V (`signoff sim signoff/penlow.toml hd3 --corner fast --samples 0 --at vdd=1.14 --at temp=85 --at vcm=0.75`, code 66) | vcp came from a diode fed from vbn and did not track MP3C's VSG or MP3's VDSAT, and RP3 (8 um) dropped about 45 mV | vcp from a replica column: RC copies RP3's drop, MPA in triode under vcp stands for MP3, MPB is one MP3C finger; RP1 to RP4 at 6 um, MP1 to MP4 at 20u/0.3u, cascodes at 32u/0.25u, ldeg 21.0 um. MP3C keeps 85.5 mV at 0.70 V and 37.8 mV at 0.75 V, HD3 -43.9 dBc there |
+| 1.18 | Gm of the OTA moves 1.55% from 1.14 to 1.32 V at tt (179.1 to 181.9 uS, `signoff sim signoff/penlow.toml ota_char --corner tt --samples 0 --at vdd=1.14,1.32`) while the tail current moves 0.4% | not traced to one device; the pair's drains follow vdd while its sources follow the common level | not mended; the mid-code f0 moves 1.7 to 1.9% over the supply, and the f0_held rows carry it |
 
 ## 2. Bias
 
@@ -34,6 +36,9 @@ showed them. Sections 1 to 5 come from the schematic, section 6 from the drawn c
 | 2.4 | Injector with its source on vbn stuck at vbn = 0.13 V at tt 0 C and slow | its current collapses as vbn rises | injector source moved to vss |
 | 2.5 | No DC operating point at ss, 1.26 to 1.32 V, 0 C (`signoff sim signoff/penlow.toml trim --corner slow --samples 0 --at vdd=1.32`): gmin, true gmin and source stepping all failed and only the transient fallback was left | the start-up pull-up MS1 (0.15/20 um, 0.23 to 0.35 uA) was too weak for gmin stepping to carry the bias to its live state; the switched-off array plates have no DC path but leakage, and a 10 Gohm test resistor on them let Newton converge directly | MS1 0.15/4 um (1.1 to 2.3 uA); every crossing now converges by dynamic gmin stepping, and the benches still refuse a transient-only point. MS5, MS3, MS2, MS4 and the OTA's cascode bias branches were tried first and changed nothing |
 | 2.6 | With the stronger pull-up, the planted start-up fault read as settled at tt and fast | a dead bias now draws 1.1 to 2.3 uA, above the startup bench's 1 uA floor for a start that never came | the floor is 5 uA; a live bias draws at least 23.4 uA, and the fault is caught at all six corner and temperature points |
+| 2.7 | The bias current of the constant-gm core rose 12% from 1.14 to 1.32 V, and Gm 4.3% | no cascodes; the design review of the drawn filter measured it (R21) | both mirrors cascoded, the PMOS cascodes from a vpc diode and the NMOS ones from vnc, vbn plus the bias current through RC (seven units of R1); the tail current moves 0.39 to 0.47% (supply bench, six points) |
+| 2.8 | With R1 in four 6.05 um units the tail current was 28.7 uA at tt, not 30 uA | R1 had not been trimmed for the cascoded core | R1 and RC units 5.91 um; 29.9 uA at tt |
+| 2.9 | The operating point at ss, 1.14 V, 0 C converged only by the transient fallback once the bias was extracted (first `signoff run signoff/penlow.toml` of the drawn bias, trim, hd3, func, step and held at slow) | a pull-up MS1 of 0.15/4 um, later 0.3/8 um, was too weak for gmin stepping to carry the cascoded core to its live state; the same bias as a schematic had converged | MS1 0.3/4 um. A dead bias now draws 2.6 to 5.7 uA, so settle.py takes a start under 10 uA as dead; a live one draws 23.5 uA or more |
 
 ## 3. Trim array
 
@@ -64,6 +69,7 @@ switched side. Absorption takes it out of the fixed MIMs, so it costs only a 0.9
 | 4.11 | The step measure called a ringing output settled | its last sample happened to fall inside the band | settling must leave the last tenth of the window inside the band |
 | 4.12 | The startup crossings read a held start of 0 us at ss, 1.32 V, 0 C, at typical and with passives fast (`python3 -m penlow.crossings --benches startup`, first run) | the .ic that held copy b at zero current lost its operating point there (gmin and source stepping failed), ngspice fell back to the live point, and the copy began at 26 uA, already settled | copy b is held by two switches that open at 20 ns, so the zero-current state is the operating point itself; settle.py now fails a held copy that begins above 5 uA; the held start reads 0.163 us there |
 | 4.13 | The first full run on the extracted core (`.ci/run`, 2026-12-24) marked every whole-filter row "met on the schematic", and named bias and trim_array as simulated from their netlists | the sign-off marks a row so whenever one cell of its bench has no layout; the bias is kept a schematic leaf, and the trim array had no layout key in signoff/penlow.toml | the trim array got its layout key (the stab bench now loads the extracted array: 84.1 deg at tt against 83.9); the bias stays a schematic, so the marking stays, listed in signoff/pending with a 'tool:' reason, and `python3 -m penlow.extracted` reads each run's cells file and fails unless the core it used is the extracted one |
+| 4.14 | The step rows timed settling to the output's own final level, so a 200 mV step that settled 7.4% short at slow read as settled in 253 ns (R24) | step_figures took the last tenth of the window as the target | settling, overshoot and compression are measured against the ideal step, the DC gain times the input step from the level at rest; the 200 mV row then misses (section 5.3) |
 
 ## 5. Rows missed and their attempts
 
@@ -85,6 +91,35 @@ slow, tt and fast (trim bench). The landing table over that spread, widened by 3
 landing of 11.5% at those fractions, because the fastest parts ran out of code at T1 = 7. a = 0.74
 and r = 0.095 bring it to 4.6%, and the f0 rows now land at 9.61, 10.30 and 10.12 MHz.
 
+### 5.3 200 mV step settling against the ideal step (400 ns at every corner)
+
+Measured against the ideal step, a 200 mV step never enters the 1% band in its 500 ns window,
+so the row reads 500 ns. Only one circuit change has been tried on it, and the row stays in
+signoff/pending with its figure.
+
+| attempt | change | tt | slow | fast | result |
+|---|---|---:|---:|---:|---|
+| 1 | the OTA of 1.17 (replica cascode bias, 6 um load resistors), extracted | 1.57% short | 3.30% short | 1.59% short | missed, 500 ns at every corner |
+
+The figures are step.compression_200m_pct from `signoff run signoff/penlow.toml` (tt and fast)
+and `signoff sim signoff/penlow.toml step --corner slow --samples 0`. Before it, with the old OTA
+and the old measure, the curves bench read 193.6, 185.3 and 195.9 mV for the 200 mV step, 3.2%,
+7.4% and 2.1% short.
+
+### 5.4 f0 held over supply and temperature (9.5 to 10.5 MHz at every corner)
+
+A code chosen at 1.2 V and 27 C toward 10.1 MHz is held at both supply ends and both temperature
+ends. The 3-bit word lands up to 3.1% from that aim, which the drift then carries over a limit.
+
+| attempt | change | tt | slow | fast | result |
+|---|---|---:|---:|---:|---|
+| 1 | cascoded bias (2.7) and the OTA of 1.17 | 9.48 to 10.01 | 9.50 to 10.01 | 9.87 to 10.51 | missed at tt and fast |
+
+The figures (MHz) are held.f0_held_min_mhz and f0_held_max_mhz from `signoff run
+signoff/penlow.toml`, slow from `signoff sim signoff/penlow.toml held --corner slow --samples 0`.
+The codes chosen were 44 at tt (9.79 MHz at 1.2 V, 27 C), 22 at slow (9.78 MHz) and 64 at fast
+(10.27 MHz). The drift is 5.2 to 6.3% of the trimmed f0, of which 1.7 to 1.9% is the supply (1.18).
+
 ## 6. Layout
 
 | # | failure | cause | fix |
@@ -98,6 +133,12 @@ and r = 0.095 bring it to 4.6%, and the f0 rows now land at 9.61, 10.30 and 10.1
 | 6.7 | The well-tie spines on the OTA's edges would short one cell's vdd to its neighbour's vss | spines on the cell edges | spines 0.5 um in from each edge; an abutted pair passes DRC |
 | 6.8 | The core gave 6 TV1.d and 2 TM1.b errors | the TopMetal1 risers ended flush with their via stacks, and the out riser came within 0.6 um of the east dummy's top plate | TopMetal1 carried 0.5 um past each stack, the risers moved 2.5 um east |
 | 6.9 | After the OTA was re-sized, ota.tcl stopped with "local columns dp and out fall together" | its sizes were a copy of the schematic's, and the new cascodes and pair moved the columns | the script reads its sizes from the schematic's netlist and checks its nets against it |
+| 6.10 | The first bias layout drew every resistor as a PMOS device | layout/bias.tcl took the model name from the sixth word of each netlist line, and an rppd line holds three nets, so the model is its fifth | the script reads rppd from the fifth word |
+| 6.11 | LVS of the drawn bias found vdd and vss shorted through the substrate | the ring rails of adjacent groups reached 0.9 um past each group and met in the 1.8 um gap between the PMOS and NMOS groups | each rail stops 0.75 um past its group |
+| 6.12 | 27 pSD.i and 37 pSD.j errors in the bias | as 6.3, gate contacts on one side only | `set_y_to_guard 0.34` as in the OTA |
+| 6.13 | 217 M2.c1 and 255 V2.c1 errors in the bias | the Metal2 stubs ended flush with their vias | stubs reach 0.15 um past each via |
+| 6.14 | 26 V1.a errors at the bias's resistor heads | the script's own Via1 overlapped the Via1 that the rppd generator draws in each head | no script via on a resistor head; the top head drops on Metal4 past the bottom head's Metal2 |
+| 6.15 | 4 M1.b errors in MS1 and MS8 (0.15/4 um) | with a 0.15 um finger the generator's stripe contacts sit 0.145 um from the long gate's contact bar | MS1 and MS8 drawn at 0.3/8 um, the same W/L, before 2.9 set MS1 to 0.3/4 um |
 
 ## 7. Model
 
