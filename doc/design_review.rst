@@ -217,7 +217,9 @@ specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24) and t
        static compression printed on its own (step.compression_100m_pct and
        compression_200m_pct).
      - step rows and tests/test_measure.py (a part 10% short); step_settle_200m then misses at
-       every corner and is listed in signoff/pending
+       every corner, and step_settle_100m_ends (the 100 mV step at the supply and temperature
+       ends, added after the crossings) misses at tt and fast at 1.14 V; both are listed in
+       signoff/pending
    * - R25
      - A supply-proof bias still leaves the temperature drift of a held code, 3 to 4.4%, most of
        it above 27 C.

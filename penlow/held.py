@@ -20,9 +20,10 @@ def at(environment, vdd, temp):
 
 
 def held_f0(environment, code, name):
-    """-3 dB frequency of one code at the environment's supply and temperature, from an operating
-    point of its own."""
-    guess = fixture.operating_point(environment, code=code, name=f"{name}_op")
+    """-3 dB frequency of one code at the environment's supply and temperature. The operating
+    point is solved at code 00 first, as the search solves it, and seeds the code's own: at ss
+    with rppd and MIM at bcs, 1.14 V and 0 C, gmin and source stepping fail from zero at code 65."""
+    guess = fixture.operating_point(environment, name=f"{name}_op")
     frequency, response = search.ladder(environment, [code], guess, name=name)[code]
     one = search.landing(code, frequency, response)
     return one.f0

@@ -5,7 +5,7 @@
 Each bench at both supply ends (1.14 and 1.32 V) and both temperature ends (0 and 85 C) on
 every corner, and at passives against transistors: slow_passives_fast is ss with rppd and
 MIM at bcs, fast_passives_slow is ff with them at wcs. Every figure comes from the extracted
-core (Magic extraction of the drawn penlow_core) with the bias schematic, by the commands
+core and bias (Magic extraction of the drawn penlow_core and bias), by the commands
 listed under each table, each with its own copy of signoff/penlow.toml (build/crossings/).
 Trimmed benches search their own code at each point.
 
@@ -13,26 +13,26 @@ Trimmed benches search their own code at each point.
 
 | corner | at | code | f0_mhz | peak_db | dc_gain_db | atten_40m_db | noise_uvrms | f0_mid_mhz | range_up_pct | range_down_pct | q_err_pct | q_err_mid_pct | q_err_min_pct | q_err_max_pct |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | temp=0 vdd=1.14 | 36 | 10.306 | 0.21687 | -0.039265 | 25.626 | 209.65 | 10.482 | 41.247 | 27.924 | 0.58982 | -0.17943 | -1.8916 | 3.0127 |
-| tt | temp=0 vdd=1.32 | 44 | 9.9914 | 0 | -0.030787 | 24.267 | 207.63 | 10.96 | 41.285 | 27.943 | -0.52448 | -0.18539 | -1.9292 | 3.0634 |
-| tt | temp=85 vdd=1.14 | 34 | 10.078 | 0.024682 | -0.069005 | 24.868 | 251.3 | 10.099 | 41.09 | 27.826 | -0.28198 | -0.55233 | -2.1555 | 2.4192 |
-| tt | temp=85 vdd=1.32 | 44 | 9.6263 | 0 | -0.044622 | 24.9 | 247.14 | 10.557 | 41.158 | 27.86 | -0.73717 | -0.40832 | -2.0731 | 2.6843 |
-| slow | temp=0 vdd=1.14 | 14 | 10.23 | 0.31749 | -0.03337 | 26.171 | 218.84 | 8.4499 | 41.185 | 27.854 | 1.2992 | -0.71387 | -2.3346 | 2.1973 |
-| slow | temp=0 vdd=1.32 | 22 | 9.8303 | 0 | -0.027062 | 24.608 | 216.38 | 8.8751 | 41.234 | 27.876 | -0.40874 | -0.74826 | -2.4225 | 2.2136 |
-| slow | temp=85 vdd=1.14 | 10 | 10.134 | 0 | -0.057001 | 23.032 | 266.94 | 8.1996 | 41.018 | 27.792 | -0.89136 | -1.0566 | -2.541 | 1.6713 |
-| slow | temp=85 vdd=1.32 | 14 | 10.405 | 0.30498 | -0.038844 | 25.833 | 258.99 | 8.59 | 41.066 | 27.821 | 0.95648 | -0.98118 | -2.557 | 1.8357 |
-| fast | temp=0 vdd=1.14 | 64 | 10.2 | 0 | -0.047796 | 22.462 | 202.25 | 13.267 | 41.517 | 27.986 | -0.97418 | 0.56157 | -1.4096 | 4.1618 |
-| fast | temp=0 vdd=1.32 | 77 | 9.9516 | 0 | -0.036058 | 24.26 | 196.95 | 13.828 | 41.511 | 28.031 | -0.73174 | 0.59388 | -1.4117 | 4.2547 |
-| fast | temp=85 vdd=1.14 | 66 | 9.816 | 0 | -0.082149 | 24.507 | 238.66 | 12.664 | 41.201 | 27.842 | -0.89723 | 0.10465 | -1.7129 | 3.423 |
-| fast | temp=85 vdd=1.32 | 64 | 10.159 | 0 | -0.049954 | 22.523 | 240.04 | 13.209 | 41.301 | 27.919 | -1.123 | 0.36107 | -1.5483 | 3.8581 |
-| slow_passives_fast | temp=0 vdd=1.14 | 52 | 10.274 | 0 | -0.036469 | 21.356 | 209.65 | 12.485 | 41.416 | 27.953 | -0.87816 | 0.83298 | -1.1151 | 4.3739 |
-| slow_passives_fast | temp=0 vdd=1.32 | 65 | 10.142 | 0 | -0.028329 | 23.358 | 204.05 | 13.118 | 41.431 | 27.981 | -0.46851 | 0.81242 | -1.1684 | 4.4151 |
-| slow_passives_fast | temp=85 vdd=1.14 | 57 | 10.062 | 0.074071 | -0.071866 | 25.304 | 244.27 | 12.076 | 41.09 | 27.838 | -0.062341 | 0.40901 | -1.3985 | 3.6604 |
-| slow_passives_fast | temp=85 vdd=1.32 | 66 | 9.8454 | 0 | -0.03968 | 24.516 | 242.09 | 12.706 | 41.248 | 27.886 | -0.44113 | 0.59162 | -1.2938 | 4.0089 |
-| fast_passives_slow | temp=0 vdd=1.14 | 22 | 9.9842 | 0 | -0.046596 | 24.308 | 214.85 | 9.0097 | 41.309 | 27.908 | -0.67859 | -1.0213 | -2.6748 | 1.9418 |
-| fast_passives_slow | temp=0 vdd=1.32 | 25 | 10.202 | 0.24385 | -0.036146 | 25.932 | 209.53 | 9.3813 | 41.356 | 27.917 | 0.39166 | -1.0004 | -2.7026 | 2.014 |
-| fast_passives_slow | temp=85 vdd=1.14 | 22 | 9.5674 | 0 | -0.074634 | 25.008 | 254.3 | 8.6378 | 41.04 | 27.782 | -1.1238 | -1.437 | -3.0247 | 1.3075 |
-| fast_passives_slow | temp=85 vdd=1.32 | 22 | 9.9419 | 0 | -0.052687 | 24.346 | 253.87 | 8.976 | 41.147 | 27.808 | -0.96933 | -1.284 | -2.956 | 1.5668 |
+| tt | temp=0 vdd=1.14 | 44 | 9.8269 | 0 | -0.041194 | 24.568 | 216.99 | 10.79 | 42.005 | 28.142 | -0.60717 | -0.22329 | -2.1936 | 3.4624 |
+| tt | temp=0 vdd=1.32 | 44 | 10.012 | 0 | -0.030671 | 24.265 | 214.94 | 10.994 | 41.958 | 28.183 | -0.48868 | -0.10381 | -2.1137 | 3.6594 |
+| tt | temp=85 vdd=1.14 | 36 | 10.239 | 0.20657 | -0.066678 | 25.749 | 257.23 | 10.41 | 41.816 | 28.101 | 0.28855 | -0.54595 | -2.4228 | 2.964 |
+| tt | temp=85 vdd=1.32 | 44 | 9.6405 | 0 | -0.045793 | 24.911 | 255.28 | 10.583 | 41.865 | 28.09 | -0.72291 | -0.34871 | -2.2772 | 3.2527 |
+| slow | temp=0 vdd=1.14 | 22 | 9.819 | 0 | -0.035972 | 24.632 | 227.38 | 8.8567 | 41.777 | 28.042 | -0.56506 | -0.9441 | -2.8033 | 2.3451 |
+| slow | temp=0 vdd=1.32 | 22 | 10.012 | 0 | -0.027844 | 24.312 | 224.88 | 9.0254 | 41.776 | 28.09 | -0.46219 | -0.84191 | -2.7679 | 2.5471 |
+| slow | temp=85 vdd=1.14 | 14 | 10.4 | 0.30387 | -0.056784 | 25.877 | 269.65 | 8.5703 | 41.634 | 28.005 | 0.93385 | -1.2203 | -2.9749 | 1.9294 |
+| slow | temp=85 vdd=1.32 | 22 | 9.6683 | 0 | -0.040502 | 24.898 | 266.81 | 8.7253 | 41.543 | 28.038 | -0.69266 | -1.0744 | -2.8874 | 2.146 |
+| fast | temp=0 vdd=1.14 | 63 | 10.227 | 0 | -0.047757 | 21.543 | 210.09 | 13.466 | 42.393 | 28.26 | -1.4293 | 0.75445 | -1.5633 | 4.9643 |
+| fast | temp=0 vdd=1.32 | 77 | 9.8272 | 0 | -0.033967 | 24.519 | 203.06 | 13.706 | 42.334 | 28.301 | -0.62348 | 0.89859 | -1.4529 | 5.2139 |
+| fast | temp=85 vdd=1.14 | 66 | 9.939 | 0 | -0.07642 | 24.34 | 246.78 | 12.86 | 42.183 | 28.155 | -0.83446 | 0.34397 | -1.857 | 4.3356 |
+| fast | temp=85 vdd=1.32 | 67 | 10.06 | 0.012952 | -0.050178 | 24.762 | 245.4 | 13.034 | 42.156 | 28.196 | -0.32909 | 0.63394 | -1.6324 | 4.8007 |
+| slow_passives_fast | temp=0 vdd=1.14 | 65 | 10.161 | 0 | -0.03969 | 23.307 | 213.28 | 13.176 | 42.034 | 28.197 | -0.69841 | 0.72625 | -1.48 | 4.7683 |
+| slow_passives_fast | temp=0 vdd=1.32 | 63 | 10.199 | 0 | -0.029687 | 21.605 | 212.32 | 13.418 | 42.202 | 28.191 | -1.2789 | 0.86337 | -1.4092 | 4.9704 |
+| slow_passives_fast | temp=85 vdd=1.14 | 66 | 9.8822 | 0 | -0.065946 | 24.436 | 249.9 | 12.784 | 42.017 | 28.114 | -0.71509 | 0.4703 | -1.67 | 4.3197 |
+| slow_passives_fast | temp=85 vdd=1.32 | 67 | 10.064 | 0.014862 | -0.042545 | 24.718 | 248.19 | 13.033 | 41.949 | 28.144 | -0.33494 | 0.63308 | -1.5333 | 4.5837 |
+| fast_passives_slow | temp=0 vdd=1.14 | 23 | 10.035 | 0.032815 | -0.044676 | 25.083 | 221.86 | 9.0694 | 41.919 | 28.143 | -0.10998 | -0.99281 | -2.9268 | 2.444 |
+| fast_passives_slow | temp=0 vdd=1.32 | 24 | 10.14 | 0.129 | -0.03255 | 25.573 | 218.16 | 9.2312 | 41.987 | 28.129 | 0.45445 | -0.84937 | -2.8419 | 2.6469 |
+| fast_passives_slow | temp=85 vdd=1.14 | 22 | 9.6177 | 0 | -0.07073 | 24.981 | 264.19 | 8.6748 | 41.714 | 28.033 | -1.0204 | -1.3837 | -3.2782 | 1.8679 |
+| fast_passives_slow | temp=85 vdd=1.32 | 22 | 9.738 | 0 | -0.049661 | 24.8 | 263.41 | 8.7846 | 41.765 | 28.026 | -0.76451 | -1.1526 | -3.1058 | 2.2051 |
 
 Commands:
 
@@ -46,26 +46,66 @@ Commands:
 
 | corner | at | code | hd3_dbc | tail_vds_min_mv |
 |---|---|---:|---:|---:|
-| tt | temp=0 vdd=1.14 | 36 | -45.97 | 234.93 |
-| tt | temp=0 vdd=1.32 | 44 | -49.206 | 236.92 |
-| tt | temp=85 vdd=1.14 | 34 | -45.035 | 254.05 |
-| tt | temp=85 vdd=1.32 | 44 | -51.897 | 255.54 |
-| slow | temp=0 vdd=1.14 | 14 | -44.754 | 200.7 |
-| slow | temp=0 vdd=1.32 | 22 | -47.957 | 202.44 |
-| slow | temp=85 vdd=1.14 | 10 | -47.468 | 222.73 |
-| slow | temp=85 vdd=1.32 | 14 | -52.707 | 222.11 |
-| fast | temp=0 vdd=1.14 | 64 | -46.707 | 268.49 |
-| fast | temp=0 vdd=1.32 | 77 | -49.139 | 269.34 |
-| fast | temp=85 vdd=1.14 | 66 | -43.03 | 283.55 |
-| fast | temp=85 vdd=1.32 | 64 | -50.245 | 285.37 |
-| slow_passives_fast | temp=0 vdd=1.14 | 52 | -47.898 | 189.85 |
-| slow_passives_fast | temp=0 vdd=1.32 | 65 | -49.938 | 189.54 |
-| slow_passives_fast | temp=85 vdd=1.14 | 57 | -45.007 | 205.04 |
-| slow_passives_fast | temp=85 vdd=1.32 | 66 | -55.603 | 205.91 |
-| fast_passives_slow | temp=0 vdd=1.14 | 22 | -45.563 | 280.63 |
-| fast_passives_slow | temp=0 vdd=1.32 | 25 | -47.66 | 281.21 |
-| fast_passives_slow | temp=85 vdd=1.14 | 22 | -44.209 | 300.71 |
-| fast_passives_slow | temp=85 vdd=1.32 | 22 | -48.86 | 302.58 |
+| tt | temp=0 vdd=1.14 | 44 | -47.538 | 232.22 |
+| tt | temp=0 vdd=1.32 | 44 | -49.669 | 238.34 |
+| tt | temp=85 vdd=1.14 | 36 | -48.207 | 249.59 |
+| tt | temp=85 vdd=1.32 | 44 | -51.31 | 257.48 |
+| tt | temp=0 vcm=0.65 vdd=1.14 | 44 | -47.706 | 190.79 |
+| tt | temp=0 vcm=0.65 vdd=1.32 | 44 | -49.351 | 196.51 |
+| tt | temp=0 vcm=0.75 vdd=1.14 | 44 | -46.972 | 273.74 |
+| tt | temp=0 vcm=0.75 vdd=1.32 | 44 | -49.944 | 280.27 |
+| tt | temp=85 vcm=0.65 vdd=1.14 | 36 | -50.157 | 209.18 |
+| tt | temp=85 vcm=0.65 vdd=1.32 | 44 | -51.6 | 216.54 |
+| tt | temp=85 vcm=0.75 vdd=1.14 | 36 | -44.957 | 290.46 |
+| tt | temp=85 vcm=0.75 vdd=1.32 | 44 | -51.335 | 298.82 |
+| slow | temp=0 vdd=1.14 | 22 | -47.613 | 194.36 |
+| slow | temp=0 vdd=1.32 | 22 | -49.073 | 200.41 |
+| slow | temp=85 vdd=1.14 | 14 | -49.932 | 213.87 |
+| slow | temp=85 vdd=1.32 | 22 | -53.717 | 221.95 |
+| slow | temp=0 vcm=0.65 vdd=1.14 | 22 | -47.913 | 153.3 |
+| slow | temp=0 vcm=0.65 vdd=1.32 | 22 | -48.871 | 158.9 |
+| slow | temp=0 vcm=0.75 vdd=1.14 | 22 | -47.321 | 235.7 |
+| slow | temp=0 vcm=0.75 vdd=1.32 | 22 | -49.497 | 242.17 |
+| slow | temp=85 vcm=0.65 vdd=1.14 | 14 | -54.198 | 174.44 |
+| slow | temp=85 vcm=0.65 vdd=1.32 | 22 | -56.43 | 181.8 |
+| slow | temp=85 vcm=0.75 vdd=1.14 | 14 | -46.204 | 254.35 |
+| slow | temp=85 vcm=0.75 vdd=1.32 | 22 | -53.088 | 262.96 |
+| fast | temp=0 vdd=1.14 | 63 | -47.895 | 268.73 |
+| fast | temp=0 vdd=1.32 | 77 | -49.502 | 274.03 |
+| fast | temp=85 vdd=1.14 | 66 | -46.751 | 282.8 |
+| fast | temp=85 vdd=1.32 | 67 | -49.32 | 289.29 |
+| fast | temp=0 vcm=0.65 vdd=1.14 | 63 | -48.278 | 227.03 |
+| fast | temp=0 vcm=0.65 vdd=1.32 | 77 | -49.18 | 231.95 |
+| fast | temp=0 vcm=0.75 vdd=1.14 | 63 | -47.024 | 310.48 |
+| fast | temp=0 vcm=0.75 vdd=1.32 | 77 | -49.674 | 316.18 |
+| fast | temp=85 vcm=0.65 vdd=1.14 | 66 | -47.824 | 241.87 |
+| fast | temp=85 vcm=0.65 vdd=1.32 | 67 | -49.012 | 247.93 |
+| fast | temp=85 vcm=0.75 vdd=1.14 | 66 | -43.898 | 323.96 |
+| fast | temp=85 vcm=0.75 vdd=1.32 | 67 | -49.453 | 330.89 |
+| slow_passives_fast | temp=0 vdd=1.14 | 65 | -49.194 | 180.6 |
+| slow_passives_fast | temp=0 vdd=1.32 | 63 | -51.809 | 187.1 |
+| slow_passives_fast | temp=85 vdd=1.14 | 66 | -51.201 | 196.16 |
+| slow_passives_fast | temp=85 vdd=1.32 | 67 | -57.255 | 202.28 |
+| slow_passives_fast | temp=0 vcm=0.65 vdd=1.14 | 65 | -51.475 | 140.23 |
+| slow_passives_fast | temp=0 vcm=0.65 vdd=1.32 | 64 | -53.116 | 145.92 |
+| slow_passives_fast | temp=0 vcm=0.75 vdd=1.14 | 65 | -48.116 | 221.79 |
+| slow_passives_fast | temp=0 vcm=0.75 vdd=1.32 | 63 | -51.769 | 228.72 |
+| slow_passives_fast | temp=85 vcm=0.65 vdd=1.14 | 66 | -57.191 | 158.78 |
+| slow_passives_fast | temp=85 vcm=0.65 vdd=1.32 | 65 | -62.404 | 164.62 |
+| slow_passives_fast | temp=85 vcm=0.75 vdd=1.14 | 66 | -44.86 | 235.73 |
+| slow_passives_fast | temp=85 vcm=0.75 vdd=1.32 | 67 | -54.167 | 242.45 |
+| fast_passives_slow | temp=0 vdd=1.14 | 23 | -46.27 | 281.33 |
+| fast_passives_slow | temp=0 vdd=1.32 | 24 | -48.191 | 286.97 |
+| fast_passives_slow | temp=85 vdd=1.14 | 22 | -46.391 | 302.61 |
+| fast_passives_slow | temp=85 vdd=1.32 | 22 | -48.288 | 309.53 |
+| fast_passives_slow | temp=0 vcm=0.65 vdd=1.14 | 23 | -46.351 | 239.58 |
+| fast_passives_slow | temp=0 vcm=0.65 vdd=1.32 | 24 | -47.623 | 244.82 |
+| fast_passives_slow | temp=0 vcm=0.75 vdd=1.14 | 23 | -45.797 | 323.11 |
+| fast_passives_slow | temp=0 vcm=0.75 vdd=1.32 | 24 | -48.561 | 329.18 |
+| fast_passives_slow | temp=85 vcm=0.65 vdd=1.14 | 22 | -46.9 | 261.41 |
+| fast_passives_slow | temp=85 vcm=0.65 vdd=1.32 | 22 | -47.943 | 267.91 |
+| fast_passives_slow | temp=85 vcm=0.75 vdd=1.14 | 22 | -44.61 | 343.88 |
+| fast_passives_slow | temp=85 vcm=0.75 vdd=1.32 | 22 | -48.509 | 351.25 |
 
 Commands:
 
@@ -79,26 +119,26 @@ Commands:
 
 | corner | at | code | gain_2m_db | rej_40m_db | idd_ma |
 |---|---|---:|---:|---:|---:|
-| tt | temp=0 vdd=1.14 | 36 | -0.01591 | 25.845 | 0.38325 |
-| tt | temp=0 vdd=1.32 | 44 | -0.086382 | 24.371 | 0.41661 |
-| tt | temp=85 vdd=1.14 | 34 | -0.10446 | 25.021 | 0.52463 |
-| tt | temp=85 vdd=1.32 | 44 | -0.090483 | 24.994 | 0.56662 |
-| slow | temp=0 vdd=1.14 | 14 | 0.0095108 | 26.432 | 0.31311 |
-| slow | temp=0 vdd=1.32 | 22 | -0.087568 | 24.725 | 0.34379 |
-| slow | temp=85 vdd=1.14 | 10 | -0.1524 | 23.102 | 0.43463 |
-| slow | temp=85 vdd=1.32 | 14 | 0.031932 | 26.036 | 0.4731 |
-| fast | temp=0 vdd=1.14 | 64 | -0.16503 | 22.523 | 0.46889 |
-| fast | temp=0 vdd=1.32 | 77 | -0.093548 | 24.357 | 0.50538 |
-| fast | temp=85 vdd=1.14 | 66 | -0.16951 | 24.642 | 0.63648 |
-| fast | temp=85 vdd=1.32 | 64 | -0.14981 | 22.582 | 0.68319 |
-| slow_passives_fast | temp=0 vdd=1.14 | 52 | -0.17354 | 21.404 | 0.40164 |
-| slow_passives_fast | temp=0 vdd=1.32 | 65 | -0.10437 | 23.445 | 0.44166 |
-| slow_passives_fast | temp=85 vdd=1.14 | 57 | -0.084256 | 25.481 | 0.55509 |
-| slow_passives_fast | temp=85 vdd=1.32 | 66 | -0.074238 | 24.6 | 0.60542 |
-| fast_passives_slow | temp=0 vdd=1.14 | 22 | -0.12449 | 24.419 | 0.36898 |
-| fast_passives_slow | temp=0 vdd=1.32 | 25 | 0.0034271 | 26.134 | 0.39705 |
-| fast_passives_slow | temp=85 vdd=1.14 | 22 | -0.1541 | 25.128 | 0.50226 |
-| fast_passives_slow | temp=85 vdd=1.32 | 22 | -0.10955 | 24.452 | 0.53839 |
+| tt | temp=0 vdd=1.14 | 44 | -0.10552 | 24.677 | 0.40944 |
+| tt | temp=0 vdd=1.32 | 44 | -0.083633 | 24.369 | 0.40967 |
+| tt | temp=85 vdd=1.14 | 36 | -0.03032 | 25.951 | 0.56251 |
+| tt | temp=85 vdd=1.32 | 44 | -0.093309 | 25.011 | 0.5642 |
+| slow | temp=0 vdd=1.14 | 22 | -0.099868 | 24.746 | 0.35513 |
+| slow | temp=0 vdd=1.32 | 22 | -0.08285 | 24.423 | 0.35545 |
+| slow | temp=85 vdd=1.14 | 14 | 0.0055092 | 26.086 | 0.48693 |
+| slow | temp=85 vdd=1.32 | 22 | -0.08168 | 24.98 | 0.48844 |
+| fast | temp=0 vdd=1.14 | 63 | -0.18137 | 21.572 | 0.47501 |
+| fast | temp=0 vdd=1.32 | 77 | -0.088898 | 24.619 | 0.47519 |
+| fast | temp=85 vdd=1.14 | 66 | -0.14517 | 24.462 | 0.65914 |
+| fast | temp=85 vdd=1.32 | 67 | -0.078248 | 24.91 | 0.66189 |
+| slow_passives_fast | temp=0 vdd=1.14 | 65 | -0.12046 | 23.392 | 0.46269 |
+| slow_passives_fast | temp=0 vdd=1.32 | 63 | -0.14646 | 21.63 | 0.46334 |
+| slow_passives_fast | temp=85 vdd=1.14 | 66 | -0.11359 | 24.526 | 0.63764 |
+| slow_passives_fast | temp=85 vdd=1.32 | 67 | -0.049207 | 24.82 | 0.6423 |
+| fast_passives_slow | temp=0 vdd=1.14 | 23 | -0.078626 | 25.229 | 0.36663 |
+| fast_passives_slow | temp=0 vdd=1.32 | 24 | -0.019126 | 25.752 | 0.36661 |
+| fast_passives_slow | temp=85 vdd=1.14 | 22 | -0.1398 | 25.1 | 0.50314 |
+| fast_passives_slow | temp=85 vdd=1.32 | 22 | -0.10647 | 24.924 | 0.50477 |
 
 Commands:
 
@@ -112,26 +152,26 @@ Commands:
 
 | corner | at | settle_ramp_us | settle_held_us | bias_ua | settle_us |
 |---|---|---:|---:|---:|---:|
-| tt | temp=0 vdd=1.14 | 0.97644 | 0.10518 | 27.689 | 0.97644 |
-| tt | temp=0 vdd=1.32 | 0.9732 | 0.15437 | 30.759 | 0.9732 |
-| tt | temp=85 vdd=1.14 | 0.9748 | 0.072228 | 36.609 | 0.9748 |
-| tt | temp=85 vdd=1.32 | 0.97143 | 0.095534 | 40.11 | 0.97143 |
-| slow | temp=0 vdd=1.14 | 0.97959 | 0.1127 | 23.433 | 0.97959 |
-| slow | temp=0 vdd=1.32 | 0.97612 | 0.16287 | 26.325 | 0.97612 |
-| slow | temp=85 vdd=1.14 | 0.97831 | 0.097602 | 31.111 | 0.97831 |
-| slow | temp=85 vdd=1.32 | 0.97445 | 0.10318 | 34.375 | 0.97445 |
-| fast | temp=0 vdd=1.14 | 0.97295 | 0.09829 | 32.858 | 0.97295 |
-| fast | temp=0 vdd=1.32 | 0.96995 | 0.14532 | 36.112 | 0.96995 |
-| fast | temp=85 vdd=1.14 | 0.97147 | 0.070684 | 43.507 | 0.97147 |
-| fast | temp=85 vdd=1.32 | 0.96847 | 0.086645 | 47.309 | 0.96847 |
-| slow_passives_fast | temp=0 vdd=1.14 | 0.98017 | 0.10354 | 30.026 | 0.98017 |
-| slow_passives_fast | temp=0 vdd=1.32 | 0.97625 | 0.15035 | 33.629 | 0.97625 |
-| slow_passives_fast | temp=85 vdd=1.14 | 0.97844 | 0.08214 | 40.05 | 0.97844 |
-| slow_passives_fast | temp=85 vdd=1.32 | 0.97479 | 0.089164 | 44.211 | 0.97479 |
-| fast_passives_slow | temp=0 vdd=1.14 | 0.97255 | 0.10654 | 25.816 | 0.97255 |
-| fast_passives_slow | temp=0 vdd=1.32 | 0.96983 | 0.15565 | 28.452 | 0.96983 |
-| fast_passives_slow | temp=85 vdd=1.14 | 0.97105 | 0.09784 | 34.039 | 0.97105 |
-| fast_passives_slow | temp=85 vdd=1.32 | 0.9684 | 0.097555 | 37.074 | 0.9684 |
+| tt | temp=0 vdd=1.14 | 1.1706 | 0.32678 | 26.899 | 1.1706 |
+| tt | temp=0 vdd=1.32 | 1.1611 | 0.39652 | 27.264 | 1.1611 |
+| tt | temp=85 vdd=1.14 | 1.045 | 0.24836 | 37.838 | 1.045 |
+| tt | temp=85 vdd=1.32 | 1.025 | 0.28692 | 38.349 | 1.025 |
+| slow | temp=0 vdd=1.14 | 1.3299 | 0.40653 | 23.526 | 1.3299 |
+| slow | temp=0 vdd=1.32 | 1.3286 | 0.49361 | 23.866 | 1.3286 |
+| slow | temp=85 vdd=1.14 | 1.1654 | 0.28287 | 32.986 | 1.1654 |
+| slow | temp=85 vdd=1.32 | 1.1258 | 0.33229 | 33.449 | 1.1258 |
+| fast | temp=0 vdd=1.14 | 1.0343 | 0.26303 | 31.044 | 1.0343 |
+| fast | temp=0 vdd=1.32 | 1.0262 | 0.31379 | 31.439 | 1.0262 |
+| fast | temp=85 vdd=1.14 | 0.77341 | 0.22404 | 44.12 | 0.77341 |
+| fast | temp=85 vdd=1.32 | 0.74698 | 0.25754 | 44.728 | 0.74698 |
+| slow_passives_fast | temp=0 vdd=1.14 | 1.2215 | 0.29492 | 31.216 | 1.2215 |
+| slow_passives_fast | temp=0 vdd=1.32 | 1.1935 | 0.35803 | 31.651 | 1.1935 |
+| slow_passives_fast | temp=85 vdd=1.14 | 1.1228 | 0.23177 | 43.914 | 1.1228 |
+| slow_passives_fast | temp=85 vdd=1.32 | 1.0544 | 0.24906 | 44.8 | 1.0544 |
+| fast_passives_slow | temp=0 vdd=1.14 | 1.1018 | 0.3486 | 23.535 | 1.1018 |
+| fast_passives_slow | temp=0 vdd=1.32 | 1.1042 | 0.42159 | 23.849 | 1.1042 |
+| fast_passives_slow | temp=85 vdd=1.14 | 1.0076 | 0.30143 | 33.167 | 1.0076 |
+| fast_passives_slow | temp=85 vdd=1.32 | 1.0148 | 0.38578 | 33.606 | 1.0148 |
 
 Commands:
 
@@ -143,28 +183,28 @@ Commands:
 
 ### step
 
-| corner | at | code | overshoot_100m_pct | settle_100m_ns | overshoot_200m_pct | settle_200m_ns | cas_vsd_min_mv | cas_vds_min_mv |
-|---|---|---:|---:|---:|---:|---:|---:|---:|
-| tt | temp=0 vdd=1.14 | 36 | 8.1695 | 115.62 | 9.2127 | 202.58 | -0.36571 | -0.038074 |
-| tt | temp=0 vdd=1.32 | 44 | 4.1984 | 108.88 | 5.0841 | 191.57 | -0.88045 | -0.13713 |
-| tt | temp=85 vdd=1.14 | 34 | 5.5032 | 115.38 | 5.7118 | 114.08 | 12.678 | 21.949 |
-| tt | temp=85 vdd=1.32 | 44 | 4.1512 | 112.38 | 4.2995 | 124.33 | 31.826 | 8.048 |
-| slow | temp=0 vdd=1.14 | 14 | 9.2591 | 118.38 | 11.467 | 252.83 | -6.6714 | -0.20499 |
-| slow | temp=0 vdd=1.32 | 22 | 4.2738 | 111.62 | 5.9325 | 195.33 | -7.1846 | -0.18368 |
-| slow | temp=85 vdd=1.14 | 10 | 2.696 | 101.62 | 2.9147 | 102.83 | 8.8995 | 17.268 |
-| slow | temp=85 vdd=1.32 | 14 | 9.0995 | 113.88 | 9.3874 | 164.58 | 11.547 | 2.5287 |
-| fast | temp=0 vdd=1.14 | 64 | 2.198 | 96.375 | 2.3944 | 98.327 | 7.4406 | 3.3239 |
-| fast | temp=0 vdd=1.32 | 77 | 4.0965 | 108.38 | 5.3241 | 151.82 | 0.46671 | 0.17816 |
-| fast | temp=85 vdd=1.14 | 66 | 4.0944 | 114.62 | 4.2097 | 113.58 | 17.158 | 25.41 |
-| fast | temp=85 vdd=1.32 | 64 | 2.2193 | 96.875 | 2.3133 | 107.83 | 36.745 | 12.664 |
-| slow_passives_fast | temp=0 vdd=1.14 | 52 | 1.2878 | 85.625 | 1.9172 | 112.58 | -1.0245 | -0.18674 |
-| slow_passives_fast | temp=0 vdd=1.32 | 65 | 3.3005 | 103.88 | 4.3346 | 179.58 | -3.2849 | -0.17582 |
-| slow_passives_fast | temp=85 vdd=1.14 | 57 | 6.4427 | 118.62 | 6.7129 | 137.32 | 9.7235 | 27.92 |
-| slow_passives_fast | temp=85 vdd=1.32 | 66 | 4.2453 | 110.38 | 4.4205 | 121.33 | 37.461 | 8.0722 |
-| fast_passives_slow | temp=0 vdd=1.14 | 22 | 4.0521 | 109.12 | 4.586 | 175.08 | 1.8812 | 0.32396 |
-| fast_passives_slow | temp=0 vdd=1.32 | 25 | 8.3635 | 115.38 | 15.703 | 310.32 | -0.40637 | 0.032699 |
-| fast_passives_slow | temp=85 vdd=1.14 | 22 | 4.0208 | 115.62 | 4.1715 | 115.58 | 17.143 | 19.633 |
-| fast_passives_slow | temp=85 vdd=1.32 | 22 | 4.0701 | 108.88 | 4.2936 | 122.33 | 28.602 | 8.832 |
+| corner | at | code | overshoot_100m_pct | settle_100m_ns | compression_100m_pct | overshoot_200m_pct | settle_200m_ns | compression_200m_pct | cas_vsd_min_mv | cas_vds_min_mv |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | temp=0 vdd=1.14 | 44 | 4.1256 | 108.62 | 0.68348 | 4.6468 | 500 | 3.022 | -0.43959 | 0.059806 |
+| tt | temp=0 vdd=1.32 | 44 | 4.204 | 106.88 | 0.363 | 5.0619 | 500 | 1.9488 | -1.8141 | -0.15108 |
+| tt | temp=85 vdd=1.14 | 36 | 8.0291 | 157.88 | 0.50226 | 7.8895 | 500 | 4.9084 | 19.402 | 15.285 |
+| tt | temp=85 vdd=1.32 | 44 | 4.1436 | 110.62 | 0.35006 | 4.255 | 500 | 1.2442 | 61.069 | 8.2381 |
+| slow | temp=0 vdd=1.14 | 22 | 4.1875 | 108.88 | 0.35445 | 5.2721 | 500 | 3.3042 | -5.812 | -0.25019 |
+| slow | temp=0 vdd=1.32 | 22 | 4.2502 | 107.62 | 0.13686 | 5.8143 | 500 | 1.3683 | -6.7341 | -0.20283 |
+| slow | temp=85 vdd=1.14 | 14 | 9.0555 | 147.62 | 0.23749 | 9.0685 | 500 | 3.3244 | 13.794 | 13.422 |
+| slow | temp=85 vdd=1.32 | 22 | 4.1611 | 110.38 | 0.11066 | 4.3064 | 178.32 | 0.83029 | 66.152 | 6.3039 |
+| fast | temp=0 vdd=1.14 | 63 | 1.293 | 500 | 1.0831 | 1.4012 | 500 | 3.2042 | 12.629 | 0.85416 |
+| fast | temp=0 vdd=1.32 | 77 | 4.1227 | 108.62 | 0.69133 | 4.5149 | 500 | 2.0356 | 0.48688 | 0.10774 |
+| fast | temp=85 vdd=1.14 | 66 | 4.0678 | 158.88 | 0.87619 | 3.9559 | 500 | 6.3917 | 27.967 | 19.347 |
+| fast | temp=85 vdd=1.32 | 67 | 5.1816 | 109.12 | 0.68922 | 5.2679 | 500 | 1.5884 | 52.315 | 10.226 |
+| slow_passives_fast | temp=0 vdd=1.14 | 65 | 3.2179 | 101.38 | 0.21334 | 3.6112 | 500 | 1.7279 | 0.15886 | 0.098643 |
+| slow_passives_fast | temp=0 vdd=1.32 | 63 | 1.3835 | 86.625 | 0.059713 | 1.8361 | 89.565 | 0.8515 | -2.5906 | -0.19318 |
+| slow_passives_fast | temp=85 vdd=1.14 | 66 | 4.1847 | 112.88 | -0.1323 | 4.5243 | 117.32 | 0.90219 | 18.384 | 37.544 |
+| slow_passives_fast | temp=85 vdd=1.32 | 67 | 5.2324 | 111.12 | -0.021496 | 5.3791 | 115.82 | 0.37682 | 91.055 | 11.045 |
+| fast_passives_slow | temp=0 vdd=1.14 | 23 | 5.4831 | 500 | 1.4058 | 6.1246 | 500 | 3.8653 | 0.018236 | 0.012677 |
+| fast_passives_slow | temp=0 vdd=1.32 | 24 | 7.0645 | 188.12 | 0.94515 | 8.0962 | 500 | 2.9139 | -0.76682 | -0.10037 |
+| fast_passives_slow | temp=85 vdd=1.14 | 22 | 3.994 | 500 | 1.1718 | 3.9323 | 500 | 5.5613 | 27.855 | 12.036 |
+| fast_passives_slow | temp=85 vdd=1.32 | 22 | 4.0972 | 187.62 | 0.96477 | 4.1833 | 500 | 2.1131 | 38.869 | 6.9712 |
 
 Commands:
 
@@ -173,4 +213,123 @@ Commands:
     signoff sim build/crossings/crossing-step-slow.toml step --corner slow --samples 0 --at vdd=1.14,1.32 --at temp=0,85
     signoff sim build/crossings/crossing-step-slow_passives_fast.toml step --corner slow_passives_fast --samples 0 --at vdd=1.14,1.32 --at temp=0,85
     signoff sim build/crossings/crossing-step-tt.toml step --corner tt --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+
+### supply
+
+| corner | at | i120 | i114 | i132 | ilive | ioff | itail_ua | itail_change_pct | bias_live_ua | ioff_na |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | temp=0 vdd=1.14 | 2.7118e-05 | 2.708e-05 | 2.7185e-05 | 2.6899e-05 | 2.5544e-09 | 27.118 | 0.3869 | 26.899 | 2.5543 |
+| tt | temp=0 vdd=1.32 | 2.7118e-05 | 2.708e-05 | 2.7185e-05 | 2.7264e-05 | 3.3544e-09 | 27.118 | 0.3869 | 27.264 | 3.3544 |
+| tt | temp=85 vdd=1.14 | 3.6851e-05 | 3.6784e-05 | 3.6959e-05 | 3.7838e-05 | 6.4291e-08 | 36.851 | 0.47399 | 37.838 | 64.291 |
+| tt | temp=85 vdd=1.32 | 3.6851e-05 | 3.6784e-05 | 3.6959e-05 | 3.8349e-05 | 6.8715e-08 | 36.851 | 0.47399 | 38.349 | 68.715 |
+| slow | temp=0 vdd=1.14 | 2.3971e-05 | 2.3933e-05 | 2.4038e-05 | 2.3526e-05 | 9.6514e-10 | 23.971 | 0.43589 | 23.526 | 0.96514 |
+| slow | temp=0 vdd=1.32 | 2.3971e-05 | 2.3933e-05 | 2.4038e-05 | 2.3866e-05 | 1.1437e-09 | 23.971 | 0.43589 | 23.866 | 1.1437 |
+| slow | temp=85 vdd=1.14 | 3.2389e-05 | 3.2327e-05 | 3.2488e-05 | 3.2986e-05 | 2.0195e-08 | 32.389 | 0.4977 | 32.986 | 20.195 |
+| slow | temp=85 vdd=1.32 | 3.2389e-05 | 3.2327e-05 | 3.2488e-05 | 3.3449e-05 | 2.158e-08 | 32.389 | 0.4977 | 33.449 | 21.58 |
+| fast | temp=0 vdd=1.14 | 3.0965e-05 | 3.0926e-05 | 3.1033e-05 | 3.1045e-05 | 8.6018e-09 | 30.965 | 0.34556 | 31.044 | 8.6018 |
+| fast | temp=0 vdd=1.32 | 3.0965e-05 | 3.0926e-05 | 3.1033e-05 | 3.1439e-05 | 1.1486e-08 | 30.965 | 0.34556 | 31.439 | 11.486 |
+| fast | temp=85 vdd=1.14 | 4.2632e-05 | 4.2547e-05 | 4.2768e-05 | 4.412e-05 | 1.8944e-07 | 42.633 | 0.51972 | 44.12 | 189.44 |
+| fast | temp=85 vdd=1.32 | 4.2632e-05 | 4.2547e-05 | 4.2768e-05 | 4.4728e-05 | 2.028e-07 | 42.633 | 0.51972 | 44.728 | 202.8 |
+| slow_passives_fast | temp=0 vdd=1.14 | 3.1392e-05 | 3.1341e-05 | 3.1479e-05 | 3.1217e-05 | 1.0095e-09 | 31.392 | 0.44033 | 31.217 | 1.0094 |
+| slow_passives_fast | temp=0 vdd=1.32 | 3.1392e-05 | 3.1341e-05 | 3.1479e-05 | 3.1651e-05 | 1.1895e-09 | 31.392 | 0.44033 | 31.651 | 1.1895 |
+| slow_passives_fast | temp=85 vdd=1.14 | 4.288e-05 | 4.2714e-05 | 4.3051e-05 | 4.3914e-05 | 2.0197e-08 | 42.88 | 0.78599 | 43.914 | 20.197 |
+| slow_passives_fast | temp=85 vdd=1.32 | 4.288e-05 | 4.2714e-05 | 4.3051e-05 | 4.48e-05 | 2.1582e-08 | 42.88 | 0.78599 | 44.8 | 21.582 |
+| fast_passives_slow | temp=0 vdd=1.14 | 2.3737e-05 | 2.3708e-05 | 2.3789e-05 | 2.3535e-05 | 8.594e-09 | 23.737 | 0.34191 | 23.535 | 8.594 |
+| fast_passives_slow | temp=0 vdd=1.32 | 2.3737e-05 | 2.3708e-05 | 2.3789e-05 | 2.3849e-05 | 1.1477e-08 | 23.737 | 0.34191 | 23.849 | 11.477 |
+| fast_passives_slow | temp=85 vdd=1.14 | 3.2298e-05 | 3.2243e-05 | 3.2397e-05 | 3.3167e-05 | 1.8932e-07 | 32.298 | 0.47786 | 33.167 | 189.32 |
+| fast_passives_slow | temp=85 vdd=1.32 | 3.2298e-05 | 3.2243e-05 | 3.2397e-05 | 3.3606e-05 | 2.0268e-07 | 32.298 | 0.47786 | 33.606 | 202.68 |
+
+Commands:
+
+    signoff sim build/crossings/crossing-supply-fast.toml supply --corner fast --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-supply-fast_passives_slow.toml supply --corner fast_passives_slow --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-supply-slow.toml supply --corner slow --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-supply-slow_passives_fast.toml supply --corner slow_passives_fast --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-supply-tt.toml supply --corner tt --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+
+### headroom
+
+| corner | at | mp3c_margin_mv | cas_margin_min_mv |
+|---|---|---:|---:|
+| tt | temp=0 vcm=0.7 vdd=1.14 | 150.15 | 141.77 |
+| tt | temp=0 vcm=0.7 vdd=1.32 | 319.21 | 115.07 |
+| tt | temp=85 vcm=0.7 vdd=1.14 | 86.052 | 56.11 |
+| tt | temp=85 vcm=0.7 vdd=1.32 | 253.74 | 22.577 |
+| tt | temp=0 vcm=0.75 vdd=1.14 | 102.08 | 101.2 |
+| tt | temp=0 vcm=0.75 vdd=1.32 | 270.89 | 122.8 |
+| tt | temp=85 vcm=0.75 vdd=1.14 | 38.304 | 37.264 |
+| tt | temp=85 vcm=0.75 vdd=1.32 | 205.49 | 30.484 |
+| slow | temp=0 vcm=0.7 vdd=1.14 | 146.27 | 145.82 |
+| slow | temp=0 vcm=0.7 vdd=1.32 | 314.63 | 149.32 |
+| slow | temp=85 vcm=0.7 vdd=1.14 | 85.554 | 85.111 |
+| slow | temp=85 vcm=0.7 vdd=1.32 | 252.12 | 57.893 |
+| slow | temp=0 vcm=0.75 vdd=1.14 | 98.249 | 97.6 |
+| slow | temp=0 vcm=0.75 vdd=1.32 | 266.37 | 157.52 |
+| slow | temp=85 vcm=0.75 vdd=1.14 | 37.843 | 37.091 |
+| slow | temp=85 vcm=0.75 vdd=1.32 | 203.94 | 66.451 |
+| fast | temp=0 vcm=0.7 vdd=1.14 | 153.68 | 107.57 |
+| fast | temp=0 vcm=0.7 vdd=1.32 | 323.28 | 82.485 |
+| fast | temp=85 vcm=0.7 vdd=1.14 | 85.514 | 21.803 |
+| fast | temp=85 vcm=0.7 vdd=1.32 | 253.81 | -8.8532 |
+| fast | temp=0 vcm=0.75 vdd=1.14 | 105.58 | 104.43 |
+| fast | temp=0 vcm=0.75 vdd=1.32 | 274.91 | 89.759 |
+| fast | temp=85 vcm=0.75 vdd=1.14 | 37.759 | 28.983 |
+| fast | temp=85 vcm=0.75 vdd=1.32 | 205.5 | -1.5767 |
+| slow_passives_fast | temp=0 vcm=0.7 vdd=1.14 | 133.59 | 133.22 |
+| slow_passives_fast | temp=0 vcm=0.7 vdd=1.32 | 301.06 | 149.08 |
+| slow_passives_fast | temp=85 vcm=0.7 vdd=1.14 | 72.037 | 71.819 |
+| slow_passives_fast | temp=85 vcm=0.7 vdd=1.32 | 233.74 | 59.588 |
+| slow_passives_fast | temp=0 vcm=0.75 vdd=1.14 | 85.584 | 84.993 |
+| slow_passives_fast | temp=0 vcm=0.75 vdd=1.32 | 252.77 | 157.33 |
+| slow_passives_fast | temp=85 vcm=0.75 vdd=1.14 | 24.513 | 23.934 |
+| slow_passives_fast | temp=85 vcm=0.75 vdd=1.32 | 185.62 | 68.982 |
+| fast_passives_slow | temp=0 vcm=0.7 vdd=1.14 | 167.14 | 107.84 |
+| fast_passives_slow | temp=0 vcm=0.7 vdd=1.32 | 337.31 | 84.791 |
+| fast_passives_slow | temp=85 vcm=0.7 vdd=1.14 | 103.12 | 18.935 |
+| fast_passives_slow | temp=85 vcm=0.7 vdd=1.32 | 272.77 | -6.6373 |
+| fast_passives_slow | temp=0 vcm=0.75 vdd=1.14 | 119.04 | 114.99 |
+| fast_passives_slow | temp=0 vcm=0.75 vdd=1.32 | 288.98 | 92.115 |
+| fast_passives_slow | temp=85 vcm=0.75 vdd=1.14 | 55.266 | 26.03 |
+| fast_passives_slow | temp=85 vcm=0.75 vdd=1.32 | 224.48 | 0.55794 |
+
+Commands:
+
+    signoff sim build/crossings/crossing-headroom-fast.toml headroom --corner fast --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-headroom-fast_passives_slow.toml headroom --corner fast_passives_slow --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-headroom-slow.toml headroom --corner slow --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-headroom-slow_passives_fast.toml headroom --corner slow_passives_fast --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-headroom-tt.toml headroom --corner tt --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+
+### powerdown
+
+| corner | at | idd_off_na | wake_us | wake_low_us | wake_high_us | wake_n1_low_us | wake_n1_high_us |
+|---|---|---:|---:|---:|---:|---:|---:|
+| tt | temp=0 vdd=1.14 | 10.708 | 0.38445 | 0.35248 | 0.33228 | 0.38445 | 0.3353 |
+| tt | temp=0 vdd=1.32 | 11.982 | 0.33933 | 0.30719 | 0.33933 | 0.33651 | 0.32064 |
+| tt | temp=85 vdd=1.14 | 457.8 | 0.37749 | 0.37293 | 0.36362 | 0.37749 | 0.361 |
+| tt | temp=85 vdd=1.32 | 478.98 | 0.34947 | 0.32321 | 0.34947 | 0.33082 | 0.30866 |
+| slow | temp=0 vdd=1.14 | 2.101 | 0.46808 | 0.4071 | 0.41442 | 0.46808 | 0.40583 |
+| slow | temp=0 vdd=1.32 | 2.4228 | 0.40897 | 0.34718 | 0.3934 | 0.40897 | 0.37081 |
+| slow | temp=85 vdd=1.14 | 130.84 | 0.43969 | 0.4316 | 0.42649 | 0.43969 | 0.41871 |
+| slow | temp=85 vdd=1.32 | 137.17 | 0.41023 | 0.36919 | 0.40805 | 0.41023 | 0.35685 |
+| fast | temp=0 vdd=1.14 | 47.455 | 0.31348 | 0.30503 | 0.28999 | 0.31348 | 0.29391 |
+| fast | temp=0 vdd=1.32 | 52.211 | 0.28991 | 0.26843 | 0.28991 | 0.27994 | 0.27448 |
+| fast | temp=85 vdd=1.14 | 1457 | 0.32372 | 0.32237 | 0.31079 | 0.32372 | 0.31343 |
+| fast | temp=85 vdd=1.32 | 1547.8 | 0.29863 | 0.28054 | 0.29863 | 0.28364 | 0.2659 |
+| slow_passives_fast | temp=0 vdd=1.14 | 2.1039 | 0.40353 | 0.3825 | 0.37902 | 0.40353 | 0.37676 |
+| slow_passives_fast | temp=0 vdd=1.32 | 2.4258 | 0.3401 | 0.32326 | 0.33971 | 0.3401 | 0.3269 |
+| slow_passives_fast | temp=85 vdd=1.14 | 130.92 | 0.4113 | 0.40786 | 0.39157 | 0.4113 | 0.3928 |
+| slow_passives_fast | temp=85 vdd=1.32 | 137.23 | 0.36164 | 0.34885 | 0.36164 | 0.35384 | 0.34157 |
+| fast_passives_slow | temp=0 vdd=1.14 | 47.407 | 0.37275 | 0.32734 | 0.31452 | 0.37275 | 0.31176 |
+| fast_passives_slow | temp=0 vdd=1.32 | 52.169 | 0.34496 | 0.29121 | 0.34496 | 0.33866 | 0.31955 |
+| fast_passives_slow | temp=85 vdd=1.14 | 1449.2 | 0.34719 | 0.33811 | 0.34183 | 0.34432 | 0.34719 |
+| fast_passives_slow | temp=85 vdd=1.32 | 1540 | 0.34193 | 0.29958 | 0.34193 | 0.30974 | 0.30264 |
+
+Commands:
+
+    signoff sim build/crossings/crossing-powerdown-fast.toml powerdown --corner fast --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-powerdown-fast_passives_slow.toml powerdown --corner fast_passives_slow --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-powerdown-slow.toml powerdown --corner slow --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-powerdown-slow_passives_fast.toml powerdown --corner slow_passives_fast --samples 0 --at vdd=1.14,1.32 --at temp=0,85
+    signoff sim build/crossings/crossing-powerdown-tt.toml powerdown --corner tt --samples 0 --at vdd=1.14,1.32 --at temp=0,85
 

@@ -70,6 +70,7 @@ switched side. Absorption takes it out of the fixed MIMs, so it costs only a 0.9
 | 4.12 | The startup crossings read a held start of 0 us at ss, 1.32 V, 0 C, at typical and with passives fast (`python3 -m penlow.crossings --benches startup`, first run) | the .ic that held copy b at zero current lost its operating point there (gmin and source stepping failed), ngspice fell back to the live point, and the copy began at 26 uA, already settled | copy b is held by two switches that open at 20 ns, so the zero-current state is the operating point itself; settle.py now fails a held copy that begins above 5 uA; the held start reads 0.163 us there |
 | 4.13 | The first full run on the extracted core (`.ci/run`, 2026-12-24) marked every whole-filter row "met on the schematic", and named bias and trim_array as simulated from their netlists | the sign-off marks a row so whenever one cell of its bench has no layout; the bias is kept a schematic leaf, and the trim array had no layout key in signoff/penlow.toml | the trim array got its layout key (the stab bench now loads the extracted array: 84.1 deg at tt against 83.9); the bias stays a schematic, so the marking stays, listed in signoff/pending with a 'tool:' reason, and `python3 -m penlow.extracted` reads each run's cells file and fails unless the core it used is the extracted one |
 | 4.14 | The step rows timed settling to the output's own final level, so a 200 mV step that settled 7.4% short at slow read as settled in 253 ns (R24) | step_figures took the last tenth of the window as the target | settling, overshoot and compression are measured against the ideal step, the DC gain times the input step from the level at rest; the 200 mV row then misses (section 5.3) |
+| 4.15 | The held bench failed at slow_passives_fast (ss, rppd and MIM at bcs), 1.14 V and 0 C: the operating point at the chosen code 65 converged only by ngspice's transient fallback (crossing copy of signoff/penlow.toml, `signoff sim ... held --corner slow_passives_fast`) | each end solved its operating point from zero at the held code, where gmin and source stepping fail; the search solves it at code 00, which converges there | each end now solves code 00 first and seeds the held code's AC run with it, as the search does |
 
 ## 5. Rows missed and their attempts
 
@@ -105,6 +106,21 @@ The figures are step.compression_200m_pct from `signoff run signoff/penlow.toml`
 and `signoff sim signoff/penlow.toml step --corner slow --samples 0`. Before it, with the old OTA
 and the old measure, the curves bench read 193.6, 185.3 and 195.9 mV for the 200 mV step, 3.2%,
 7.4% and 2.1% short.
+
+### 5.5 100 mV step settling at the supply and temperature ends (150 ns)
+
+The crossings (doc/crossings.md, `python3 -m penlow.crossings --jobs 2` on 2026-12-24, extracted
+core and bias) ran the step bench at both supply ends and both temperature ends of every corner,
+each end with its own searched code. The 100 mV step misses 150 ns where the load mirrors run
+lowest: it settles short of the ideal step, by 1.08% at ff, 1.14 V, 0 C and by 1.41% and 1.17%
+with ff transistors and slow passives at 1.14 V, 0 C and 85 C, so it never enters the 1% band
+(500 ns), and at 85 C, 1.14 V it takes 157.9 ns at tt and 158.9 ns at ff. The cause is the one
+of 5.3, the bleeds leaving the load mirrors too little current for the whole step on g0 and g2;
+the row step_settle_100m_ends now runs every corner at the ends and stays in signoff/pending.
+
+| attempt | change | worst figure | result |
+|---|---|---|---|
+| 1 | the OTA of 1.17, extracted | 500 ns at fast, 0 C, 1.14 V; 157.9 ns at tt, 85 C, 1.14 V | missed |
 
 ### 5.4 f0 held over supply and temperature (9.5 to 10.5 MHz at every corner)
 

@@ -18,9 +18,9 @@ Each corner was run by the command in the table below, on the date given.
 
 | corner | command | date | code | f0, extracted (MHz) | f0, model (MHz) |
 |---|---|---|---:|---:|---:|
-| tt | `signoff sim signoff/penlow.toml records --corner tt --samples 0 --out build/signoff/penlow.sim.records-tt` | 2026-12-24 | 36 | 10.37 | 10.35 |
-| slow | `signoff sim signoff/penlow.toml records --corner slow --samples 0 --out build/signoff/penlow.sim.records-slow` | 2026-12-24 | 14 | 10.23 | 10.20 |
-| fast | `signoff sim signoff/penlow.toml records --corner fast --samples 0 --out build/signoff/penlow.sim.records-fast` | 2026-12-24 | 64 | 10.16 | 10.14 |
+| tt | `signoff sim signoff/penlow.toml records --corner tt --samples 0 --out build/signoff/penlow.sim.records-tt` | 2026-12-24 | 44 | 9.79 | 9.77 |
+| slow | `signoff sim signoff/penlow.toml records --corner slow --samples 0 --out build/signoff/penlow.sim.records-slow` | 2026-12-24 | 22 | 9.82 | 9.80 |
+| fast | `signoff sim signoff/penlow.toml records --corner fast --samples 0 --out build/signoff/penlow.sim.records-fast` | 2026-12-24 | 67 | 10.06 | 10.04 |
 
 The code gives the T1 word in the tens and the T2 word in the units.
 
@@ -30,14 +30,14 @@ The table below gives the model's HD3 at the output for a 2 MHz tone of each pea
 
 | amplitude (mV peak) | tt (dBc) | slow (dBc) | fast (dBc) | note |
 |---|---:|---:|---:|---:|
-| 25 | -74.1 | -69.8 | -75.9 |  |
-| 50 | -62.0 | -57.7 | -63.8 |  |
-| 75 | -54.9 | -50.5 | -56.7 |  |
-| 100 | -49.8 | -45.4 | -51.6 | row point |
-| 150 | -42.4 | -37.8 | -44.3 | extrapolated |
-| 200 | -36.9 | -32.0 (over -34) | -39.0 | extrapolated |
-| 250 | -32.4 (over -34) | -27.2 (over -34) | -34.7 | extrapolated |
-| 300 | -28.5 (over -34) | -23.0 (over -34) | -30.9 (over -34) | extrapolated |
+| 25 | -75.4 | -73.0 | -74.5 |  |
+| 50 | -63.3 | -60.9 | -62.4 |  |
+| 75 | -56.2 | -53.8 | -55.3 |  |
+| 100 | -51.1 | -48.7 | -50.1 | row point |
+| 150 | -43.8 | -41.3 | -42.8 | extrapolated |
+| 200 | -38.5 | -35.8 | -37.3 | extrapolated |
+| 250 | -34.1 | -31.2 (over -34) | -32.9 (over -34) | extrapolated |
+| 300 | -30.3 (over -34) | -27.3 (over -34) | -29.0 (over -34) | extrapolated |
 
 ## 3. HD3 against frequency
 
@@ -47,16 +47,16 @@ gain at 3f less its gain at f. The table below gives the model's HD3 for a 100 m
 
 | tone (MHz) | tt (dBc) | slow (dBc) | fast (dBc) | gain at 3f against f, tt (dB) |
 |---|---:|---:|---:|---:|
-| 0.5 | -63.8 | -59.7 | -63.6 | 0.0 |
-| 1 | -57.2 | -53.0 | -57.7 | 0.1 |
-| 1.5 | -52.9 | -48.6 | -54.1 | 0.2 |
-| 2 | -49.8 | -45.4 | -51.6 | -0.0 |
-| 3 | -46.3 | -42.0 | -48.7 | -1.8 |
-| 4 | -45.4 | -41.3 | -47.6 | -5.1 |
-| 5 | -45.6 | -41.6 | -47.6 | -8.5 |
-| 6 | -46.2 | -42.3 | -48.1 | -11.4 |
-| 7 | -47.3 | -43.5 | -49.0 | -13.8 |
-| 8 | -48.9 | -45.2 | -50.2 | -15.6 |
+| 0.5 | -64.1 | -61.6 | -63.1 | -0.0 |
+| 1 | -57.7 | -55.3 | -56.9 | -0.0 |
+| 1.5 | -53.9 | -51.4 | -52.9 | -0.2 |
+| 2 | -51.1 | -48.7 | -50.1 | -0.6 |
+| 3 | -48.1 | -45.6 | -47.0 | -2.3 |
+| 4 | -47.2 | -44.7 | -46.1 | -5.0 |
+| 5 | -47.4 | -45.0 | -46.3 | -7.8 |
+| 6 | -48.2 | -45.7 | -47.1 | -10.4 |
+| 7 | -49.3 | -46.9 | -48.2 | -12.5 |
+| 8 | -50.8 | -48.4 | -49.7 | -14.2 |
 
 ## 4. Two-tone IM3
 
@@ -66,20 +66,20 @@ the worse of the two, with the lower and the upper product in parentheses.
 
 | tones (MHz) | each (mV peak) | together (mV peak) | tt (dBc) | slow (dBc) | fast (dBc) |
 |---|---:|---:|---:|---:|---:|
-| 1.9 and 2.1 | 25 | 50 | -73.9 (-76.8 / -73.9) | -69.7 (-72.6 / -69.7) | -74.3 (-77.4 / -74.3) |
-| 1.9 and 2.1 | 50 | 100 | -61.7 (-64.6 / -61.7) | -57.4 (-60.3 / -57.4) | -62.2 (-65.3 / -62.2) |
-| 1.9 and 2.1 | 100 | 200 | -48.9 (-51.9 / -48.9) | -44.2 (-47.1 / -44.2) | -49.8 (-52.7 / -49.8) |
-| 4.9 and 5.1 | 25 | 50 | -63.5 (-64.8 / -63.5) | -58.8 (-60.2 / -58.8) | -66.8 (-68.1 / -66.8) |
-| 4.9 and 5.1 | 50 | 100 | -51.3 (-52.6 / -51.3) | -46.6 (-47.9 / -46.6) | -54.7 (-55.9 / -54.7) |
-| 4.9 and 5.1 | 100 | 200 | -38.7 (-40.1 / -38.7) | -33.6 (-34.9 / -33.6) | -42.4 (-43.5 / -42.4) |
+| 1.9 and 2.1 | 25 | 50 | -74.6 (-77.4 / -74.6) | -72.2 (-75.0 / -72.2) | -73.5 (-76.8 / -73.5) |
+| 1.9 and 2.1 | 50 | 100 | -62.4 (-65.2 / -62.4) | -60.0 (-62.8 / -60.0) | -61.3 (-64.6 / -61.3) |
+| 1.9 and 2.1 | 100 | 200 | -49.8 (-52.6 / -49.8) | -47.2 (-50.0 / -47.2) | -48.7 (-51.8 / -48.7) |
+| 4.9 and 5.1 | 25 | 50 | -66.0 (-67.1 / -66.0) | -63.6 (-64.7 / -63.6) | -64.6 (-66.0 / -64.6) |
+| 4.9 and 5.1 | 50 | 100 | -53.8 (-55.0 / -53.8) | -51.4 (-52.6 / -51.4) | -52.5 (-53.9 / -52.5) |
+| 4.9 and 5.1 | 100 | 200 | -41.4 (-42.6 / -41.4) | -38.9 (-40.1 / -38.9) | -40.0 (-41.3 / -40.0) |
 
 The table below gives the input third-order intercept, from the 50 mV points: the tone level
 raised by half the magnitude of IM3.
 
 | tones centred on (MHz) | tt (mV peak) | slow (mV peak) | fast (mV peak) |
 |---|---:|---:|---:|
-| 2 | 1741 | 1362 | 1795 |
-| 5 | 958 | 730 | 1164 |
+| 2 | 1819 | 1581 | 1708 |
+| 5 | 1108 | 964 | 1026 |
 
 ## 5. Output spectrum
 
@@ -93,18 +93,18 @@ harmonic below 20 MHz.
 
 | figure | tt | slow | fast |
 |---|---:|---:|---:|
-| tone at the output (mV peak) | 100.49 | 100.89 | 98.70 |
-| SFDR (dB) | 49.7 | 45.3 | 51.6 |
+| tone at the output (mV peak) | 99.37 | 99.43 | 99.53 |
+| SFDR (dB) | 51.1 | 48.6 | 50.1 |
 | largest spur (MHz) | 6.035 | 6.035 | 6.035 |
-| largest bin neither DC nor a harmonic (dBc) | -108.5 | -160.4 | -96.3 |
-| HD2 at 4.023 MHz (dBc) | -90.5 | -95.6 | -78.2 |
-| HD3 at 6.035 MHz (dBc) | -49.7 | -45.3 | -51.6 |
-| HD4 at 8.047 MHz (dBc) | -106.0 | -122.1 | -93.3 |
-| HD5 at 10.059 MHz (dBc) | -87.0 | -78.6 | -90.1 |
-| HD6 at 12.070 MHz (dBc) | -130.7 (unresolved) | -148.7 | -117.5 (unresolved) |
-| HD7 at 14.082 MHz (dBc) | -123.7 (unresolved) | -112.1 | -123.0 (unresolved) |
-| HD8 at 16.094 MHz (dBc) | -167.3 (unresolved) | -182.7 (unresolved) | -139.7 (unresolved) |
-| HD9 at 18.105 MHz (dBc) | -163.5 (unresolved) | -146.6 | -151.3 (unresolved) |
+| largest bin neither DC nor a harmonic (dBc) | -111.5 | -163.1 | -96.0 |
+| HD2 at 4.023 MHz (dBc) | -93.0 | -97.8 | -80.8 |
+| HD3 at 6.035 MHz (dBc) | -51.1 | -48.6 | -50.1 |
+| HD4 at 8.047 MHz (dBc) | -108.1 | -126.9 | -99.3 (unresolved) |
+| HD5 at 10.059 MHz (dBc) | -90.3 | -85.6 | -88.1 |
+| HD6 at 12.070 MHz (dBc) | -131.1 (unresolved) | -153.1 | -127.2 (unresolved) |
+| HD7 at 14.082 MHz (dBc) | -127.9 (unresolved) | -121.6 | -124.7 (unresolved) |
+| HD8 at 16.094 MHz (dBc) | -165.7 (unresolved) | -185.0 (unresolved) | -149.3 (unresolved) |
+| HD9 at 18.105 MHz (dBc) | -168.3 (unresolved) | -158.2 | -148.7 (unresolved) |
 
 ## 6. Model against the extracted core
 
@@ -113,9 +113,9 @@ transient at the same corner and code. The table below sets it beside the model.
 
 | corner | code | extracted (dBc) | model (dBc) | model less extracted (dB) | model f0 against extracted (%) |
 |---|---:|---:|---:|---:|---:|
-| tt | 36 | -48.5 | -49.8 | -1.3 | 0.23 |
-| slow | 14 | -44.8 | -45.4 | -0.6 | 0.26 |
-| fast | 64 | -50.2 | -51.6 | -1.4 | 0.17 |
+| tt | 44 | -49.5 | -51.1 | -1.6 | 0.20 |
+| slow | 22 | -47.6 | -48.7 | -1.0 | 0.23 |
+| fast | 67 | -49.3 | -50.1 | -0.8 | 0.22 |
 
 ## 7. Failures
 
@@ -125,9 +125,8 @@ on the extracted core and on the model.
 The following points lie over -34 dBc. The limit does not cover them, and they are listed for
 information:
 
-- tt: model HD3 at 250 mV and 2 MHz, -32.4 dBc.
-- tt: model HD3 at 300 mV and 2 MHz, -28.5 dBc.
-- slow: model HD3 at 200 mV and 2 MHz, -32.0 dBc.
-- slow: model HD3 at 250 mV and 2 MHz, -27.2 dBc.
-- slow: model HD3 at 300 mV and 2 MHz, -23.0 dBc.
-- fast: model HD3 at 300 mV and 2 MHz, -30.9 dBc.
+- tt: model HD3 at 300 mV and 2 MHz, -30.3 dBc.
+- slow: model HD3 at 250 mV and 2 MHz, -31.2 dBc.
+- slow: model HD3 at 300 mV and 2 MHz, -27.3 dBc.
+- fast: model HD3 at 250 mV and 2 MHz, -32.9 dBc.
+- fast: model HD3 at 300 mV and 2 MHz, -29.0 dBc.
