@@ -188,7 +188,7 @@ specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24) and t
        9.94 MHz at 85 C, 1.14 V at tt, code 36), because the bias current rose 12% from 1.14 to
        1.32 V. The held bench of this project reproduced both figures on the old bias.
      - serious
-     - A cascoded constant-gm bias, whose tail current moves 0.39 to 0.47% over the supply, and
+     - A cascoded constant-gm bias, whose tail current moves 0.35 to 0.52% over the supply (CI run of commit 47371a0), and
        a held-code row. The OTA's own Gm still moves 1.55% at tt (doc/failures.md, 1.18), so a
        held code spans 5.2 to 6.3%.
      - project rows itail_supply (every corner, 0 and 85 C), f0_held_low and f0_held_high

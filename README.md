@@ -6,7 +6,9 @@ low-noise amplifier and a 40 MS/s ADC, whose 1 pF sampling capacitor hangs direc
 The core is the Tow-Thomas OTA-C biquad (*Continuous-Time Active Filter Design*, chapter 9, "Two
 Integrator Loop OTA-C Filters", section 9.6.1) with every OTA parasitic absorbed into a grounded
 capacitor or into the damping OTA (section 9.11.2). Two 3-bit capacitor arrays trim f0 over more
-than +/-25%.
+than +/-25%. A cascoded constant-gm bias holds the OTAs' tail current within 0.52% over the supply
+range, and an enable input en stops every current of the macro. The core and the bias are drawn in
+Magic, and every row of the whole filter runs on their extraction.
 
 ```
               +------+                 +------+
@@ -22,7 +24,7 @@ than +/-25%.
                         vss                  (T2)        ^------+
                                               |
                                              vss
-   bias (constant-gm, rppd, start-up) ---> vbn, the eight tail sources
+   en ---> bias (cascoded constant-gm, rppd, start-up) ---> vbn, the eight tail sources
 ```
 
 ## 1. Results
@@ -30,138 +32,174 @@ than +/-25%.
 ### 1.1 Specification rows
 
 The table below gives every row of the specification as the sign-off measured it on the
-extracted core: the core drawn by layout/penlow_core.tcl, extracted by Magic through the
-sign-off (capacitance, flat), with the bias as a schematic leaf. The figures come from the run
-`signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit 3e80bff,
-2026-12-24, which ended in SIGNOFF PASS. Beside each extracted figure stands the schematic's, from
-`signoff sim signoff/penlow.toml BENCH --schematic --samples 0` of the same day: the same core
-netlist with no wiring at all and the OTA schematic (its tau is 728 ps against the drawn 842 ps),
-so it is not the design point; the MIMs were absorbed for the drawn core. The model row compares
-the Verilog-A model with the extracted core, and in the last column with the schematic core.
-Trimmed rows are taken at the code that each run's own search chose (T1 word in the tens, T2 in
-the units): extracted 36 at tt, 14 at slow, 64 at fast; schematic 44, 22, 64. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 C, rppd and
-MIM at bcs). doc/datasheet.md gives the same run's figures with their least, typical and
-greatest values.
+extracted core and bias: the core drawn by layout/penlow_core.tcl and the bias drawn by
+layout/bias.tcl, each extracted by Magic through the sign-off (capacitance, flat). The figures
+come from the run `signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit
+47371a0, 2026-12-24, with HOME empty. It ended in SIGNOFF OPEN: every row of the specification
+is met, and the four rows that failed are the project's own, each listed in signoff/pending
+(section 5). Every netlist of that run is headed "extracted by Magic", and spec/values.csv names
+each row's netlist "configured", which with every cell drawn is the extraction; the sign-off's
+table no longer marks any row "on the schematic". Trimmed rows are taken at the code that each
+run's own search chose (T1 word in the tens, T2 in the units): 44 at tt, 22 at slow and 67 at
+fast. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and MIM at wcs) and fast (ff,
+1.32 V, 85 C, rppd and MIM at bcs). doc/datasheet.md gives the same run's figures with their
+least, typical and greatest values.
 
-The sign-off's own table marks these rows "on the schematic", because it does so whenever one
-cell of a bench (here the bias) has no layout; `python3 -m penlow.extracted`, which make check
-runs, reads each run's cells file and shows the extracted core in every run (signoff/pending,
-extracted-table).
+| row | limit | tt | slow | fast |
+|---|---|---:|---:|---:|
+| f0 after trim (MHz) | 9.5 to 10.5 | 9.79 | 9.82 | 10.06 |
+| f0, 20 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.63 to 10.39 | | |
+| peaking (dB) | <= 0.5 | 0.00 | 0.00 | 0.01 |
+| peaking, 20 mismatch samples (dB) | <= 0.5 | <= 0.24 | | |
+| DC gain (dB) | -0.5 to 0.5 | -0.04 | -0.04 | -0.05 |
+| DC gain, 20 mismatch samples (dB) | -0.5 to 0.5 | -0.23 to 0.11 | | |
+| attenuation at 40 MHz (dB) | >= 20 | 24.6 | 24.6 | 24.8 |
+| HD3, 100 mV peak at 2 MHz (dBc) | <= -34 | -49.5 | -47.6 | -49.3 |
+| output noise, 1 kHz to 20 MHz (uVrms, from .noise) | <= 300 | 229 | 227 | 245 |
+| supply current (mA) | <= 0.8 at tt | 0.454 | | |
+| 2 MHz tone gain from a supply ramp (dB) | -0.5 to 0.5 | -0.10 | -0.10 | -0.08 |
+| 40 MHz tone rejection (dB) | >= 20 | 24.7 | 24.7 | 24.9 |
+| trim range up, code 000 against 011 (%) | >= 25 | 42.0 | 41.8 | 42.2 |
+| trim range down, code 111 against 011 (%) | >= 25 | 28.1 | 28.0 | 28.2 |
+| bias settling, ramp and zero-current starts, 0 C / 85 C (us) | <= 5 | 1.16 / 1.03 | 1.33 / 1.17 | 1.03 / 0.75 |
+| damping OTA phase margin (deg) | >= 60 | 83.3 | 83.9 | 82.5 |
+| model f0 against transistors at the mid code (%) | <= 3 | 0.24 | 0.19 | 0.36 |
+| peaking, stretch (dB) | <= 0.2 | 0.00 | 0.00 | 0.01 |
+| f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 10.75 | 8.86 | 13.03 |
 
-| row | limit | tt | slow | fast | schematic tt / slow / fast |
-|---|---|---:|---:|---:|---|
-| f0 after trim (MHz) | 9.5 to 10.5 | 10.37 | 10.23 | 10.16 | 9.81 / 9.59 / 10.32 |
-| f0, 20 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.64 to 10.36 | | | |
-| peaking (dB) | <= 0.5 | 0.21 | 0.32 | 0.00 | 0.00 / 0.00 / 0.00 |
-| peaking, 20 mismatch samples (dB) | <= 0.5 | <= 0.23 | | | |
-| DC gain (dB) | -0.5 to 0.5 | -0.04 | -0.03 | -0.05 | -0.04 / -0.03 / -0.05 |
-| DC gain, 20 mismatch samples (dB) | -0.5 to 0.5 | -0.21 to 0.12 | | | |
-| attenuation at 40 MHz (dB) | >= 20 | 25.5 | 26.2 | 22.5 | 24.2 / 24.6 / 21.8 |
-| HD3, 100 mV peak at 2 MHz (dBc) | <= -34 | -48.5 | -44.8 | -50.2 | -49.0 / -45.6 / -50.6 |
-| output noise, 1 kHz to 20 MHz (uVrms, from .noise) | <= 300 | 222 | 219 | 240 | 222 / 219 / 240 |
-| supply current (mA) | <= 0.8 at tt | 0.438 | | | 0.438 |
-| 2 MHz tone gain from a supply ramp (dB) | -0.5 to 0.5 | -0.01 | 0.01 | -0.15 | -0.11 / -0.12 / -0.16 |
-| 40 MHz tone rejection (dB) | >= 20 | 25.7 | 26.4 | 22.6 | 24.2 / 24.7 / 21.8 |
-| trim range up, code 000 against 011 (%) | >= 25 | 41.2 | 41.2 | 41.3 | 43.3 / 42.9 / 43.7 |
-| trim range down, code 111 against 011 (%) | >= 25 | 27.9 | 27.9 | 27.9 | 28.6 / 28.5 / 28.7 |
-| bias settling, ramp and zero-current starts, 0 C and 85 C (us) | <= 5 | 0.98 | 0.98 | 0.97 | 0.97 / 0.98 / 0.97 |
-| damping OTA phase margin (deg) | >= 60 | 84.1 | 84.5 | 83.4 | 84.2 / 84.8 / 83.4 |
-| model f0 against transistors at the mid code (%) | <= 3 | 0.20 | 0.17 | 0.30 | 0.23 / 0.18 / 0.33 |
-| peaking, stretch (dB) | <= 0.2 | 0.21 | 0.32 | 0.00 | 0.00 / 0.00 / 0.00 |
-| f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 10.54 | 8.45 | 13.21 | 10.80 / 8.63 / 13.59 |
-
-The stretch rows gate nothing. The untrimmed row cannot hold at slow and fast, because rppd and
-cap_cmim each move 10% there. The search weighs f0, peaking and attenuation together (section
-3.2), so tt and slow land with 0.21 and 0.32 dB of peaking where a flatter code sits further from
-10 MHz or nearer 20 dB at 40 MHz.
+The stretch rows gate nothing. The untrimmed row cannot hold at fast, because rppd and cap_cmim
+each move 10% at their corners.
 
 ### 1.2 Project rows
 
 The project adds rows of its own, which gate CI like the specification's. Those at the supply and
 temperature ends run every corner at 1.14 and 1.32 V and at 0 and 85 C (twelve points); the
-figure given is the worst of them, with its point. All are extracted, from the same CI run.
+figure given is the worst of them, with its point. All are extracted, from the same CI run, but
+for the landing model's two rows.
 
 | row | limit | worst | where |
 |---|---|---:|---|
-| OTA output conductance, ota_char on the drawn OTA (uS) | <= 1.5 | 0.57 | fast |
-| OTA output capacitance, ota_char on the drawn OTA (fF) | <= 40 | 33.6 | slow |
-| worst trim landing over the untrimmed spread (%), landing model | <= 5 | 4.30 | |
-| least margin of f0, peaking and attenuation over the landings, landing model | >= 0 | 0.141 | |
-| HD3 at the ends (dBc) | <= -34 | -43.0 | fast, 85 C, 1.14 V |
-| HD3, 20 mismatch samples at slow (dBc) | <= -34 | -41.8 | slow, sample 6 |
-| f0 after trim at the ends (MHz) | 9.5 to 10.5 | 9.63 to 10.41 | tt 85 C 1.32 V; slow 85 C 1.32 V |
-| peaking at the ends (dB) | <= 0.5 | 0.32 | slow, 0 C, 1.14 V |
+| OTA output conductance, ota_char on the drawn OTA (uS) | <= 1.5 | 0.56 | fast |
+| OTA output capacitance, ota_char on the drawn OTA (fF) | <= 40 | 35.9 | slow |
+| worst trim landing over the untrimmed spread (%), landing model | <= 5 | 4.46 | |
+| least margin of f0, peaking and attenuation over the landings, landing model | >= 0 | 0.108 | |
+| HD3 at the ends (dBc) | <= -34 | -46.8 | fast, 85 C, 1.14 V |
+| HD3, 20 mismatch samples at slow (dBc) | <= -34 | -44.5 | slow, sample 11 |
+| f0 after trim at the ends (MHz) | 9.5 to 10.5 | 9.64 to 10.40 | tt 85 C 1.32 V; slow 85 C 1.14 V |
+| peaking at the ends (dB) | <= 0.5 | 0.30 | slow, 85 C, 1.14 V |
 | DC gain at the ends (dB) | -0.5 to 0.5 | -0.08 | fast, 85 C, 1.14 V |
-| attenuation at 40 MHz at the ends (dB) | >= 20 | 22.5 | fast, 0 C, 1.14 V |
-| output noise at the ends (uVrms) | <= 300 | 267 | slow, 85 C, 1.14 V |
-| trim range up at the ends (%) | >= 25 | 41.0 | slow, 85 C, 1.14 V |
-| trim range down at the ends (%) | >= 25 | 27.8 | slow, 85 C, 1.14 V |
-| 2 MHz tone gain at the ends (dB) | -0.5 to 0.5 | -0.17 | fast, 85 C, 1.14 V |
-| 40 MHz tone rejection at the ends (dB) | >= 20 | 22.5 | fast, 0 C, 1.14 V |
-| supply current at typical process, at the ends (mA) | <= 0.8 | 0.567 | tt, 85 C, 1.32 V |
-| 100 mV step, overshoot (%) | <= 12 | 9.3 | slow |
-| 100 mV step, 1% settling (ns) | <= 150 | 118 | slow |
-| 200 mV step, overshoot (%) | <= 20 | 11.5 | slow |
-| 200 mV step, 1% settling (ns) | <= 400 | 253 | slow |
+| attenuation at 40 MHz at the ends (dB) | >= 20 | 21.5 | fast, 0 C, 1.14 V |
+| output noise at the ends (uVrms) | <= 300 | 270 | slow, 85 C, 1.14 V |
+| trim range up / down at the ends (%) | >= 25 | 41.5 / 28.0 | slow, 85 C |
+| 2 MHz tone gain at the ends (dB) | -0.5 to 0.5 | -0.18 | fast, 0 C, 1.14 V |
+| 40 MHz tone rejection at the ends (dB) | >= 20 | 21.6 | fast, 0 C, 1.14 V |
+| supply current at typical process, at the ends (mA) | <= 0.8 | 0.564 | tt, 85 C, 1.32 V |
+| 100 mV step, overshoot (%) | <= 12 | 5.2 | fast |
+| 100 mV step, 1% settling (ns) | <= 150 | 109.1 | tt and fast |
+| 100 mV step, 1% settling at the ends (ns) | <= 150 | **500, missed** | fast, 0 C, 1.14 V; also 157.9 at tt and 158.9 at fast, 85 C, 1.14 V |
+| 200 mV step, overshoot (%) | <= 20 | 5.3 | slow |
+| 200 mV step, 1% settling (ns) | <= 400 | **500, missed** | every corner |
+| tail current over 1.14 to 1.32 V (%) | <= 2 | 0.52 | fast, 85 C |
+| supply current with en low (nA) | <= 1000 at tt | 42 | tt (slow 2, fast 1548, printed) |
+| wake-up from en (us) | <= 2 | 0.47 | slow |
+| f0 held at the ends, least (MHz) | >= 9.5 | **9.48, missed** | tt, 85 C, 1.14 V (code 44) |
+| f0 held at the ends, greatest (MHz) | <= 10.5 | **10.51, missed** | fast, 0 C, 1.32 V (code 64) |
+| HD3, common level 0.65 and 0.75 V (dBc) | <= -34 | -47.3 | slow, 0.75 V |
+| HD3, common level 0.65 and 0.75 V at ff, 1.14 V, 85 C (dBc) | <= -34 | -43.9 | 0.75 V |
+| MP3C margin at ff, 1.14 V, 85 C, common level 0.70 V (mV) | >= 60 | 85.5 | |
+| MP3C margin at ff, 1.14 V, 85 C, common level 0.75 V (mV) | >= 24 | 37.8 | |
+| output offset, sigma of 20 mismatch samples at tt (mV) | <= 8 | 5.68 | |
 
-The step rows take 100 mV and 200 mV steps with 1 ns edges through
-the 200 ohm source. A 200 mV step drives g0 past its knee: at 0 C the cascodes' least VSD over
-the step falls to -7 mV for a moment (step.cas_vsd_min_mv), and the loop recovers within 253 ns.
+The step rows take 100 mV and 200 mV steps with 1 ns edges through the 200 ohm source, and
+measure settling and overshoot against the ideal step, the DC gain times the input step. At DC
+g0 and g2 each carry the whole step as their differential voltage, and one load mirror of each
+runs out of current (the bleeds take about 40% of the pair current), so the output settles short
+of the ideal step by the static compression: for 200 mV 1.57%, 3.30% and 1.59% at tt, slow and
+fast, and for 100 mV 0.47%, 0.35% and 0.69%, rising to 1.08% at ff, 1.14 V, 0 C
+(step.compression_100m_pct and compression_200m_pct). The step rows that then miss are listed
+with their figures (doc/failures.md, 5.3 and 5.5); their limits stay. The held rows miss by the
+landing error of the 3-bit word (section 3.2).
 
 The drawn core, signoff/penlow_core.toml, ends in SIGNOFF PASS in the same CI run: zero DRC
-errors, an LVS match of ota, ota_gd, trim_array and penlow_core, pex, and core_f0 at 10.37,
-10.23 and 10.16 MHz on the extracted core. Its planted fault is caught.
+errors, an LVS match of ota, ota_gd, trim_array and penlow_core, pex, and core_f0 (9.79 MHz at
+tt on the extracted core). Its planted fault is caught. The drawn bias, signoff/bias.toml, ends in
+SIGNOFF PASS too: zero DRC errors, an LVS match, pex (bias.area_um2 5783.6) and the locked
+start-up row, 1.32 us at worst, on the extracted bias loaded by the tail, bleed and cascode-column
+gates that it drives; the sign-off notes those 32 load devices of the bench as kit devices in no
+layout, which they are by intent. The project's rules script found 0 violations on each of the five GDS.
 
 ### 1.3 Crossings
 
-Every block's shortest bench (trim, hd3, func, startup, and step too) was run once outside CI at
-both supply ends and both temperature ends on every corner, and at passives against transistors:
-ss with rppd and MIM at bcs (slow_passives_fast), and ff with them at wcs (fast_passives_slow).
-doc/crossings.md, written by `python3 -m penlow.crossings` on 2026-12-24, holds every figure
-with its command; all are extracted. None fails. The worst of each:
+Every block's shortest bench (trim, hd3, func, startup, step, supply, headroom and powerdown) was
+run once outside CI at both supply ends and both temperature ends on every corner, and at
+passives against transistors: ss with rppd and MIM at bcs (slow_passives_fast), and ff with them
+at wcs (fast_passives_slow). doc/crossings.md, written by `python3 -m penlow.crossings --jobs 2`
+on 2026-12-24 (40 runs, about 70 minutes, none failed to run), holds every figure with its
+command; all are extracted, on the core and bias of commit f5057d6, whose cells, layout and
+netlists commit 47371a0 leaves unchanged. Each trimmed bench searches its own code at each point. The worst of each:
 
 | figure | limit | worst | where |
 |---|---|---:|---|
-| f0 after trim (MHz) | 9.5 to 10.5 | 9.567 | fast_passives_slow, 85 C, 1.14 V |
-| peaking (dB) | <= 0.5 | 0.317 | slow, 0 C, 1.14 V |
-| DC gain (dB) | -0.5 to 0.5 | -0.082 | fast, 85 C, 1.14 V |
-| attenuation at 40 MHz (dB) | >= 20 | 21.36 | slow_passives_fast, 0 C, 1.14 V |
-| output noise (uVrms) | <= 300 | 266.9 | slow, 85 C, 1.14 V |
-| trim range up / down (%) | >= 25 | 41.0 / 27.78 | slow 85 C 1.14 V / fast_passives_slow 85 C 1.14 V |
-| HD3 (dBc) | <= -34 | -43.03 | fast, 85 C, 1.14 V |
-| 2 MHz tone gain (dB) | -0.5 to 0.5 | -0.174 | slow_passives_fast, 0 C, 1.14 V |
-| 40 MHz tone rejection (dB) | >= 20 | 21.40 | slow_passives_fast, 0 C, 1.14 V |
-| supply current (mA), any corner | (0.8 at tt) | 0.683 | fast, 85 C, 1.32 V |
-| bias settling (us) | <= 5 | 0.980 | slow_passives_fast, 0 C, 1.14 V |
-| 200 mV step overshoot / settling | (20%, 400 ns) | 15.7% / 310 ns | fast_passives_slow, 0 C, 1.32 V |
+| f0 after trim (MHz) | 9.5 to 10.5 | 9.618 / 10.400 | fast_passives_slow 85 C 1.14 V / slow 85 C 1.14 V |
+| peaking (dB) | <= 0.5 | 0.304 | slow, 85 C, 1.14 V |
+| DC gain (dB) | -0.5 to 0.5 | -0.076 | fast, 85 C, 1.14 V |
+| attenuation at 40 MHz (dB) | >= 20 | 21.54 | fast, 0 C, 1.14 V |
+| output noise (uVrms) | <= 300 | 269.7 | slow, 85 C, 1.14 V |
+| trim range up / down (%) | >= 25 | 41.54 / 28.01 | slow 85 C 1.32 V / slow 85 C 1.14 V |
+| HD3 (dBc), common level 0.65 to 0.75 V | <= -34 | -43.9 | fast, 85 C, 1.14 V, 0.75 V |
+| 2 MHz tone gain (dB) | -0.5 to 0.5 | -0.181 | fast, 0 C, 1.14 V |
+| 40 MHz tone rejection (dB) | >= 20 | 21.57 | fast, 0 C, 1.14 V |
+| supply current (mA), any corner | (0.8 at tt) | 0.662 | fast, 85 C, 1.32 V |
+| bias settling (us) | <= 5 | 1.33 | slow, 0 C, 1.14 V |
+| tail current over 1.14 to 1.32 V (%) | <= 2 | 0.79 | slow_passives_fast, 85 C (1.32 V run) |
+| MP3C margin (mV), common level 0.70 / 0.75 V | >= 60 / >= 24 | 72.0 / 24.5 | slow_passives_fast, 85 C, 1.14 V |
+| supply current with en low (nA) | (1000 at tt) | 1548 | fast, 85 C, 1.32 V |
+| wake-up (us) | <= 2 | 0.47 | slow, 0 C, 1.14 V |
+| 100 mV step overshoot / 1% settling | 12%, 150 ns | 9.06% / 500 ns | slow 85 C 1.14 V / fast 0 C 1.14 V and fast_passives_slow 1.14 V |
+| 200 mV step overshoot / 1% settling | 20%, 400 ns | 9.07% / 500 ns | slow 85 C 1.14 V / nearly every point |
 
-Every crossing on the three corners that came closer to its limit than the corners themselves is
-a project row (section 1.2). Those that came closer only at passives against transistors are
-listed here instead, since the configuration's corners are the locked three:
+The misses and near misses, each kept as a row or listed here:
 
-- f0 after trim, 9.567 MHz at fast_passives_slow, 85 C, 1.14 V: 0.067 MHz inside the limit,
-  against 0.13 MHz at tt. Q runs 3.0% low there at its codes (trim.q_err_min_pct), beyond the
-  landing model's -2.5%.
-- attenuation at 40 MHz, 21.36 dB, and the 40 MHz tone rejection, 21.40 dB, at
-  slow_passives_fast, 0 C, 1.14 V, against 22.5 dB at fast; Q runs up to 4.4% high there.
-- HD3, -44.2 dBc at fast_passives_slow, 85 C, 1.14 V, against -44.8 dBc at slow.
-- 2 MHz tone gain, -0.174 dB at slow_passives_fast, 0 C, 1.14 V, against -0.150 dB at fast.
-- trim range down, 27.78% at fast_passives_slow, 85 C, 1.14 V, against 27.85% at slow.
-- bias settling, 0.980 us at slow_passives_fast, 0 C, 1.14 V, against 0.9796 us at slow.
-- 100 mV step settling, 118.6 ns at slow_passives_fast, 85 C, 1.14 V, and 200 mV step, 15.7% and
-  310 ns at fast_passives_slow, 0 C, 1.32 V, against 118.4 ns, 11.5% and 253 ns at slow.
+- The 100 mV step never enters the 1% band about the ideal step at fast, 0 C, 1.14 V (1.08%
+  short) and at fast_passives_slow, 1.14 V, 0 C and 85 C (1.41% and 1.17% short), and takes
+  157.9 ns at tt, 85 C, 1.14 V, 158.9 ns at fast, 85 C, 1.14 V and 188 ns at fast_passives_slow,
+  1.32 V, against 150 ns. The three corners' ends are now the row step_settle_100m_ends, which
+  is listed in signoff/pending with the cause (doc/failures.md, 5.5); the passives corners stand
+  only here, since the configuration's corners are the locked three.
+- The 200 mV step reads 500 ns at nearly every point, as at the corners (step_settle_200m,
+  pending).
+- MP3C keeps 24.5 mV with the common level at 0.75 V at slow_passives_fast, 85 C, 1.14 V, 0.5 mV
+  over the 24 mV that mp3c_margin_high asks at fast, where that row runs; HD3 there reads -44.9 dBc.
+- Another cascode, MN1C on the diode side of the NMOS mirror, sits 8.9 mV under its saturation
+  voltage at fast, 85 C, 1.32 V with the common level at 0.70 V (6.6 mV at fast_passives_slow),
+  where the headroom bench prints it as cas_margin_min_mv and no row holds it. HD3 at that point
+  reads -49.3 dBc. The device was named from the replica log of one run of the headroom bench
+  at that point (`signoff sim signoff/penlow.toml headroom --corner fast --samples 0 --at
+  vdd=1.32 --at temp=85`, 2026-12-24).
+- The supply current with en low reaches 1548 nA at fast, 85 C, 1.32 V: leakage, over the 1 uA
+  that the idd_off row holds at tt, where it reads 42 nA. The other corners print it.
+- f0 after trim, 9.618 MHz at fast_passives_slow, 85 C, 1.14 V, and the 40 MHz attenuation,
+  21.54 dB at fast, 0 C, 1.14 V, are inside their limits and nearer to them than the corners
+  themselves; the latter is at a corner's end and so inside the row trim_ends_attenuation.
+
+At passives against transistors the held bench was run once on scratch copies of
+signoff/penlow.toml (extracted): code 67 held 9.87 to 10.35 MHz at slow_passives_fast and code 22
+held 9.62 to 10.24 MHz at fast_passives_slow, both within 9.5 to 10.5 MHz.
 
 ### 1.4 Layout
 
-The core measures 371.5 um by 203.9 um, 0.0757 mm2 (pex figure penlow_core.area_um2, 75745 um2);
-each OTA cell 90.9 um by 109.4 um (9940 um2) and each trim array 3363 um2. Magic's extraction
-(`signoff extract signoff/penlow_core.toml penlow_core`) gives 2196 fF of wiring capacitance in
-all (penlow_core.wiring_fF), and per node, summing every extracted capacitor on it: n1 122.7 fF,
-out 115.5 fF, vref 78.1 fF, vbn 131.6 fF, vin 18.2 fF. The absorption counts n1 and out into the
-fixed MIMs. doc/layout.png, written by `make layout-picture`, shows the core:
+The core measures 427.6 um by 208.1 um, 0.0890 mm2 (pex figure penlow_core.area_um2, 88975 um2);
+each OTA cell 104.9 um by 113.6 um (11915 um2) and each trim array 3363 um2. The bias measures
+242.7 um across and 5784 um2 (bias.area_um2). Magic's extraction in the CI run gives 2465 fF of
+wiring capacitance in the core (penlow_core.wiring_fF) and 456 fF in the bias (bias.wiring_fF),
+and per node of the core, summing every extracted capacitor on it: n1 126.0 fF, out 120.5 fF,
+vref 82.2 fF, vbn 136.3 fF, vin 19.2 fF. The absorption counts n1 and out into the fixed MIMs.
+doc/layout.png and doc/bias_layout.png, written by `make layout-picture`, show the core and the
+bias:
 
 ![core layout](doc/layout.png)
+
+![bias layout](doc/bias_layout.png)
 
 ### 1.5 Model
 
@@ -171,38 +209,56 @@ CI run, at the mid code.
 
 | figure | tt | slow | fast |
 |---|---:|---:|---:|
-| f0 of the model (MHz) | 10.52 | 8.44 | 13.17 |
-| f0 of the extracted core (MHz) | 10.54 | 8.45 | 13.21 |
-| model against extracted (%) | 0.20 | 0.17 | 0.30 |
+| f0 of the model (MHz) | 10.72 | 8.84 | 12.99 |
+| f0 of the extracted core and bias (MHz) | 10.75 | 8.86 | 13.03 |
+| model against extracted (%) | 0.24 | 0.19 | 0.36 |
 
 The model's long records (HD3 against amplitude and frequency, two-tone IM3, an output spectrum
-sampled at 40 MS/s) are in doc/records.md, made by `make records` on 2026-12-24. At the hd3 row's
-point, 100 mV at 2 MHz, the model reads -49.8, -45.4 and -51.6 dBc against the extracted core's
--48.5, -44.8 and -50.2 dBc.
+sampled at 40 MS/s) are in doc/records.md, made by `make datasheet` on 2026-12-24 on the circuit
+of commit 47371a0. At the hd3 row's point, 100 mV at 2 MHz, the model reads -51.1, -48.7 and
+-50.1 dBc against the extracted core's -49.5, -47.6 and -49.3 dBc, at the codes 44, 22 and 67
+that the CI run chose too.
 
 ### 1.6 Datasheet
 
 doc/datasheet.md is the datasheet: description, block diagram and schematics, ports, electrical
-characteristics from the CI run above, typical curves, trim procedure, layout, application with
-the ADC and the source, and the model. `make datasheet` draws its curves (penlow/plots.py), and
-`python3 -m penlow.datasheet signoff/penlow.toml build/signoff/penlow --into doc/datasheet.md`
-writes its tables from a sign-off run.
+characteristics from the CI run above, power-down, typical curves, trim procedure with the held
+code's drift, layout, application with the ADC and the source, and the model. `make datasheet`
+draws its curves (penlow/plots.py), and `python3 -m penlow.datasheet signoff/penlow.toml
+build/signoff/penlow --into doc/datasheet.md` writes its tables from a sign-off run.
 
 ## 2. Ports
 
 The top cell `penlow` (spice/penlow.spice) has these ports.
 
-| port | direction | description |
-|---|---|---|
-| vin | in | signal, biased at 0.7 V, from a 200 ohm source |
-| vref | in | 0.7 V reference, the other input of every OTA |
-| out | out | lowpass output, loaded by the ADC's 1 pF |
-| t1_0 .. t1_2 | in | trim word of n1, binary, 1 = capacitor switched in; sets f0 |
-| t2_0 .. t2_2 | in | trim word of out, binary; holds Q |
-| vdd, vss | supply | 1.14 to 1.32 V, 0 to 85 C |
+| port | direction | level | description |
+|---|---|---|---|
+| vin | in | 0.7 V +/-50 mV DC | signal, from a 200 ohm source |
+| vref | in | as vin | reference, the other input of every OTA |
+| out | out | vin plus the offset | lowpass output, loaded by the ADC's 1 pF; offset sigma 5.68 mV at tt |
+| t1_0 .. t1_2 | in | 0 or vdd | trim word of n1, binary, 1 = capacitor switched in; sets f0 |
+| t2_0 .. t2_2 | in | 0 or vdd | trim word of out, binary; holds Q |
+| en | in | 0 or vdd | 1 runs the filter, 0 stops every current (section 2.1) |
+| vdd, vss | supply | 1.14 to 1.32 V | 0 to 85 C |
 
-Penlow has no digital logic. The trim words come from pins, so no logic bench, flow or logic
-fault applies.
+The source's common level, vin and vref together, may sit anywhere from 0.65 to 0.75 V: the rows
+hd3_common and hd3_common_ends hold HD3 within its limit at both ends, and mp3c_margin_high keeps
+the output cascode saturated at 0.75 V with three times the offset row's limit in hand. Penlow
+has no digital logic. The trim words and en come from pins as static levels, so no logic bench,
+flow or logic fault applies.
+
+### 2.1 Power-down
+
+With en low the bias pulls vbn to vss and its PMOS gates to vdd and opens its start-up branch,
+pull-up included, so the tails of the four OTAs and every bias branch stop, and out is left at
+high impedance. When en rises the bias restarts through its own start-up branch. The powerdown
+bench (penlow/powerdown.py) starts the whole macro with en low and n1 and out set by .ic to
+either rail, in all four combinations, where the stopped filter leaves them floating; it reads
+the supply current over 0.5 to 0.95 us, raises en with a 1 ns edge at 1 us, and times until out
+is within 1% of its settled level and the supply current within 2% of its own. In the CI run (extracted) the supply current
+with en low reads 42 nA at tt, where its row holds at most 1 uA, 2.1 nA at slow and 1548 nA at
+fast, where ff leakage at 85 C and 1.32 V takes it over 1 uA (printed; the row is set at tt).
+Wake-up takes at most 0.37, 0.47 and 0.30 us at tt, slow and fast, against 2 us.
 
 ## 3. Design
 
@@ -220,9 +276,10 @@ Q = 0.7071 with the delay term, and set by the length of its degeneration resist
 (*Continuous-Time Active Filter Design*, section 9.11.2, for the absorption; the delay term is the
 project's own). `make absorb` extracts the core, runs ota_char on the OTA schematic and on the
 drawn OTA, and runs `python3 -m penlow.absorb`. The values in spice/penlow_core.spice and
-spice/ota_gd.spice come from that run at tt: n1 wiring 122.7 fF, out 115.5 fF, Gm 177.9 uS,
-Go 0.39 uS, Co 21.4 fF and Ci 20.1 fF from the OTA schematic, tau 842 ps from the drawn OTA; C1
-fixed 2673 fF, C2 fixed 231 fF, gd 183.4 uS (ldeg 18.96 um).
+spice/ota_gd.spice come from its last run at tt, after the OTA's cascode bias was redrawn: n1
+wiring 126.0 fF, out 120.5 fF, Gm 180.1 uS, Go 0.41 uS, Co 25.8 fF and Ci 19.0 fF from the OTA
+schematic, tau 933 ps from the drawn OTA; C1 fixed 2662 fF, C2 fixed 219 fF, gd 186.5 uS (ldeg
+19.55 um).
 
 ### 3.2 Trim
 
@@ -233,13 +290,27 @@ margin on the three binding rows together (f0 within 5%, peaking within 0.5 dB, 
 codes tied on that margin. The fractions a = 0.73 and r = 0.09 (a 180 fF unit on out, two on n1)
 were chosen from the landing table in doc/landing_table.md, generated by `make landing` over the
 untrimmed spread that the trim bench measured on the extracted core at slow and fast, widened by
-3% for mismatch, with the Q errors that the same runs measured over every candidate code (-2.5% to
-+4%). Its model lands every part within 4.30% with a least margin of 0.141. The crossings measured
-Q errors of -3.0% to +4.4% (section 1.3); no crossing landed outside 9.5 to 10.5 MHz.
+3% for mismatch, with the Q errors that the same runs measured over every candidate code. Each
+trimmed bench searches its own code in the same run. One operating point is solved first, and its
+node voltages seed every code of the AC ladder as .nodeset, so a search of 44 codes takes a few
+seconds.
 
-Each trimmed bench searches its own code in the same run. One operating point is solved first,
-and its node voltages seed every code of the AC ladder as .nodeset, so a search of 44 codes takes
-about 3 s.
+In use a part is trimmed once, at test, at 1.2 V and 27 C, toward 10.1 MHz, and its code is then
+held. 10.1 MHz is the centre of the window that the held code's drift leaves, because f0 falls
+from cold to hot and most of that fall lies above 27 C. The held bench (penlow/held.py) does this
+on each corner's process and passives: it searches the code at 1.2 V and 27 C and measures f0 at
+that code at both supply ends and both temperature ends. In the CI run (extracted) the code chosen was 44 at tt (9.79 MHz), 22 at slow
+(9.78 MHz) and 64 at fast (10.27 MHz). Held, f0 spans 9.48 to 10.01, 9.50 to 10.01 and 9.87 to
+10.51 MHz, a drift of 5.4, 5.2 and 6.3% of the trimmed f0, lowest at 85 C and 1.14 V and highest
+at 0 C and 1.32 V. The tail current moves at most 0.52% over the supply, but the OTA's own Gm
+moves 1.55% at tt (doc/failures.md, 1.18), so 1.7 to 1.9% of the drift is the supply. The 3-bit
+word lands 3.1% under the aim at tt and slow and 1.7% over it at fast, so f0_held_low misses at
+tt by 0.02 MHz and f0_held_high at fast by 0.01 MHz; landed on 10.1 MHz the same drift would stay
+within 9.70 to 10.33 MHz. Both rows are listed in signoff/pending until a fine trim word cuts the
+landing error. At passives against transistors, run once on scratch copies of the configuration,
+code 67 held 9.87 to 10.35 MHz at slow_passives_fast and code 22 held 9.62 to 10.24 MHz at
+fast_passives_slow. The specification's own rows trim at each corner's supply and temperature,
+and the trim bench searches there.
 
 ### 3.3 Blocks
 
@@ -247,9 +318,9 @@ The following table lists the blocks, each in its own file.
 
 | block | file | content |
 |---|---|---|
-| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration, PMOS bleeds carrying 41 to 46% of the pair current, degenerated wide-swing cascode mirrors; 133 uA and Gm 177.9 uS at tt (ota_char, schematic) |
+| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration, PMOS bleeds carrying about 40% of the pair current, degenerated wide-swing cascode mirrors whose PMOS cascodes take vcp from a replica of the output column (RC for RP3, MPA for MP3, MPB one MP3C finger); Gm 180.1 uS at tt (ota_char, schematic) |
 | ota_gd | spice/ota_gd.spice | the damping OTA: the OTA with its absorbed degeneration length |
-| bias | cells/bias.sch | constant-gm beta multiplier with rppd, start-up pull-up and injector |
+| bias | cells/bias.sch | constant-gm beta multiplier with rppd, both mirrors cascoded so that the tail current ignores the supply; a start-up branch whose pull-up MS1 is turned off by MS8 once the bias is live; en and its power-down devices |
 | trim_array | cells/trim_array.sch | seven 180 fF cap_cmim units (1, 2, 4), one sg13_lv switch per unit |
 | penlow_core | spice/penlow_core.spice | four OTAs, three arrays, two fixed MIMs; the schematic of the drawn core |
 | penlow | spice/penlow.spice | core and bias |
@@ -258,18 +329,16 @@ The layout is drawn by one Magic script per cell, each placing the kit's own dev
 
 | cell | script | matching |
 |---|---|---|
-| ota, ota_gd | layout/ota.tcl | pair and tails common-centroid (ABBA), mirrors side by side in mirrored order, each MOS unit in its own guard ring so every finger sees the same edge, resistors in equal segments with dummy resistors at the row ends; sizes read from the OTA netlist, ldeg of ota_gd from spice/ota_gd.spice |
+| ota, ota_gd | layout/ota.tcl | pair and tails common-centroid (ABBA), mirrors side by side in mirrored order, the replica column beside the output column, each MOS unit in its own guard ring so every finger sees the same edge, resistors in equal segments with dummy resistors at the row ends; sizes read from the OTA netlist, ldeg of ota_gd from spice/ota_gd.spice |
 | trim_array | layout/trim_array.tcl | seven units of one size in a row, the bits spread symmetrically about the middle (b2 b1 b2 b0 b2 b1 b2), a dummy unit on vss at each end so every unit in use has a unit on either side; each switch below its unit |
+| bias | layout/bias.tcl | one row of single-finger units, each in its own guard ring; the mirror halves and their cascodes interleaved about the middle of their groups with a dummy at each end, R1 in the middle of RC's rppd segments with a dummy segment at either end, the start-up and power-down devices beside them; sizes read from the bias netlist |
 | penlow_core | layout/penlow_core.tcl | the four OTAs in one row, g0 and g2 side by side and drawn alike, the three arrays stacked, each fixed MIM one cap_cmim of its absorbed size, ports labelled on metal |
 
 layout/extblock.py adds the rppd EXTBlock layer that Magic leaves off, and layout/snapshot.py
-draws doc/layout.png and doc/ota_layout.png. `python3 -m penlow.rules` checks the kit's LU.b rule
-(a substrate tie within 20 um of every N+ area outside a well) and the spacing beside wide Metal1
-to Metal5 and TopMetal2 lines, on every GDS, with the klayout module; its tests write small GDS
-cases at run time.
-
-The noise of the rppd resistors was checked by hand in .noise at tt: a lone 6.15 kohm rppd gave
-10.09 nV/sqrt(Hz), its 4kTR value. That run is not part of CI.
+draws doc/layout.png, doc/ota_layout.png and doc/bias_layout.png. `python3 -m penlow.rules`
+checks the kit's LU.b rule (a substrate tie within 20 um of every N+ area outside a well) and the
+spacing beside wide Metal1 to Metal5 and TopMetal2 lines, on every GDS, with the klayout module;
+its tests write small GDS cases at run time.
 
 The OTA and bias schematics are drawn in xschem, and the trim array schematic is written by
 hand. cells/snapshot.py draws doc/ota_schematic.png and doc/bias_schematic.png from the first
@@ -285,8 +354,7 @@ the OSDI file through [spice] osdi. The model bench, penlow/model.py, runs bench
 ota and ota_gd through the sign-off's header and netlist, turns the four OTA instances of
 spice/penlow_core.spice into the model with those figures, keeps the kit's MIMs and the trim
 arrays, adds the wiring that the core's extraction puts between its cells, and compares the
-mid-code f0 with the extracted core's. Without the pole the model reads 7.6% low at tt (a run by
-hand of the model deck with tau = 0, not part of CI).
+mid-code f0 with the extracted core's.
 
 ## 4. Building and checking
 
@@ -300,24 +368,30 @@ SIGNOFF PASS is signed off. On a fresh machine:
 
 Other targets: `make model` (the OSDI file from model/penlow_ota.va by OpenVAF), `make layout`
 (the GDS from the scripts), `make layout-picture`, `make schematic-pictures`, `make absorb`,
-`make landing`, `make crossings` (about half an hour on 8 cores), `make records` (the model's
-long records into doc/records.md, about 10 minutes) and `make datasheet` (the records and the
-datasheet's curves, about 11 minutes), all outside CI.
+`make landing`, `make crossings` (about 70 minutes with `--jobs 2` on 2026-12-24), `make records` (the model's long records into
+doc/records.md) and `make datasheet` (the records and the datasheet's curves, about 11 minutes on
+2026-12-24), all outside CI.
 
 `.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
-row not met and every part not built yet, and its wall time (1059 s on 8 cores for the run of
-2026-12-24 on commit 3e80bff). The two configurations are signoff/penlow.toml (the whole filter, every row, on the
-extracted core) and signoff/penlow_core.toml (the drawn core: drc, lvs, pex and core_f0). The
-benches are listed below.
+row not met and every part not built yet, and its wall time (2061 s on 8 cores for the run of 2026-12-24 on commit 47371a0). The three
+configurations are signoff/penlow.toml (the whole filter, every row, on the extracted core and
+bias), signoff/penlow_core.toml (the drawn core: drc, lvs, pex and core_f0) and signoff/bias.toml
+(the drawn bias: drc, lvs, pex and the start-up of the extracted bias loaded by the tail, bleed
+and cascode-column gates that it drives). The benches of signoff/penlow.toml are listed below.
 
 | bench | kind | figures |
 |---|---|---|
 | trim | command, python3 -m penlow.trim | code, f0_mhz, peak_db, dc_gain_db, atten_40m_db, noise_uvrms, f0_mid_mhz, range_up_pct, range_down_pct, q_err_pct and the least, mid-code and greatest Q errors |
-| hd3 | command, python3 -m penlow.hd3 | code, hd3_dbc, tail_vds_min_mv |
+| hd3 | command, python3 -m penlow.hd3 | code, hd3_dbc, tail_vds_min_mv; at vcm 0.65 and 0.75 V for the common-level rows |
 | func | command, python3 -m penlow.func | code, gain_2m_db, rej_40m_db, idd_ma |
-| step | command, python3 -m penlow.step | code, overshoot and 1% settling of 100 mV and 200 mV steps, cas_vsd_min_mv, cas_vds_min_mv |
+| step | command, python3 -m penlow.step | code, overshoot, 1% settling and static compression of 100 mV and 200 mV steps against the ideal step, cas_vsd_min_mv, cas_vds_min_mv |
 | startup | deck benches/startup.sp, post python3 -m penlow.settle | settle_us (later of the ramp and zero-current starts), settle_ramp_us, settle_held_us, bias_ua |
 | stab | command, python3 -m penlow.tian | pm_deg, unity_mhz (Tian probe, code 000 load) |
+| supply | deck benches/bias_supply.sp | itail_ua and itail_change_pct (one of eight replica tails, supply stepped to 1.2, 1.14 and 1.32 V), bias_live_ua, ioff_na |
+| powerdown | command, python3 -m penlow.powerdown | idd_off_na, wake_us and the wake-up from each of the four charge states |
+| headroom | command, python3 -m penlow.headroom | mp3c_margin_mv (MP3C of g1 and gd), cas_margin_min_mv (every cascode of every OTA), from replicas held at the filter's operating point |
+| held | command, python3 -m penlow.held | code and f0 at 1.2 V and 27 C, f0 at the four ends, f0_held_min_mhz, f0_held_max_mhz, drift_pct |
+| offset | command, python3 -m penlow.offset | offset_mv, out less vin after a supply ramp |
 | ota_char | deck benches/ota_char.sp | gm_us, gm3, go_us, co_ff, ci_ff, tau_ps, idd_ua |
 | model | command, python3 -m penlow.model | f0_mhz of the model biquad and f0_transistors_mhz of the extracted core at the mid code, f0_err_pct, and the OTA figures that set the model |
 | landing | command, python3 -m penlow.landing --worst | worst_landing_pct and least_margin of the search rule over the spread |
@@ -325,24 +399,34 @@ benches are listed below.
 | curves | command, python3 -m penlow.curves, no row | response, f0 per code, noise density and steps for the datasheet's curves (`make datasheet`) |
 
 Three faults are planted, each a patch that the sign-off applies to a copy.
-tests/faults/bias_startup_open.patch leaves the bias start-up branch unconnected; the startup
-row of signoff/penlow.toml catches it, because the zero-current start then stays dead and the
-bench reports the run's length. tests/faults/ota_output_mirror_half.patch draws the output
-devices of the OTA's load mirrors (MP3 and MP4) at half width, which takes Gm to 0.70 of its
-value. The f0 row catches it at slow, where code 000 reaches only 7.9 MHz. In a copy with that
-change, the model bench read gm_us 124.6 uS against 177.9 uS and the model's mid-code f0
-7.20 MHz against 10.52 MHz at tt. tests/faults/array_msb_unit_missing.patch leaves one MSB unit
-of an array out of the core's layout script, and the lvs check of signoff/penlow_core.toml
-catches it.
+tests/faults/bias_startup_open.patch leaves the bias start-up injector's drain unconnected, with
+en tied high as in every bench; the startup row of signoff/penlow.toml catches it, because the
+zero-current start then stays dead and the bench reports the run's length.
+tests/faults/ota_output_mirror_half.patch draws the output devices of the OTA's load mirrors (MP3
+and MP4) at half width, which takes Gm to 0.71 of its value. The f0 row catches it at slow, where
+code 000 reaches only 8.44 MHz. In a copy with that change, the model bench read gm_us 127.2 uS
+against 180.1 uS and the model's mid-code f0 7.36 MHz against 10.72 MHz at tt.
+tests/faults/array_msb_unit_missing.patch leaves one MSB unit of an array out of the core's layout
+script, and the lvs check of signoff/penlow_core.toml catches it.
 
 ## 5. Status
 
-Every row of both configurations is met at every corner, and both end in SIGNOFF PASS in the CI
-run of commit 3e80bff: the whole filter on the extracted core with the bias as a schematic, the
-model within 0.30% of the extracted core, and all three planted faults caught. CI passed again on
-a clean clone of 1641c41 (1038 s) with the same tables, and `signoff run --release` on each
-configuration of that clone ended in SIGNOFF PASS on 2026-12-24. The stretch rows are printed and
-gate nothing. signoff/pending holds one item of the project's own, the sign-off
-table's marking of the whole filter's rows (section 1.1). doc/failures.md keeps the failures met
-on the way, and the plan's review, its own cases and the changes since are in
-doc/design_review.rst.
+Every row of the specification is met at every corner on the extracted core and bias in the CI
+run of commit 47371a0 (2026-12-24, 2061 s): signoff/penlow.toml ends in SIGNOFF OPEN, and
+signoff/penlow_core.toml and signoff/bias.toml end in SIGNOFF PASS; both planted faults of the
+whole filter and the core's layout fault are caught. Only SIGNOFF PASS is signed off, so the whole
+filter is not signed off yet. Four rows of the project's own fail, and signoff/pending lists each
+with its figure and reason:
+
+- f0_held_low (9.48 MHz at tt) and f0_held_high (10.51 MHz at fast): a code chosen at 1.2 V and
+  27 C and held over the supply and temperature ends, missed by the 3-bit word's landing error;
+  the fine trim word that comes next is meant to close them (doc/failures.md, 5.4).
+- step_settle_200m (500 ns at every corner) and step_settle_100m_ends (500 ns at fast, 0 C,
+  1.14 V): measured against the ideal step, the output settles short where the load mirrors of
+  g0 and g2 run out of current; mending them needs a wider linear range in the OTA, which has not
+  been tried (doc/failures.md, 5.3 and 5.5).
+
+The crossings of section 1.3 list the other near misses. The stretch rows are printed and gate
+nothing. doc/failures.md keeps the failures met on the way, and the plan's reviews (R1 to R28),
+their cases and the changes since are in doc/design_review.rst; R16 to R20 and R28 belong to the
+fine word and the tuning loop, which are not built yet.

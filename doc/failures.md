@@ -25,6 +25,7 @@ showed them. Sections 1 to 5 come from the schematic unless a row names the extr
 | 1.16 | Output noise rose from 196 to 210 uVrms to 223 to 240 uVrms, and to 265 uVrms at ss, 85 C (trim bench) | RP halved to 8 um, the 40% bleeds and the narrower pair | kept: RP 10 um gave 257 uVrms but -41.1 dBc at ff, 1.14 V, and RP 12 um -38.2 dBc. The noise row holds 35 uVrms of margin at its worst crossing |
 | 1.17 | MP3C of g1 and gd kept 8 mV over its saturation voltage at ff, 1.14 V, 85 C, and HD3 read -36.7 dBc with the common level at 0.75 V (`signoff sim signoff/penlow.toml hd3 --corner fast --samples 0 --at vdd=1.14 --at temp=85 --at vcm=0.75`, code 66) | vcp came from a diode fed from vbn and did not track MP3C's VSG or MP3's VDSAT, and RP3 (8 um) dropped about 45 mV | vcp from a replica column: RC copies RP3's drop, MPA in triode under vcp stands for MP3, MPB is one MP3C finger; RP1 to RP4 at 6 um, MP1 to MP4 at 20u/0.3u, cascodes at 32u/0.25u, ldeg 21.0 um. MP3C keeps 85.5 mV at 0.70 V and 37.8 mV at 0.75 V, HD3 -43.9 dBc there |
 | 1.18 | Gm of the OTA moves 1.55% from 1.14 to 1.32 V at tt (179.1 to 181.9 uS, `signoff sim signoff/penlow.toml ota_char --corner tt --samples 0 --at vdd=1.14,1.32`) while the tail current moves 0.4% | not traced to one device; the pair's drains follow vdd while its sources follow the common level | not mended; the mid-code f0 moves 1.7 to 1.9% over the supply, and the f0_held rows carry it |
+| 1.19 | MN1C, the cascode on the diode side of each OTA's NMOS mirror, sits 8.9 mV under its saturation voltage at ff, 1.32 V, 85 C with the common level at 0.70 V, and 6.6 mV under it with ff transistors and slow passives (crossings, headroom bench, cas_margin_min_mv; the device named from the replica log of `signoff sim signoff/penlow.toml headroom --corner fast --samples 0 --at vdd=1.32 --at temp=85`) | not traced to one device: MN1C's VDS is nt (MN1's gate, one VGS of MN1 over its degeneration) less vcn's level under one VGS of MN1C, with vcn from the long diode MNB inside the OTA; the two differ least at ff, 85 C and the high supply | not mended: no row holds it, and HD3 there reads -49.3 dBc; listed in the README's crossings |
 
 ## 2. Bias
 
@@ -68,7 +69,7 @@ switched side. Absorption takes it out of the fixed MIMs, so it costs only a 0.9
 | 4.10 | After the delay absorption the margin-based search chose code 31 at tt, with 22.2 dB at 40 MHz | the search weighed f0 and peaking only, and a low-Q code trades attenuation for f0 | attenuation at 40 MHz is a third margin, on the 4.1 dB that a Butterworth part on target holds |
 | 4.11 | The step measure called a ringing output settled | its last sample happened to fall inside the band | settling must leave the last tenth of the window inside the band |
 | 4.12 | The startup crossings read a held start of 0 us at ss, 1.32 V, 0 C, at typical and with passives fast (`python3 -m penlow.crossings --benches startup`, first run) | the .ic that held copy b at zero current lost its operating point there (gmin and source stepping failed), ngspice fell back to the live point, and the copy began at 26 uA, already settled | copy b is held by two switches that open at 20 ns, so the zero-current state is the operating point itself; settle.py now fails a held copy that begins above 5 uA; the held start reads 0.163 us there |
-| 4.13 | The first full run on the extracted core (`.ci/run`, 2026-12-24) marked every whole-filter row "met on the schematic", and named bias and trim_array as simulated from their netlists | the sign-off marks a row so whenever one cell of its bench has no layout; the bias is kept a schematic leaf, and the trim array had no layout key in signoff/penlow.toml | the trim array got its layout key (the stab bench now loads the extracted array: 84.1 deg at tt against 83.9); the bias stays a schematic, so the marking stays, listed in signoff/pending with a 'tool:' reason, and `python3 -m penlow.extracted` reads each run's cells file and fails unless the core it used is the extracted one |
+| 4.13 | The first full run on the extracted core (`.ci/run`, 2026-12-24) marked every whole-filter row "met on the schematic", and named bias and trim_array as simulated from their netlists | the sign-off marks a row so whenever one cell of its bench has no layout; the bias is kept a schematic leaf, and the trim array had no layout key in signoff/penlow.toml | the trim array got its layout key (the stab bench now loads the extracted array: 84.1 deg at tt against 83.9); the bias stays a schematic, so the marking stays, listed in signoff/pending with a 'tool:' reason, and `python3 -m penlow.extracted` reads each run's cells file and fails unless the core it used is the extracted one; once the bias was drawn (layout/bias.tcl) the marking went, and that check and the pending row with it |
 | 4.14 | The step rows timed settling to the output's own final level, so a 200 mV step that settled 7.4% short at slow read as settled in 253 ns (R24) | step_figures took the last tenth of the window as the target | settling, overshoot and compression are measured against the ideal step, the DC gain times the input step from the level at rest; the 200 mV row then misses (section 5.3) |
 | 4.15 | The held bench failed at slow_passives_fast (ss, rppd and MIM at bcs), 1.14 V and 0 C: the operating point at the chosen code 65 converged only by ngspice's transient fallback (crossing copy of signoff/penlow.toml, `signoff sim ... held --corner slow_passives_fast`) | each end solved its operating point from zero at the held code, where gmin and source stepping fail; the search solves it at code 00, which converges there | each end now solves code 00 first and seeds the held code's AC run with it, as the search does |
 
