@@ -178,6 +178,10 @@ The misses and near misses, each kept as a row or listed here:
   vdd=1.32 --at temp=85`, 2026-12-24).
 - The supply current with en low reaches 1548 nA at fast, 85 C, 1.32 V: leakage, over the 1 uA
   that the idd_off row holds at tt, where it reads 42 nA. The other corners print it.
+- The Q error over the candidate codes reaches -3.28% at fast_passives_slow, 85 C, 1.14 V and
+  +5.21% at fast, 0 C, 1.32 V (trim.q_err_min_pct and q_err_max_pct), beyond the -3% to +5% that
+  the landing model (penlow/landing.py) takes from the corners. Every crossing still landed within
+  9.5 to 10.5 MHz; the landing rows judge the model at the corners' Q errors only.
 - f0 after trim, 9.618 MHz at fast_passives_slow, 85 C, 1.14 V, and the 40 MHz attenuation,
   21.54 dB at fast, 0 C, 1.14 V, are inside their limits and nearer to them than the corners
   themselves; the latter is at a corner's end and so inside the row trim_ends_attenuation.
