@@ -15,8 +15,8 @@ test or run that covers it now. R1 to R9 come from the first review of the plan.
 second review, and was checked here with the landing model before the fix went in. R10 to R15 come
 from the review of the first cut, which worked on its logged operating points and AC ladders and ran
 two of the specification's crossings. R16 to R28 come from the reviews of the work beyond the
-specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24) and the revised plan
-(R25 to R28).
+specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24), the revised plan
+(R25 to R28), the drawn bias (R29 and R30) and the plan for the OTA's linear range (R31 to R35).
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,56 @@ specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24) and t
      - The search keeps abs(T1 - T2) <= 3, and the tuning list takes one T2 for each T1 and F.
      - Not built yet (the fine word and the tuning list). The search keeps abs(T1 - T2) <= 3
        now (tests/test_search.py).
+   * - R29
+     - The step rows stepped the input up from rest only. A DC sweep at code 33 compresses
+       5.05% at -200 mV against 2.14% at +200 mV at tt, 6.79% at ss, 1.14 V, 0 C.
+     - moderate
+     - The step bench steps each size up from rest and back and down from rest and back, and
+       prints each sign with the worse under the row's name. A DC transfer bench (transfer)
+       prints the compression at -200, -100, +100 and +200 mV. The headroom bench samples every
+       load-column device and tail with the input held at +200 and -200 mV.
+     - step rows; transfer_compression_100m, transfer_compression_100m_ends,
+       transfer_compression_200m; headroom.column_margin_p200_mv and column_margin_m200_mv,
+       printed
+   * - R30
+     - The bleed share alone cannot widen the linear range, because the PMOS columns leave
+       saturation before the higher knee helps.
+     - moderate
+     - Not mended. Seven sizings were tried (doc/failures.md, 5.6), including cut bleeds with
+       shorter RN and RP, a lower vcp, and g1 built from two OTAs. Those that met the
+       compression at the three corners broke trim_ends_noise or the MP3C margin rows.
+     - transfer_compression_200m, hd3_200m, step_settle_200m and step_settle_100m_ends, listed
+       in signoff/pending with their figures
+   * - R31
+     - A cascoded PMOS column cannot hold n1 at 0.91 V at 1.14 V and 85 C, and at 0 C only with
+       RP under about 45 mV.
+     - serious
+     - The 200 mV compression is gated at the three corners only and printed at the ends. The
+       column margins are printed, not gated. Building g1 from two OTAs halves n1's swing and met
+       the compression on the schematic (attempts 4 and 5), at a noise or margin cost.
+     - transfer_compression_200m_ends (stretch); headroom bench at both signs
+   * - R32
+     - Dropping an output cascode of g0 or g2 puts their Go into the DC gain.
+     - serious
+     - Every OTA keeps its output cascodes. No attempt removed one.
+     - dc_gain and dc_gain_mismatch; ota_go
+   * - R33
+     - Without bleeds the noise reaches 314 to 325 uVrms at ss, 85 C, 1.14 V.
+     - serious
+     - A noise budget of 280 uVrms at the three corners is a row. Attempts 2 and 5 of
+       doc/failures.md (5.6) read 313 and 324 uVrms there, so neither was taken.
+     - noise_budget; trim_ends_noise
+   * - R34
+     - The supply budget assumed +15%, and the load-current budget named no Gm.
+     - moderate
+     - The supply current at tt is held to 0.65 mA, and the load current is budgeted with Gm at
+       slow (at least 20.5 uA).
+     - supply_current_budget
+   * - R35
+     - Static compression does not follow from the column margins.
+     - moderate
+     - Compression and the HD3 of a 200 mV tone are the rows; the margins are only printed.
+     - transfer_compression_200m, hd3_200m
 
 2. Changes since the review
 ===========================

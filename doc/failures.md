@@ -102,6 +102,7 @@ signoff/pending with its figure.
 | attempt | change | tt | slow | fast | result |
 |---|---|---:|---:|---:|---|
 | 1 | the OTA of 1.17 (replica cascode bias, 6 um load resistors), extracted | 1.57% short | 3.30% short | 1.59% short | missed, 500 ns at every corner |
+| 2 to 7 | the sizings of 5.6, schematic | see 5.6 | | | the compression rows met only by attempts 4 and 5, which break the MP3C or noise rows |
 
 The figures are step.compression_200m_pct from `signoff run signoff/penlow.toml` (tt and fast)
 and `signoff sim signoff/penlow.toml step --corner slow --samples 0`. Before it, with the old OTA
@@ -122,6 +123,7 @@ the row step_settle_100m_ends now runs every corner at the ends and stays in sig
 | attempt | change | worst figure | result |
 |---|---|---|---|
 | 1 | the OTA of 1.17, extracted | 500 ns at fast, 0 C, 1.14 V; 157.9 ns at tt, 85 C, 1.14 V | missed |
+| 2 to 7 | the sizings of 5.6, schematic | +100 mV within 1% at ff, 1.14 V, 0 C only with a lower vcp (attempt 7) | each breaks a noise or MP3C row |
 
 ### 5.4 f0 held over supply and temperature (9.5 to 10.5 MHz at every corner)
 
@@ -136,6 +138,40 @@ The figures (MHz) are held.f0_held_min_mhz and f0_held_max_mhz from `signoff run
 signoff/penlow.toml`, slow from `signoff sim signoff/penlow.toml held --corner slow --samples 0`.
 The codes chosen were 44 at tt (9.79 MHz at 1.2 V, 27 C), 22 at slow (9.78 MHz) and 64 at fast
 (10.27 MHz). The drift is 5.2 to 6.3% of the trimmed f0, of which 1.7 to 1.9% is the supply (1.18).
+
+### 5.6 Linear range, 200 mV either side of the common level
+
+The static error of the loop at a level is G1 (gd + G2) / (g1 g2) there. It grows as g2's
+incremental Gm falls toward its knee 2 I_L / Gm and as the output columns of g0 and g2 leave
+saturation at n1, which moves 1.04 times as far as out. The rows that depend on it are
+transfer_compression_100m_ends, transfer_compression_200m, hd3_200m, step_settle_200m and
+step_settle_100m_ends. The attempts below were each run on the schematic, in a scratch copy of the
+OTA netlist with the sizes named, by a DC sweep of the whole filter at code 33 (vin from -250 to
++250 mV through the 200 ohm source) and by .noise at T1 codes around 10 MHz, interpolated to
+10 MHz. None of these decks is committed; the transfer and trim benches measure the same figures
+on the extracted filter. Compression is given at -200 / +200 mV in percent, and noise in uVrms at
+tt and at ss, 1.14 V, 85 C, where the project row trim_ends_noise holds 300 uVrms. The MP3C
+margins are at ff, 1.14 V, 85 C with the common level at 0.70 and 0.75 V, where mp3c_margin and
+mp3c_margin_high hold 60 and 24 mV.
+
+| attempt | change | tt | slow | fast | noise tt / ss 85 C | MP3C | result |
+|---|---|---|---|---|---|---|---|
+| 1 | the OTA of 1.17, four OTAs (present design) | 4.59 / 1.66 | 6.40 / 3.43 | 2.61 / 1.67 | 233 / 275 | 86 / 38 (extracted) | 200 mV rows missed; +100 mV reads 1.09% at ff, 1.14 V, 0 C |
+| 2 | four OTAs; bleeds MB1, MB2 1.6 um, RN1, RN2 6 um, RP1 to RP4 4 um with RC 21 um, MP1 to MP4 60 um, MPA 2 um long | 0.51 / 1.39 | 0.81 / 1.53 | 0.32 / 1.60 | 265 / 313 | 82 / 34 | +200 mV missed (n1 reaches 0.91 V); noise breaks trim_ends_noise, 285 uVrms at fast |
+| 3 | g1 built from two OTAs in parallel, C1 doubled with four T1 arrays; OTA unchanged | 2.75 / -0.21 | 3.68 / -1.51 | 0.60 / 0.45 | 259 / 303 | as 1 | -200 mV missed; noise breaks trim_ends_noise |
+| 4 | as 3, with bleeds 1.6 um, RN 10 um, MPA 3.2 um long, RP 10 um, RC 53 um | 0.72 / 0.76 | 0.97 / 0.89 | 0.14 / 0.80 | 258 / 293 | -12 / -57 (RC 64 um) | compression met; MP3C rows broken |
+| 5 | as 3, with bleeds 1.6 um, RN 10 um, MP1 to MP4 40 um, RP 6 um | 0.73 / 0.76 | 0.97 / 0.55 | 0.17 / 0.96 | 275 / 324 | 96 / 49 | compression met; noise breaks trim_ends_noise |
+| 6 | as 3, with RP 14 um, RC 75 um, RN 14 um | 0.78 / 2.18 | 1.54 / 1.86 | -0.67 / 2.25 | 239 / 281 | 51 / 4 | compression and MP3C rows missed |
+| 7 | four OTAs, MPA 2.4 um long alone | 4.38 / 1.26 | 6.24 / 2.96 | 2.32 / 1.37 | 233 / 275 | 40 / -7 | +100 mV 0.90% at ff, 1.14 V, 0 C; MP3C row broken |
+
+The load mirrors MP1 to MP4 carry about half of the output noise power (.noise at tt, attempt 3),
+the tails and the NMOS mirror about an eighth each. Every step that holds the mirror devices in
+saturation at twice the load current (more VSD for MP1 to MP4, a lower vcp, a shorter RP) either
+raises their noise or takes the room that MP3C needs at ff, 1.14 V, 85 C, and doubling g1 adds a
+third OTA's noise on out. At 0.65 mA no sizing tried met the compression, noise and MP3C rows
+together, so the present OTA stays, and the rows above stay in signoff/pending with their figures.
+Larger node capacitors with a larger Gm would lower the noise, at more current than the 0.65 mA
+budget allows.
 
 ## 6. Layout
 
