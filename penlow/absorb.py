@@ -3,20 +3,23 @@
 # ----------------------------------------------------------------------------
 """Corrected fixed capacitors and damping transconductance of the Penlow core.
 
-    C1,fixed = a C1,nom - C1,par     C1,par = Co(g0) + Co(g2) + Ci(g1) + wire(n1) + 2 array(000)
-    C2,fixed = a C2,nom - C2,par     C2,par = Co(g1) + Co(gd) + Ci(gd) + Ci(g2) + wire(out) + array(000) + load
+    C1,fixed = a C1,nom - C1,par     C1,par = Co(g0) + Co(g2) + k Ci(g1) + wire(n1) + arrays(000)
+    C2,fixed = a C2,nom - C2,par     C2,par = k Co(g1) + Co(gd) + Ci(gd) + Ci(g2) + wire(out) + array(000) + load
+
+g1 is k OTAs in parallel, each of Gm g, and C1,nom is k times 4 pF, so f0, Q and the DC gain
+stay those of k = 1 while n1 moves 1/k as far as out.
 
 a C,nom is the node's capacitance with its trim arrays at code 000, so the mid code 011 adds 3 r C,nom.
 array(000) is what an array still holds with every switch off, its switches' drains in series
 with the units.
 
 Each OTA is g exp(-s tau). To first order in tau the damping OTA, a delayed resistor, takes tau gd
-off C2, and the loop of g1 and g2 takes 2 tau g^2 off the damping. With G1 = Go(g0) + Go(g2) and
-G2 = Go(g1) + Go(gd), the denominator of H(s) is
+off C2, and the loop of g1 and g2 takes 2 tau k g^2 off the damping. With G1 = Go(g0) + Go(g2) and
+G2 = k Go(g1) + Go(gd), the denominator of H(s) is
 
     a2 = C1 (C2 - tau gd)
-    a1 = (gd + G2) C1 + G1 (C2 - tau gd) - 2 tau g^2
-    a0 = g^2 + (gd + G2) G1
+    a1 = (gd + G2) C1 + G1 (C2 - tau gd) - 2 tau k g^2
+    a0 = k g^2 + (gd + G2) G1
 
 and gd is solved for Q = sqrt(a0 a2) / a1 = 1/sqrt(2) with both nodes at the mid code. Without the
 delay, and with C1 = 2 C2, this is gd = sqrt(g^2 - G1^2/4) - G2. The split-tail OTA has 1/Gm = 1/gm + R/2, so the damping
@@ -158,21 +161,32 @@ def arrays_on(path, cell, nodes):
     return found
 
 
-def quality(gd, g, tau, c1, c2, loss_n1, loss_out):
-    """Q of the core's denominator, delay to first order."""
+def integrators_in(path, cell):
+    """How many OTA instances make up g1: inputs n1 and vref, output out."""
+    count = 0
+    for line in subcircuit(path, cell):
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].startswith("x") and words[-1] == "ota" and words[1:4] == ["n1", "vref", "out"]:
+            count += 1
+    return count
+
+
+def quality(gd, g, tau, c1, c2, loss_n1, loss_out, integrators=1):
+    """Q of the core's denominator, delay to first order, with g1 as that many OTAs in parallel."""
+    loop = integrators * g * g
     shifted = c2 - tau * gd
     a2 = c1 * shifted
-    a1 = (gd + loss_out) * c1 + loss_n1 * shifted - 2 * tau * g * g
-    a0 = g * g + (gd + loss_out) * loss_n1
+    a1 = (gd + loss_out) * c1 + loss_n1 * shifted - 2 * tau * loop
+    a0 = loop + (gd + loss_out) * loss_n1
     if a2 <= 0 or a1 <= 0:
         raise AbsorbError("the delay leaves the core with no damping")
     return math.sqrt(a0 * a2) / a1
 
 
-def damping(g, tau, c1, c2, loss_n1, loss_out, target=1 / math.sqrt(2)):
+def damping(g, tau, c1, c2, loss_n1, loss_out, target=1 / math.sqrt(2), integrators=1):
     """Damping gm that gives the core its target Q."""
     def error(gd):
-        return quality(gd, g, tau, c1, c2, loss_n1, loss_out) - target
+        return quality(gd, g, tau, c1, c2, loss_n1, loss_out, integrators) - target
     low, high = 0.5 * g, min(1.5 * g, 0.9 * c2 / tau) if tau > 0 else 1.5 * g
     try:
         return brentq(error, low, high, xtol=1e-12)
@@ -181,22 +195,26 @@ def damping(g, tau, c1, c2, loss_n1, loss_out, target=1 / math.sqrt(2)):
 
 
 def absorb(ota, wires, resistor_size, arrays=None, base=ARRAY_BASE, nominal=NOMINAL, share=FIXED_SHARE,
-           unit_share=UNIT_SHARE, load=LOAD):
+           unit_share=UNIT_SHARE, load=LOAD, integrators=1):
     """Fixed capacitors (F), their square side (m), the damping gm (S) and its resistor length (m).
-    g is the Gm that the bench measured, so that Q holds with the g1 and g2 drawn."""
+    g is the Gm that the bench measured, so that Q holds with the g1 and g2 drawn. g1 is that many
+    OTAs in parallel, and C1's nominal value scales with it."""
+    if integrators < 1:
+        raise AbsorbError(f"g1 needs at least one OTA, not {integrators}")
     width, default = resistor_size
     co, ci, go = ota["co_ff"] * 1e-15, ota["ci_ff"] * 1e-15, ota["go_us"] * 1e-6
     tau = ota["tau_ps"] * 1e-12
     measured = ota["gm_us"] * 1e-6
-    arrays = arrays or {"n1": 2, "out": 1}
+    arrays = arrays or {"n1": 2 * integrators, "out": 1}
+    nominal = {"n1": integrators * nominal["n1"], "out": nominal["out"]}
     parasitic = {
-        "n1": 2 * co + ci + wires["n1"] + arrays["n1"] * base,
-        "out": 2 * co + 2 * ci + wires["out"] + arrays["out"] * base + load,
+        "n1": 2 * co + integrators * ci + wires["n1"] + arrays["n1"] * base,
+        "out": (integrators + 1) * co + 2 * ci + wires["out"] + arrays["out"] * base + load,
     }
     fixed = {node: share * nominal[node] - parasitic[node] for node in ("n1", "out")}
     unit = unit_share * nominal["out"]
     mid = {node: (share + 3 * unit_share) * nominal[node] for node in ("n1", "out")}
-    gd = damping(measured, tau, mid["n1"], mid["out"], 2 * go, 2 * go)
+    gd = damping(measured, tau, mid["n1"], mid["out"], 2 * go, (integrators + 1) * go, integrators=integrators)
 
     # Split tail: 1/Gm = 1/gm_pair + R/2
     extra = 2 * (1 / gd - 1 / measured)
@@ -227,7 +245,10 @@ def main(argv=None):
         arrays = arrays_on(args.schematic or args.netlist, args.cell, ["n1", "out"])
         if arrays["n1"] == 0 or arrays["out"] == 0:
             raise AbsorbError(f"no trim_array on n1 or out in {args.schematic or args.netlist}")
-        result = absorb(ota, wires, resistor(args.cells), arrays)
+        integrators = integrators_in(args.schematic or args.netlist, args.cell)
+        if integrators == 0:
+            raise AbsorbError(f"no OTA from n1 to out in {args.schematic or args.netlist}")
+        result = absorb(ota, wires, resistor(args.cells), arrays, integrators=integrators)
     except AbsorbError as error:
         print(f"absorb: {error}", file=sys.stderr)
         return 2
@@ -236,6 +257,7 @@ def main(argv=None):
     print(f"wire_out_ff  = {wires['out'] * 1e15:.2f}")
     print(f"arrays_n1    = {arrays['n1']}")
     print(f"arrays_out   = {arrays['out']}")
+    print(f"g1_otas      = {integrators}")
     print(f"c1_par_ff    = {result['c1_par'] * 1e15:.2f}")
     print(f"c2_par_ff    = {result['c2_par'] * 1e15:.2f}")
     print(f"c1_fixed_ff  = {result['c1_fixed'] * 1e15:.2f}")

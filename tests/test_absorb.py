@@ -158,3 +158,52 @@ def test_delay_comes_from_the_drawn_ota(tmp_path, capsys):
     assert "tau_ps       = 900.0" in capsys.readouterr().out
     drawn.write_text("gm_us = 180\n")
     assert absorb.main([str(CORE), str(FIGURES), "--cells", str(OTA), "--delay", str(drawn)]) == 2
+
+
+# ----------------------------------------------------------------------------
+# g1 as two OTAs in parallel
+# ----------------------------------------------------------------------------
+
+CORE2 = CASES / "absorb_core2.spice"
+
+
+def test_integrator_count_from_the_netlist():
+    assert absorb.integrators_in(CORE, "penlow_core") == 1
+    assert absorb.integrators_in(CORE2, "penlow_core") == 2
+
+
+def test_two_integrators_double_c1_and_its_parasitics():
+    # n1: 0.68 * 8 pF - (2 * 30 + 2 * 20 + 37 + 4 * 10) fF; out: 0.68 * 2 pF - (3 * 30 + 2 * 20 + 42 + 10 + 1000) fF
+    wires = absorb.node_parasitics(CORE2, "penlow_core", ["n1", "out"])
+    arrays = absorb.arrays_on(CORE2, "penlow_core", ["n1", "out"])
+    assert arrays == {"n1": 4, "out": 1}
+    found = absorb.absorb(absorb.read_figures(FIGURES), wires, absorb.resistor(OTA), arrays, base=10e-15, share=0.68,
+                          integrators=2)
+    assert found["c1_fixed"] == pytest.approx(5263e-15)
+    assert found["c2_fixed"] == pytest.approx(178e-15)
+    assert found["unit"] == pytest.approx(180e-15)
+
+
+def test_doubled_integrator_and_c1_keep_the_damping():
+    # k g^2 in the loop and k C1 cancel without losses, delay included; one k alone would not
+    g, tau = 180e-6, 800e-12
+    single = absorb.damping(g, tau, C1, C2, 0, 0)
+    assert absorb.damping(g, tau, 2 * C1, C2, 0, 0, integrators=2) == pytest.approx(single, rel=1e-9)
+    assert absorb.damping(g, tau, 2 * C1, C2, 0, 0) != pytest.approx(single, rel=1e-3)
+    assert absorb.damping(g, tau, C1, C2, 0, 0, integrators=2) != pytest.approx(single, rel=1e-3)
+
+
+def test_command_counts_the_integrators(capsys):
+    assert absorb.main([str(CORE2), str(FIGURES), "--cells", str(OTA)]) == 0
+    printed = capsys.readouterr().out
+    assert "g1_otas      = 2" in printed
+    assert "arrays_n1    = 4" in printed
+
+
+def test_core_without_g1_fails(tmp_path, capsys):
+    lonely = tmp_path / "core.spice"
+    lonely.write_text(CORE.read_text().replace("xg1 n1   vref out vbn vdd vss ota\n", ""))
+    assert absorb.main([str(lonely), str(FIGURES), "--cells", str(OTA)]) == 2
+    assert "no OTA from n1 to out" in capsys.readouterr().err
+    with pytest.raises(absorb.AbsorbError):
+        absorb.absorb(absorb.read_figures(FIGURES), {"n1": 0, "out": 0}, absorb.resistor(OTA), integrators=0)
