@@ -201,8 +201,8 @@ def step_figures(time, value, step, target, band=0.01, tail=0.1):
     the ideal step: step is the ideal change (the DC gain times the input step) and target the ideal
     level after it. The settled level is the mean of the last tail share of the window.
 
-    Overshoot is the largest excursion past target, as a share of the step. Settling is the last
-    time outside +/-band of the step around target. An output that never stays inside that band,
+    Overshoot is the largest excursion past target, as a share of the step. Settling is the time of
+    the last return into +/-band of the step around target. An output that never stays inside that band,
     because it rings on or settles short, gets the window's length, which lies past every settling
     limit. Compression is the share of the step by which the settled level falls short of target
     (negative when it goes past)."""
@@ -220,5 +220,32 @@ def step_figures(time, value, step, target, band=0.01, tail=0.1):
     elif outside[-1] == len(value) - 1 or time[outside[-1] + 1] > time[-1] * (1 - tail):
         settle = float(time[-1])
     else:
-        settle = float(time[outside[-1] + 1])
+        # Interpolate the return into the band, so that the figure hardly follows the time step
+        last = outside[-1]
+        before, after = np.abs(value[last:last + 2] - target) - band * abs(step)
+        share = before / (before - after)
+        settle = float(time[last] + share * (time[last + 1] - time[last]))
     return overshoot, settle, (target - final) / step
+
+
+# ----------------------------------------------------------------------------
+# DC transfer
+# ----------------------------------------------------------------------------
+
+def static_compression(vin, out, center, levels):
+    """Small-signal slope G0 at center, and the static compression 1 - (out(v) - out(0)) / (G0 v) at
+    each input level v about center. G0 is the central difference over the sweep's own spacing."""
+    vin, out = _checked(vin, out)
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the input must rise through the sweep")
+    spacing = float(np.median(np.diff(vin)))
+    reach = max([abs(level) for level in levels] + [spacing])
+    if center - reach < vin[0] - 1e-3 * spacing or center + reach > vin[-1] + 1e-3 * spacing:
+        raise MeasureError(f"the sweep does not reach {1e3 * reach:g} mV either side of {center:g} V")
+    if any(level == 0 for level in levels):
+        raise MeasureError("compression has no value at the centre")
+    slope = (np.interp(center + spacing, vin, out) - np.interp(center - spacing, vin, out)) / (2 * spacing)
+    if slope <= 0:
+        raise MeasureError("the output does not follow the input")
+    zero = np.interp(center, vin, out)
+    return float(slope), [float(1 - (np.interp(center + level, vin, out) - zero) / (slope * level)) for level in levels]
