@@ -4,15 +4,65 @@
 
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 from . import absorb, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "penlow_core.spice"
 PINS = ["t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
-OTAS = ["xg0", "xg1", "xg2", "xgd"]   # the core's four OTA instances
+OTA_CELLS = ("ota", "ota_gd")
+OTA_PORTS = ["inp", "inn", "out", "vbn", "vdd", "vss"]
+CORE_TOP = {"vin": "vin", "vref": "vref", "out": "out", "vdd": "vdd", "vss": "0", "vbn": "xdut.vbn"}
 LOAD = "xload out 0 cap_cmim w=25.75u l=25.75u"  # ADC sampling capacitor, 1.0 pF at typical
 COMMON = 0.7   # input common level, moved by the sign-off's vcm parameter where a row sets it
 
+
+# ----------------------------------------------------------------------------
+# OTA instances of the core
+# ----------------------------------------------------------------------------
+
+class Ota(NamedTuple):
+    cell: str
+    ports: dict
+
+
+def ota_instances(core=CORE):
+    """Every instance of ota or ota_gd in the core, in netlist order, {instance: Ota(cell, {port: net})}."""
+    try:
+        lines = absorb.subcircuit(core, "penlow_core")
+    except absorb.AbsorbError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    found = {}
+    for line in lines:
+        words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word]
+        if not words[0].startswith("x") or words[-1] not in OTA_CELLS:
+            continue
+        if len(words) != len(OTA_PORTS) + 2:
+            raise ngspice.SimulationError(f"{core}: {words[0]} has {len(words) - 2} port nets, not {len(OTA_PORTS)}")
+        if words[0] in found:
+            raise ngspice.SimulationError(f"{core}: {words[0]} appears twice")
+        found[words[0]] = Ota(words[-1], dict(zip(OTA_PORTS, words[1:-1])))
+    if not found:
+        raise ngspice.SimulationError(f"{core} holds no instance of {' or '.join(OTA_CELLS)}")
+    return found
+
+
+def __getattr__(name):
+    # OTAS is read from the core netlist on each use, so that an added instance needs no edit here
+    if name == "OTAS":
+        return list(ota_instances())
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
+def core_probe(net):
+    """Probe name of a net of the core as seen from the testbench's top."""
+    return CORE_TOP.get(net, f"xdut.xcore.{net}")
+
+
+# ----------------------------------------------------------------------------
+# Testbench
+# ----------------------------------------------------------------------------
 
 def common_level(environment):
     """The common level of vin and vref: SIGNOFF_VCM where the row gives it, else 0.7 V."""
@@ -86,14 +136,14 @@ def alter_code(code, vdd):
     return [f"alter v{pin} dc = {volts:g}" for pin, volts in levels(code, vdd).items()]
 
 
-def operating_point(environment, code=(0, 0), name="op"):
+def operating_point(environment, code=(0, 0), name="op", signal="dc 0 ac 1", guess=()):
     """Node voltages of the live operating point, as .nodeset lines for the runs that follow.
 
     From zero, every operating point of the filter needs gmin stepping (about 0.5 s). Seeded
     with these, each code of a trim ladder converges in a few iterations."""
     folder = environment["SIGNOFF_DIR"]
     control = "\n".join([".control", "set num_threads=1", "set width=1000", "op", f"print all > {name}.txt", ".endc"])
-    ngspice.run(deck(environment, control, code=code, title="penlow operating point"), folder, name)
+    ngspice.run(deck(environment, control, code=code, signal=signal, title="penlow operating point", guess=guess), folder, name)
     values = ngspice.read_print(f"{folder}/{name}.txt")
     nodes = {node: value for node, value in values.items() if re.fullmatch(r"[a-z][\w.]*", node) and not node.startswith("n.")}
     if "out" not in nodes or "xdut.vbn" not in nodes:
@@ -110,8 +160,11 @@ def core_is_flat(environment):
     return not any(line.split()[0] == "xg0" for line in lines)
 
 
-def inner(environment, instance, net):
+def inner(environment, instance, net, core=CORE):
     """Probe name of a net inside one of the core's OTAs, on the schematic or the extracted core.
-    The damping OTA is the cell ota_gd, which holds the OTA one level down as xota."""
-    path = [instance, "xota", net] if instance == "xgd" else [instance, net]
+    The cell ota_gd holds the OTA one level down as xota."""
+    otas = ota_instances(core)
+    if instance not in otas:
+        raise ngspice.SimulationError(f"{core} holds no OTA instance {instance}")
+    path = [instance, "xota", net] if otas[instance].cell == "ota_gd" else [instance, net]
     return "v(xdut.xcore." + ("_" if core_is_flat(environment) else ".").join(path) + ")"

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# test_fixture.py    OTA instances read from the core netlist
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from penlow import fixture, headroom, ngspice
+
+CASES = Path(__file__).parent / "cases"
+FOUR = CASES / "core_four.spice"
+FIVE = CASES / "core_five.spice"
+
+
+def test_four_instances_with_their_cells_and_nets():
+    found = fixture.ota_instances(FOUR)
+    assert list(found) == ["xg0", "xg1", "xg2", "xgd"]
+    assert found["xgd"].cell == "ota_gd"
+    assert found["xg2"].ports == {"inp": "vref", "inn": "out", "out": "n1", "vbn": "vbn", "vdd": "vdd", "vss": "vss"}
+
+
+def test_fifth_instance_on_a_continued_line():
+    found = fixture.ota_instances(FIVE)
+    assert list(found) == ["xg0", "xg1", "xg1b", "xg2", "xgd"]
+    assert found["xg1b"].cell == "ota"
+    assert found["xg1b"].ports == found["xg1"].ports
+    assert found["xgd"].ports["out"] == "out"
+
+
+def test_core_without_ota_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no instance"):
+        fixture.ota_instances(CASES / "core_none.spice")
+    with pytest.raises(ngspice.SimulationError):
+        fixture.ota_instances(tmp_path / "missing.spice")
+    with pytest.raises(ngspice.SimulationError):
+        fixture.ota_instances(CASES / "model_netlist.spice")
+
+
+def test_garbled_instances_fail(tmp_path):
+    short = tmp_path / "short.spice"
+    short.write_text(FOUR.read_text().replace("xg1 n1   vref out vbn vdd vss ota", "xg1 n1 vref out vbn ota"))
+    with pytest.raises(ngspice.SimulationError, match="xg1 has 4 port nets"):
+        fixture.ota_instances(short)
+    twice = tmp_path / "twice.spice"
+    twice.write_text(FOUR.read_text().replace("xg2 vref", "xg1 vref"))
+    with pytest.raises(ngspice.SimulationError, match="twice"):
+        fixture.ota_instances(twice)
+
+
+def test_otas_follow_the_project_core():
+    assert fixture.OTAS == list(fixture.ota_instances(fixture.CORE))
+    assert "xg0" in fixture.OTAS
+    with pytest.raises(AttributeError):
+        fixture.OTHERS
+
+
+def test_inner_nets_follow_the_cell():
+    environment = {"SIGNOFF_NETLIST": str(FIVE)}
+    assert fixture.inner(environment, "xg1b", "nt", core=FIVE) == "v(xdut.xcore.xg1b.nt)"
+    assert fixture.inner(environment, "xgd", "nt", core=FIVE) == "v(xdut.xcore.xgd.xota.nt)"
+    with pytest.raises(ngspice.SimulationError):
+        fixture.inner(environment, "xg1b", "nt", core=FOUR)
+
+
+def test_output_stages_of_four_and_five():
+    assert headroom.output_stages(headroom.connections(FOUR)) == ["xg1", "xgd"]
+    assert headroom.output_stages(headroom.connections(FIVE)) == ["xg1", "xg1b", "xgd"]
+
+
+def test_core_with_nothing_on_out_fails():
+    ports = headroom.connections(FOUR)
+    for nets in ports.values():
+        nets["out"] = "n1"
+    with pytest.raises(ngspice.SimulationError):
+        headroom.output_stages(ports)
