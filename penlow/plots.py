@@ -143,26 +143,29 @@ def hd3_amplitude(kept, out):
     return save(figure, out / "hd3_amplitude.png")
 
 
-def steps(curves, out, span=step.HOLD):
+def steps(curves, out):
     points, _ = step.source()
     source_time, source_level = np.array(points).T
     figure, panels = plt.subplots(1, len(step.STEPS), figsize=SIZE, sharey=True)
     for panel, size in zip(panels, step.STEPS):
-        start = next(time for time, change, _ in step.edges() if change == size)
-        for corner, folder in curves.items():
-            time, output = columns(folder, "step.txt", 2)
-            window = (time >= start - 20e-9) & (time <= start + span)
-            before = np.interp(start, time, output)
-            panel.plot(1e9 * (time[window] - start), 1e3 * (output[window] - before), color=COLOURS[corner],
-                       label=f"{corner}, extracted")
-        grid = np.linspace(start - 20e-9, start + span, 400)
-        level = np.interp(grid, source_time, source_level) - np.interp(start, source_time, source_level)
-        panel.plot(1e9 * (grid - start), 1e3 * level, color="grey", linewidth=0.8, linestyle=":", label="source, 1 ns edge")
-        panel.set_title(f"{1e3 * size:.0f} mV step")
+        outward = [edge for edge in step.edges() if edge.size == size and edge.level != 0]
+        for edge in outward:
+            style = "-" if edge.sign == "up" else "--"
+            for corner, folder in curves.items():
+                time, output = columns(folder, "step.txt", 2)
+                window = (time >= edge.start - 20e-9) & (time <= edge.start + edge.hold)
+                before = np.interp(edge.start, time, output)
+                panel.plot(1e9 * (time[window] - edge.start), 1e3 * (output[window] - before), color=COLOURS[corner],
+                           linestyle=style, label=f"{corner}, extracted, {edge.sign}")
+            grid = np.linspace(edge.start - 20e-9, edge.start + edge.hold, 400)
+            level = np.interp(grid, source_time, source_level) - np.interp(edge.start, source_time, source_level)
+            panel.plot(1e9 * (grid - edge.start), 1e3 * level, color="grey", linewidth=0.8, linestyle=":",
+                       label="source, 1 ns edge" if edge.sign == "up" else None)
+        panel.set_title(f"{1e3 * size:.0f} mV steps from rest, up and down")
         panel.set_xlabel("time from the edge (ns)")
     panels[0].set_ylabel("output change (mV)")
-    panels[0].legend(loc="lower right")
-    figure.suptitle("Step response through the 200 ohm source (extracted core)", fontsize=9)
+    panels[0].legend(loc="center right", ncol=2)
+    figure.suptitle("Step response through the 200 ohm source (extracted core, down dashed)", fontsize=9)
     figure.tight_layout()
     return save(figure, out / "step.png")
 

@@ -1,41 +1,69 @@
 # ----------------------------------------------------------------------------
-# step.py    Step bench: 100 mV and 200 mV steps with 1 ns edges
+# step.py    Step bench: 100 mV and 200 mV steps of either sign
 # ----------------------------------------------------------------------------
+
+from typing import NamedTuple
 
 import numpy as np
 
 from . import bench, fixture, measure, ngspice, search
 
-EDGE = 1e-9
-HOLD = 0.5e-6               # over three times the 1% settling time of a 9.5 MHz part
-REST = 0.5e-6
-STEPS = [0.1, 0.2]
-OUTPUTS = {"xg0": "n1", "xg1": "out", "xg2": "n1", "xgd": "out"}
+EDGE     = 1e-9
+REST     = 0.2e-6
+STEPS    = [0.1, 0.2]
+SIGNS    = {"up": 1, "down": -1}
+TIMESTEP = 0.5e-9
+
+# The last tenth of each hold is taken as the settled level, so a step that never settles reads the
+# hold. Each hold is set so that reading lies past its row's limit (150 and 400 ns). At tt, a 0.2 us
+# rest, a 0.3 us hold at 100 mV and 0.5 ns steps gave the figures of 0.5 us throughout and 0.25 ns
+# within 0.01 points of overshoot, 0.01 ns of settling and 0.001 points of compression, in half the
+# time.
+HOLD = {0.1: 0.3e-6, 0.2: 0.5e-6}
 
 # Cascodes as (source, drain) inside the OTA, the PMOS ones first
 PMOS_CASCODES = [("xpa", "dp"), ("xpb", "dn"), ("xo", "out"), ("xf", "nt")]
 NMOS_CASCODES = [("nt", "yn1"), ("out", "yo")]
 
 
+class Edge(NamedTuple):
+    start: float
+    change: float      # input step
+    level: float       # input after the edge, from rest
+    hold: float
+    size: float
+    sign: str          # side of rest that the excursion takes
+
+
 def edges():
-    """Start of every edge, its size and the input's level after it, taken from rest: each step up,
-    then back down, each held for HOLD, after REST at rest."""
-    return [(REST + 2 * HOLD * index + HOLD * back, -size if back else size, 0.0 if back else size)
-            for index, size in enumerate(STEPS) for back in (0, 1)]
+    """Every edge after REST at rest: for each size, out to +size and back, then out to -size and back."""
+    found, start = [], REST
+    for size in STEPS:
+        for sign, factor in SIGNS.items():
+            for change, level in ((factor * size, factor * size), (-factor * size, 0.0)):
+                found.append(Edge(start, change, level, HOLD[size], size, sign))
+                start += HOLD[size]
+    return found
 
 
 def source():
     """PWL points of the input from the edges, and the run's length."""
     points, level = [(0, 0)], 0.0
-    for start, step, _ in edges():
-        points += [(start, level), (start + EDGE, level + step)]
-        level += step
-    return points, REST + 2 * HOLD * len(STEPS)
+    for edge in edges():
+        points += [(edge.start, level), (edge.start + EDGE, edge.level)]
+        level = edge.level
+    last = edges()[-1]
+    return points, last.start + last.hold
 
 
-def node(environment, instance, net):
+def output_nodes(core=fixture.CORE):
+    """Output net of every OTA of the core, as probed from the top."""
+    return {instance: fixture.core_probe(ota.ports["out"]) for instance, ota in fixture.ota_instances(core).items()}
+
+
+def node(environment, outputs, instance, net):
     if net == "out":
-        return "v(out)" if OUTPUTS[instance] == "out" else f"v(xdut.xcore.{OUTPUTS[instance]})"
+        return f"v({outputs[instance]})"
     return fixture.inner(environment, instance, net)
 
 
@@ -43,15 +71,50 @@ def transient(environment, code, guess, name="step"):
     """The steps at a code: time and output over the run, and every cascode probe's voltage."""
     points, stop = source()
     pwl = " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
-    probes = sorted({node(environment, instance, net) for instance in fixture.OTAS for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
+    outputs = output_nodes()
+    probes = sorted({node(environment, outputs, instance, net)
+                     for instance in outputs for pair in PMOS_CASCODES + NMOS_CASCODES for net in pair})
     control = [".control", "set num_threads=1", "save v(out) v(vin) " + " ".join(probes),
-               f"tran 0.25n {stop:g} 0 0.25n", f"wrdata {name}.txt v(out)", f"wrdata {name}_inner.txt " + " ".join(probes), ".endc"]
+               f"tran {TIMESTEP:g} {stop:g} 0 {TIMESTEP:g}", f"wrdata {name}.txt v(out)",
+               f"wrdata {name}_inner.txt " + " ".join(probes), ".endc"]
     deck = fixture.deck(environment, "\n".join(control), code=code, signal=f"pwl({pwl})", title="penlow step", guess=guess)
     folder = environment["SIGNOFF_DIR"]
     ngspice.run(deck, folder, name)
     time, out = ngspice.read_real(f"{folder}/{name}.txt")
     columns = ngspice.read_columns(f"{folder}/{name}_inner.txt", 2 * len(probes))
     return time, out, dict(zip(probes, columns[1::2]))
+
+
+def step_table(time, out, gain, rest):
+    """Overshoot, settling and compression of each size and sign, {(size, sign): (overshoot, settle,
+    compression)}, each the worst over the excursion's two edges: out from rest and back to it.
+    Both are judged against the ideal step, the DC gain times the input step about rest."""
+    found = {}
+    for edge in edges():
+        window = (time >= edge.start) & (time <= edge.start + edge.hold + 1e-12)
+        if np.count_nonzero(window) < 3:
+            raise measure.MeasureError(f"the run holds no window for the edge at {edge.start:g} s")
+        shape = measure.step_figures(time[window] - edge.start, out[window], gain * edge.change, rest + gain * edge.level)
+        found.setdefault((edge.size, edge.sign), []).append(shape)
+    return {key: (max(one[0] for one in shapes), max(one[1] for one in shapes), max((one[2] for one in shapes), key=abs))
+            for key, shapes in found.items()}
+
+
+def step_figures(table):
+    """Figures per sign, and each size's worst of both signs under the names of the rows."""
+    figures = {}
+    for size in STEPS:
+        label = f"{round(size * 1e3)}m"
+        for sign in SIGNS:
+            overshoot, settle, compression = table[(size, sign)]
+            figures[f"overshoot_{label}_{sign}_pct"] = 100 * overshoot
+            figures[f"settle_{label}_{sign}_ns"] = 1e9 * settle
+            figures[f"compression_{label}_{sign}_pct"] = 100 * compression
+        both = [table[(size, sign)] for sign in SIGNS]
+        figures[f"overshoot_{label}_pct"] = 100 * max(one[0] for one in both)
+        figures[f"settle_{label}_ns"] = 1e9 * max(one[1] for one in both)
+        figures[f"compression_{label}_pct"] = 100 * max((one[2] for one in both), key=abs)
+    return figures
 
 
 def main():
@@ -62,25 +125,13 @@ def main():
     # Ideal levels: the output at rest plus the DC gain times the input's move from rest
     gain = 10 ** (chosen.dc_gain_db / 20)
     rest = float(np.mean(out[(time >= 0.8 * REST) & (time <= REST)]))
-    figures = {"code": search.code_number(chosen.code)}
-    for size in STEPS:
-        overshoot, settle, compression = [], [], []
-        for start, step, level in edges():
-            if abs(step) != size:
-                continue
-            window = (time >= start) & (time <= start + HOLD)
-            shape = measure.step_figures(time[window] - start, out[window], gain * step, rest + gain * level)
-            overshoot.append(shape[0])
-            settle.append(shape[1])
-            compression.append(shape[2])
-        label = f"{round(size * 1e3)}m"
-        figures[f"overshoot_{label}_pct"] = 100 * max(overshoot)
-        figures[f"settle_{label}_ns"] = 1e9 * max(settle)
-        figures[f"compression_{label}_pct"] = 100 * max(compression, key=abs)
+    figures = {"code": search.code_number(chosen.code), **step_figures(step_table(time, out, gain, rest))}
+
+    outputs = output_nodes()
 
     def least(pairs):
-        return 1e3 * min(float(np.min(voltage[node(environment, instance, high)] - voltage[node(environment, instance, low)]))
-                         for instance in fixture.OTAS for high, low in pairs)
+        return 1e3 * min(float(np.min(voltage[node(environment, outputs, instance, high)] - voltage[node(environment, outputs, instance, low)]))
+                         for instance in outputs for high, low in pairs)
 
     figures["cas_vsd_min_mv"] = least(PMOS_CASCODES)
     figures["cas_vds_min_mv"] = least(NMOS_CASCODES)

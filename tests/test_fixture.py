@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from penlow import fixture, headroom, ngspice
+from penlow import fixture, headroom, ngspice, step
 
 CASES = Path(__file__).parent / "cases"
 FOUR = CASES / "core_four.spice"
@@ -63,7 +63,10 @@ def test_inner_nets_follow_the_cell():
         fixture.inner(environment, "xg1b", "nt", core=FOUR)
 
 
-def test_output_stages_of_four_and_five():
+def test_output_nodes_of_four_and_five():
+    assert step.output_nodes(FOUR) == {"xg0": "xdut.xcore.n1", "xg1": "out", "xg2": "xdut.xcore.n1", "xgd": "out"}
+    five = step.output_nodes(FIVE)
+    assert five["xg1b"] == "out" and five["xg0"] == "xdut.xcore.n1"
     assert headroom.output_stages(headroom.connections(FOUR)) == ["xg1", "xgd"]
     assert headroom.output_stages(headroom.connections(FIVE)) == ["xg1", "xg1b", "xgd"]
 
