@@ -1,17 +1,37 @@
 # ----------------------------------------------------------------------------
-# hd3.py    Linearity bench: 100 mV peak at 2 MHz
+# hd3.py    Linearity bench: 100 mV and 200 mV peak at 2 MHz
 # ----------------------------------------------------------------------------
+
+from typing import NamedTuple
 
 import numpy as np
 
 from . import absorb, bench, fixture, measure, ngspice, search
 
 TONE_HZ = 2e6
+
+
+class Tone(NamedTuple):
+    peak: float
+    settle_periods: int
+    periods: int
+
+    @property
+    def start(self):
+        return self.settle_periods / TONE_HZ
+
+    @property
+    def stop(self):
+        return (self.settle_periods + self.periods) / TONE_HZ
+
+
 PEAK_V = 0.1
 SETTLE_PERIODS = 4
 PERIODS = 4
-START = SETTLE_PERIODS * (1 / TONE_HZ)
-STOP = START + PERIODS * (1 / TONE_HZ)
+ROW = Tone(PEAK_V, SETTLE_PERIODS, PERIODS)
+START = ROW.start
+STOP = ROW.stop
+LARGE = Tone(0.2, 2, 2)
 
 
 def tail_nets(netlist):
@@ -30,21 +50,21 @@ def tail_nets(netlist):
     return nets
 
 
-def transient(environment, code, guess, name="hd3"):
-    """The tone at a code: time and output over the run, and the least VDS of the eight tail
-    sources over the window."""
+def transient(environment, code, guess, name="hd3", tone=ROW):
+    """The tone at a code: time and output over the run, and the least VDS of the tail sources of
+    every OTA over the window."""
     nets = tail_nets(fixture.ROOT / "build" / "netlist" / "ota.spice")
     tails = [fixture.inner(environment, instance, net) for instance in fixture.OTAS for net in nets]
     control = [".control", "set num_threads=1", "save v(out) " + " ".join(tails),
-               f"tran 0.5n {STOP:g} 0 0.5n", f"wrdata {name}_tone.txt v(out)", f"wrdata {name}_tails.txt " + " ".join(tails),
+               f"tran 0.5n {tone.stop:g} 0 0.5n", f"wrdata {name}_tone.txt v(out)", f"wrdata {name}_tails.txt " + " ".join(tails),
                ".endc"]
-    signal = f"dc 0 sin(0 {PEAK_V} {TONE_HZ:g})"
+    signal = f"dc 0 sin(0 {tone.peak:g} {TONE_HZ:g})"
     deck = fixture.deck(environment, "\n".join(control), code=code, signal=signal, title="penlow hd3", guess=guess)
     folder = environment["SIGNOFF_DIR"]
     ngspice.run(deck, folder, name)
     time, out = ngspice.read_real(f"{folder}/{name}_tone.txt")
     columns = ngspice.read_columns(f"{folder}/{name}_tails.txt", 2 * len(tails))
-    inside = (columns[0] >= START) & (columns[0] <= STOP)
+    inside = (columns[0] >= tone.start) & (columns[0] <= tone.stop)
     return time, out, float(np.min(columns[1::2][:, inside]))
 
 
@@ -52,9 +72,11 @@ def main():
     environment = ngspice.environment()
     chosen, _, _, guess = search.search(environment)
     time, out, tail_vds_min = transient(environment, chosen.code, guess)
+    large = transient(environment, chosen.code, guess, name="hd3_200m", tone=LARGE)
     return {
         "code": search.code_number(chosen.code),
-        "hd3_dbc": measure.hd3_dbc(time, out, START, TONE_HZ, PERIODS),
+        "hd3_dbc": measure.hd3_dbc(time, out, ROW.start, TONE_HZ, ROW.periods),
+        "hd3_200m_dbc": measure.hd3_dbc(*large[:2], LARGE.start, TONE_HZ, LARGE.periods),
         "tail_vds_min_mv": 1e3 * tail_vds_min,
     }
 
