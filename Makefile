@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota bias trim_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := trim hd3 func step startup supply powerdown held stab ota_char model landing
+BENCHES  := trim hd3 func step transfer startup supply powerdown held stab ota_char model landing
 
 .PHONY: all model netlists schematic-pictures typical check test rules signoff layout layout-picture landing crossings absorb records datasheet clean
 
@@ -115,7 +115,8 @@ signoff: netlists model layout
 # ----------------------------------------------------------------------------
 # Records and datasheet plots
 # ----------------------------------------------------------------------------
-# The model records and the datasheet curves run at three corners, outside CI.
+# The model records, the datasheet curves and the DC transfer run at three
+# corners, outside CI.
 # Each run has a folder of its own (--out), so that two can run at once.
 
 RUN_CORNERS := tt slow fast
@@ -133,7 +134,7 @@ records: netlists model layout
 
 datasheet: netlists model layout
 	@status=0; \
-	$(call RUN_BENCHES,records curves) || status=1; \
+	$(call RUN_BENCHES,records curves transfer) || status=1; \
 	$(PYTHON) -m penlow.records_doc --out doc/records.md || status=1; \
 	$(PYTHON) -m penlow.plots --out doc || status=1; \
 	exit $$status

@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "penlow.toml"
-BENCHES = ["trim", "hd3", "func", "startup", "step", "supply", "headroom", "powerdown"]
+BENCHES = ["trim", "hd3", "func", "startup", "step", "transfer", "supply", "headroom", "powerdown"]
 CORNERS = ["tt", "slow", "fast", "slow_passives_fast", "fast_passives_slow"]
 SUPPLIES = "1.14,1.32"
 TEMPERATURES = "0,85"

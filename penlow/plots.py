@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plots.py    Datasheet plots from the curves and records runs
+# plots.py    Datasheet plots from the curves, records and transfer runs
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import ngspice, records, records_doc, search, step
+from . import ngspice, records, records_doc, search, step, transfer
 
 CORNERS = records_doc.CORNERS
 COLOURS = {"tt": "#1f4e9c", "slow": "#c0392b", "fast": "#2e8b57"}
@@ -170,6 +170,31 @@ def steps(curves, out):
     return save(figure, out / "step.png")
 
 
+def transfers(swept, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    for corner, folder in swept.items():
+        offset, _, output = columns(folder, "transfer.txt", 3)
+        level, compression = columns(folder, "transfer_compression.txt", 2)
+        label = f"{corner}, extracted, {code_label(figures(folder)['code'])}"
+        left.plot(offset, 1e3 * (output - np.interp(0, offset, output)), color=COLOURS[corner], label=label)
+        right.plot(level, compression, color=COLOURS[corner], marker=".", markersize=2, label=label)
+    reach = 1e3 * transfer.SPAN
+    left.plot([-reach, reach], [-reach, reach], color="grey", linewidth=0.8, linestyle=":", label="gain of 1")
+    left.set_xlabel("vin less the common level (mV)")
+    left.set_ylabel("out less its level at rest (mV)")
+    left.legend(loc="upper left")
+    right.axhline(1, color="black", linewidth=0.8, linestyle="--", label="row limit at 100 and 200 mV")
+    for edge in (-200, -100, 100, 200):
+        right.axvline(edge, color="grey", linewidth=0.6, linestyle=":")
+    right.set_ylim(bottom=-1)
+    right.set_xlabel("vin less the common level (mV)")
+    right.set_ylabel("static compression (%)")
+    right.legend(loc="upper center")
+    figure.suptitle("DC transfer at code 33 and its static compression (extracted core)", fontsize=9)
+    figure.tight_layout()
+    return save(figure, out / "transfer.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m penlow.plots", description="datasheet plots")
     parser.add_argument("--runs", default="build/signoff", help="folder of the sign-off's run folders")
@@ -178,10 +203,12 @@ def main(argv=None):
     out = Path(args.out)
     curves = {corner: records_doc.run_folder(args.runs, "curves", corner) for corner in CORNERS}
     kept = {corner: records_doc.run_folder(args.runs, "records", corner) for corner in CORNERS}
+    swept = {corner: records_doc.run_folder(args.runs, "transfer", corner) for corner in CORNERS}
     plt.rcdefaults()
     plt.rcParams.update(STYLE)
     try:
-        written = [response(curves, out), codes(curves, out), noise(curves, out), hd3_amplitude(kept, out), steps(curves, out)]
+        written = [response(curves, out), codes(curves, out), noise(curves, out), hd3_amplitude(kept, out), steps(curves, out),
+                   transfers(swept, out)]
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
