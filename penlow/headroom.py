@@ -126,9 +126,9 @@ def main():
 
     # One replica of each device at each operating point
     where, terminals = [], []
-    for case, found in chosen.items():
+    for case, group in chosen.items():
         for instance in ports:
-            for name, (kind, *nets, sizes) in found.items():
+            for name, (kind, *nets, sizes) in group.items():
                 volts = [voltage(values[case], environment, ports[instance], instance, net) for net in nets]
                 where.append((case, instance, name))
                 terminals.append((kind, volts, sizes))
