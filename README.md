@@ -117,7 +117,15 @@ runs out of current (the bleeds take about 40% of the pair current), so the outp
 of the ideal step by the static compression: for 200 mV 1.57%, 3.30% and 1.59% at tt, slow and
 fast, and for 100 mV 0.47%, 0.35% and 0.69%, rising to 1.08% at ff, 1.14 V, 0 C
 (step.compression_100m_pct and compression_200m_pct). The step rows that then miss are listed
-with their figures (doc/failures.md, 5.3 and 5.5); their limits stay. The held rows miss by the
+with their figures (doc/failures.md, 5.3 and 5.5); their limits stay.
+
+The CI run above stepped the input upward from rest only. The step bench also steps each size
+down from rest and back, and its rows take the worse sign. In one run at tt on the extracted core
+(`signoff sim signoff/penlow.toml step --corner tt --samples 0`), a 200 mV step down settles
+4.83% short of the ideal step against 1.57% up, and at tt, 85 C, 1.14 V a 100 mV step down takes
+171.5 ns against 157.8 ns up. The transfer bench measures the same static compression from one
+DC sweep at code 33, 4.68% at -200 mV and 1.57% at +200 mV at tt, and its rows hold it within
+1% at 100 mV and 200 mV either side. The held rows miss by the
 landing error of the 3-bit word (section 3.2).
 
 The drawn core, signoff/penlow_core.toml, ends in SIGNOFF PASS in the same CI run: zero DRC
@@ -386,14 +394,15 @@ and cascode-column gates that it drives). The benches of signoff/penlow.toml are
 | bench | kind | figures |
 |---|---|---|
 | trim | command, python3 -m penlow.trim | code, f0_mhz, peak_db, dc_gain_db, atten_40m_db, noise_uvrms, f0_mid_mhz, range_up_pct, range_down_pct, q_err_pct and the least, mid-code and greatest Q errors |
-| hd3 | command, python3 -m penlow.hd3 | code, hd3_dbc, tail_vds_min_mv; at vcm 0.65 and 0.75 V for the common-level rows |
+| hd3 | command, python3 -m penlow.hd3 | code, hd3_dbc (100 mV peak), hd3_200m_dbc (200 mV peak, same code), tail_vds_min_mv; at vcm 0.65 and 0.75 V for the common-level rows |
 | func | command, python3 -m penlow.func | code, gain_2m_db, rej_40m_db, idd_ma |
-| step | command, python3 -m penlow.step | code, overshoot, 1% settling and static compression of 100 mV and 200 mV steps against the ideal step, cas_vsd_min_mv, cas_vds_min_mv |
+| step | command, python3 -m penlow.step | code, overshoot, 1% settling and static compression of 100 mV and 200 mV steps against the ideal step, each size stepped up from rest and back and down from rest and back: each sign (overshoot_100m_up_pct, ..._down_pct) and the worse of the two under the row names (overshoot_100m_pct, settle_100m_ns, compression_100m_pct, the compression of larger magnitude with its sign); cas_vsd_min_mv, cas_vds_min_mv |
 | startup | deck benches/startup.sp, post python3 -m penlow.settle | settle_us (later of the ramp and zero-current starts), settle_ramp_us, settle_held_us, bias_ua |
 | stab | command, python3 -m penlow.tian | pm_deg, unity_mhz (Tian probe, code 000 load) |
 | supply | deck benches/bias_supply.sp | itail_ua and itail_change_pct (one of eight replica tails, supply stepped to 1.2, 1.14 and 1.32 V), bias_live_ua, ioff_na |
 | powerdown | command, python3 -m penlow.powerdown | idd_off_na, wake_us and the wake-up from each of the four charge states |
-| headroom | command, python3 -m penlow.headroom | mp3c_margin_mv (MP3C of g1 and gd), cas_margin_min_mv (every cascode of every OTA), from replicas held at the filter's operating point |
+| headroom | command, python3 -m penlow.headroom | mp3c_margin_mv (MP3C of every OTA on out), cas_margin_min_mv (every cascode of every OTA), from replicas held at the filter's operating point; column_margin_p200_mv and column_margin_m200_mv, the least margin of MP1 to MP4C, MN1 to MN2C, MT1 and MT2 of every OTA with vsig held at +200 and -200 mV, printed with its device on stderr |
+| transfer | command, python3 -m penlow.transfer | code (33), dc_gain_db from the slope at rest, static compression at -200, -100, +100 and +200 mV (compression_m200_pct .. compression_p200_pct), and compression_100m_pct and compression_200m_pct, the larger magnitude of the two signs; one dc sweep of vsig over +/-250 mV in 5 mV steps, written to transfer.txt and transfer_compression.txt |
 | held | command, python3 -m penlow.held | code and f0 at 1.2 V and 27 C, f0 at the four ends, f0_held_min_mhz, f0_held_max_mhz, drift_pct |
 | offset | command, python3 -m penlow.offset | offset_mv, out less vin after a supply ramp |
 | ota_char | deck benches/ota_char.sp | gm_us, gm3, go_us, co_ff, ci_ff, tau_ps, idd_ua |
@@ -401,6 +410,11 @@ and cascode-column gates that it drives). The benches of signoff/penlow.toml are
 | landing | command, python3 -m penlow.landing --worst | worst_landing_pct and least_margin of the search rule over the spread |
 | records | command, python3 -m penlow.records, no row | the model's long records and the hd3 row's transistor point (`make records`) |
 | curves | command, python3 -m penlow.curves, no row | response, f0 per code, noise density and steps for the datasheet's curves (`make datasheet`) |
+
+The benches that probe inside the OTAs (step, hd3 and headroom) and the model bench take the OTA
+instances from spice/penlow_core.spice, every instance of ota or ota_gd with its port nets, so an
+OTA added to the core needs no edit to them. `make datasheet` runs the transfer bench at the three
+corners beside the records and curves, and penlow/plots.py draws doc/transfer.png from it.
 
 Three faults are planted, each a patch that the sign-off applies to a copy.
 tests/faults/bias_startup_open.patch leaves the bias start-up injector's drain unconnected, with
