@@ -164,7 +164,7 @@ def steps(curves, out):
         panel.set_title(f"{1e3 * size:.0f} mV steps from rest, up and down")
         panel.set_xlabel("time from the edge (ns)")
     panels[0].set_ylabel("output change (mV)")
-    panels[0].legend(loc="center right", ncol=2)
+    panels[-1].legend(loc="center right")
     figure.suptitle("Step response through the 200 ohm source (extracted core, down dashed)", fontsize=9)
     figure.tight_layout()
     return save(figure, out / "step.png")
