@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plots.py    Datasheet plots from the curves and records runs
+# plots.py    Datasheet plots from the curves, records and transfer runs
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import ngspice, records, records_doc, search, step
+from . import ngspice, records, records_doc, search, step, transfer
 
 CORNERS = records_doc.CORNERS
 COLOURS = {"tt": "#1f4e9c", "slow": "#c0392b", "fast": "#2e8b57"}
@@ -143,28 +143,56 @@ def hd3_amplitude(kept, out):
     return save(figure, out / "hd3_amplitude.png")
 
 
-def steps(curves, out, span=step.HOLD):
+def steps(curves, out):
     points, _ = step.source()
     source_time, source_level = np.array(points).T
     figure, panels = plt.subplots(1, len(step.STEPS), figsize=SIZE, sharey=True)
     for panel, size in zip(panels, step.STEPS):
-        start = next(time for time, change, _ in step.edges() if change == size)
-        for corner, folder in curves.items():
-            time, output = columns(folder, "step.txt", 2)
-            window = (time >= start - 20e-9) & (time <= start + span)
-            before = np.interp(start, time, output)
-            panel.plot(1e9 * (time[window] - start), 1e3 * (output[window] - before), color=COLOURS[corner],
-                       label=f"{corner}, extracted")
-        grid = np.linspace(start - 20e-9, start + span, 400)
-        level = np.interp(grid, source_time, source_level) - np.interp(start, source_time, source_level)
-        panel.plot(1e9 * (grid - start), 1e3 * level, color="grey", linewidth=0.8, linestyle=":", label="source, 1 ns edge")
-        panel.set_title(f"{1e3 * size:.0f} mV step")
+        outward = [edge for edge in step.edges() if edge.size == size and edge.level != 0]
+        for edge in outward:
+            style = "-" if edge.sign == "up" else "--"
+            for corner, folder in curves.items():
+                time, output = columns(folder, "step.txt", 2)
+                window = (time >= edge.start - 20e-9) & (time <= edge.start + edge.hold)
+                before = np.interp(edge.start, time, output)
+                panel.plot(1e9 * (time[window] - edge.start), 1e3 * (output[window] - before), color=COLOURS[corner],
+                           linestyle=style, label=f"{corner}, extracted, {edge.sign}")
+            grid = np.linspace(edge.start - 20e-9, edge.start + edge.hold, 400)
+            level = np.interp(grid, source_time, source_level) - np.interp(edge.start, source_time, source_level)
+            panel.plot(1e9 * (grid - edge.start), 1e3 * level, color="grey", linewidth=0.8, linestyle=":",
+                       label="source, 1 ns edge" if edge.sign == "up" else None)
+        panel.set_title(f"{1e3 * size:.0f} mV steps from rest, up and down")
         panel.set_xlabel("time from the edge (ns)")
     panels[0].set_ylabel("output change (mV)")
-    panels[0].legend(loc="lower right")
-    figure.suptitle("Step response through the 200 ohm source (extracted core)", fontsize=9)
+    panels[-1].legend(loc="center right")
+    figure.suptitle("Step response through the 200 ohm source (extracted core, down dashed)", fontsize=9)
     figure.tight_layout()
     return save(figure, out / "step.png")
+
+
+def transfers(swept, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    for corner, folder in swept.items():
+        offset, _, output = columns(folder, "transfer.txt", 3)
+        level, compression = columns(folder, "transfer_compression.txt", 2)
+        label = f"{corner}, extracted, {code_label(figures(folder)['code'])}"
+        left.plot(offset, 1e3 * (output - np.interp(0, offset, output)), color=COLOURS[corner], label=label)
+        right.plot(level, compression, color=COLOURS[corner], marker=".", markersize=2, label=label)
+    reach = 1e3 * transfer.SPAN
+    left.plot([-reach, reach], [-reach, reach], color="grey", linewidth=0.8, linestyle=":", label="gain of 1")
+    left.set_xlabel("vin less the common level (mV)")
+    left.set_ylabel("out less its level at rest (mV)")
+    left.legend(loc="upper left")
+    right.axhline(1, color="black", linewidth=0.8, linestyle="--", label="row limit at 100 and 200 mV")
+    for edge in (-200, -100, 100, 200):
+        right.axvline(edge, color="grey", linewidth=0.6, linestyle=":")
+    right.set_ylim(bottom=-1)
+    right.set_xlabel("vin less the common level (mV)")
+    right.set_ylabel("static compression (%)")
+    right.legend(loc="upper center")
+    figure.suptitle("DC transfer at code 33 and its static compression (extracted core)", fontsize=9)
+    figure.tight_layout()
+    return save(figure, out / "transfer.png")
 
 
 def main(argv=None):
@@ -175,10 +203,12 @@ def main(argv=None):
     out = Path(args.out)
     curves = {corner: records_doc.run_folder(args.runs, "curves", corner) for corner in CORNERS}
     kept = {corner: records_doc.run_folder(args.runs, "records", corner) for corner in CORNERS}
+    swept = {corner: records_doc.run_folder(args.runs, "transfer", corner) for corner in CORNERS}
     plt.rcdefaults()
     plt.rcParams.update(STYLE)
     try:
-        written = [response(curves, out), codes(curves, out), noise(curves, out), hd3_amplitude(kept, out), steps(curves, out)]
+        written = [response(curves, out), codes(curves, out), noise(curves, out), hd3_amplitude(kept, out), steps(curves, out),
+                   transfers(swept, out)]
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
