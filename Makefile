@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota bias trim_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := trim hd3 func step transfer startup supply powerdown held stab ota_char model landing
+BENCHES  := trim hd3 hd3_large func step transfer startup supply powerdown held stab ota_char model landing
 
 .PHONY: all model netlists schematic-pictures typical check test rules signoff layout layout-picture landing crossings absorb records datasheet clean
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# hd3.py    Linearity bench: 100 mV and 200 mV peak at 2 MHz
+# hd3.py    Linearity benches: 100 mV and 200 mV peak at 2 MHz
 # ----------------------------------------------------------------------------
 
 from typing import NamedTuple
@@ -72,14 +72,33 @@ def main():
     environment = ngspice.environment()
     chosen, _, _, guess = search.search(environment)
     time, out, tail_vds_min = transient(environment, chosen.code, guess)
-    large = transient(environment, chosen.code, guess, name="hd3_200m", tone=LARGE)
     return {
         "code": search.code_number(chosen.code),
         "hd3_dbc": measure.hd3_dbc(time, out, ROW.start, TONE_HZ, ROW.periods),
-        "hd3_200m_dbc": measure.hd3_dbc(*large[:2], LARGE.start, TONE_HZ, LARGE.periods),
         "tail_vds_min_mv": 1e3 * tail_vds_min,
     }
 
 
+def main_large():
+    environment = ngspice.environment()
+    chosen, _, _, guess = search.search(environment)
+    time, out, tail_vds_min = transient(environment, chosen.code, guess, name="hd3_200m", tone=LARGE)
+    return {
+        "code": search.code_number(chosen.code),
+        "hd3_200m_dbc": measure.hd3_dbc(time, out, LARGE.start, TONE_HZ, LARGE.periods),
+        "tail_vds_min_200m_mv": 1e3 * tail_vds_min,
+    }
+
+
+# The 200 mV tone is a bench of its own (--large), so that the many rows of the
+# 100 mV tone (ends, mismatch, common level) do not pay for it
 if __name__ == "__main__":
-    bench.entry("hd3", main)
+    import sys
+
+    if sys.argv[1:] == ["--large"]:
+        bench.entry("hd3_large", main_large)
+    elif sys.argv[1:]:
+        print(f"hd3: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        sys.exit(2)
+    else:
+        bench.entry("hd3", main)
