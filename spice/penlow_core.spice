@@ -15,19 +15,23 @@
 * Transconductors
 * ----------------------------------------------------------------------------
 xg0 vin  vref n1  vbn vdd vss ota
-xg1 n1   vref out vbn vdd vss ota
+* g1 is two OTAs in parallel, so n1 moves half as far as out
+xg1  n1   vref out vbn vdd vss ota
+xg1b n1   vref out vbn vdd vss ota
 xg2 vref out  n1  vbn vdd vss ota
 * damping OTA as a grounded resistor, gd solved for Q with the OTA delay
 xgd vref out  out vbn vdd vss ota_gd
 
 * ----------------------------------------------------------------------------
-* Node n1, 4 pF nominal
+* Node n1, 8 pF nominal
 * ----------------------------------------------------------------------------
 * a C1 less Co(g0), Co(g2), Ci(g1) and wire
-xc1  n1 vss cap_cmim w=42.075u l=42.075u
-* two arrays on T1 make a unit of 2 x 180 fF
+xc1  n1 vss cap_cmim w=60.5u l=60.5u
+* four arrays on T1 make a unit of 4 x 180 fF
 xa1a n1 t1_0 t1_1 t1_2 vss trim_array
 xa1b n1 t1_0 t1_1 t1_2 vss trim_array
+xa1c n1 t1_0 t1_1 t1_2 vss trim_array
+xa1d n1 t1_0 t1_1 t1_2 vss trim_array
 
 * ----------------------------------------------------------------------------
 * Node out, 2 pF nominal with the 1 pF ADC load outside
