@@ -66,9 +66,10 @@ xa2   out t2_0 t2_1 t2_2 0 trim_array
 rt2_0 t2_0 0 1k
 rt2_1 t2_1 0 1k
 rt2_2 t2_2 0 1k
-* g1 drives out from n1, g2 senses out into n1; n1 is held at 0.7 V here
-xg1 vref vref out vbn vdd 0 ota
-xg2 vref out  n1  vbn vdd 0 ota
+* g1's two halves drive out from n1, g2 senses out into n1; n1 is held at 0.7 V here
+xg1  vref vref out vbn vdd 0 ota
+xg1b vref vref out vbn vdd 0 ota
+xg2  vref out  n1  vbn vdd 0 ota
 vn1 n1 0 dc 0.7
 
 .control
