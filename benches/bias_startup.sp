@@ -5,8 +5,8 @@
 * Copy a powers up from a 1 us ramp. Copy b has vdd up from the start and is
 * held at zero current by two switches, which open at 20 ns. vsense_a and
 * vsense_b carry each bias cell's own supply current. Each copy drives the
-* gates that vbn drives in the filter: eight tails, four bleed and four
-* cascode-column sinks, with their drains at their working levels.
+* gates that vbn drives in the filter's five OTAs: ten tails, five bleed and
+* five cascode-column sinks, with their drains at their working levels.
 
 .param vdd=1.2
 
@@ -26,14 +26,18 @@ xt4_a     tail_a vbn_a 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt5_a     tail_a vbn_a 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt6_a     tail_a vbn_a 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt7_a     tail_a vbn_a 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xt8_a     tail_a vbn_a 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xt9_a     tail_a vbn_a 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xs0_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs1_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs2_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs3_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xs4_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xc0_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc1_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc2_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc3_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=8u ng=1
+xc4_a     sink_a vbn_a 0 0 sg13_lv_nmos w=2u l=8u ng=1
 
 * ----------------------------------------------------------------------------
 * Copy b, held at zero current
@@ -51,14 +55,18 @@ xt4_b     tail_b vbn_b 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt5_b     tail_b vbn_b 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt6_b     tail_b vbn_b 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt7_b     tail_b vbn_b 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xt8_b     tail_b vbn_b 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xt9_b     tail_b vbn_b 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xs0_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs1_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs2_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs3_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xs4_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xc0_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc1_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc2_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc3_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=8u ng=1
+xc4_b     sink_b vbn_b 0 0 sg13_lv_nmos w=2u l=8u ng=1
 
 * Zero-current state: vbn down, PMOS mirror gate at vdd
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
