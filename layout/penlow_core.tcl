@@ -56,28 +56,31 @@ lassign [dict get $ota_ports vdd] - - ota_width ota_height
 # ----------------------------------------------------------------------------
 # Floor plan (um)
 # ----------------------------------------------------------------------------
-# The four OTAs stand in one row, g0 beside g2 in the same orientation. The
-# channel below carries the OTA nets on Metal3, and the capacitors sit under
-# it: the three arrays stacked at the west, the n1 trunk, C1 and C2.
+# The five OTAs stand in one row in the same orientation: g0 beside g2, the
+# two halves of g1 side by side, then gd. The channel below carries the OTA
+# nets on Metal3, and the capacitors sit under it: the five arrays stacked at
+# the west with xa2 on top, the n1 trunk, C1 and C2.
 
 set row_x         8.0                       ;# west straps and pins lie west of this
-set row_y         120.0
-set instances     {xg0 ota xg2 ota xg1 ota xgd ota_gd}
+set row_y         172.0
+set instances     {xg0 ota xg2 ota xg1 ota xg1b ota xgd ota_gd}
 set connections {
-    xg0 {inp vin  inn vref out n1  vbn vbn}
-    xg2 {inp vref inn out  out n1  vbn vbn}
-    xg1 {inp n1   inn vref out out vbn vbn}
-    xgd {inp vref inn out  out out vbn vbn}
+    xg0  {inp vin  inn vref out n1  vbn vbn}
+    xg2  {inp vref inn out  out n1  vbn vbn}
+    xg1  {inp n1   inn vref out out vbn vbn}
+    xg1b {inp n1   inn vref out out vbn vbn}
+    xgd  {inp vref inn out  out out vbn vbn}
 }
 
-set bus_y         {vbn 118.0 vref 116.0 vin 114.0 n1 112.0 out 110.0}
+set bus_y         {vbn 170.0 vref 168.0 vin 166.0 n1 164.0 out 162.0}
 set bus_width     0.8
 set pad           0.5                       ;# Metal4 landing and via3 of each stub
 set stack         2.0                       ;# via stacks from Metal3 up to TopMetal1
 set cover         [expr {$stack / 2 + 0.5}] ;# TopMetal1 past a stack's centre, for TV1.d
 
 set array_x       $row_x
-set array_offset  {xa2 81.0 xa1a 55.0 xa1b 29.0}   ;# cell y of 0 lands here
+set array_offset  {xa2 133.0 xa1a 107.0 xa1b 81.0 xa1c 55.0 xa1d 29.0}   ;# cell y of 0 lands here
+set t1_arrays     {xa1a xa1b xa1c xa1d}
 set rail_bottom   25.5                      ;# vss rail under the capacitors
 set rail_top      27.5
 
@@ -86,11 +89,11 @@ set strap_width   0.5
 set vss_strap     {0.5 1.5}                 ;# Metal2
 
 set out_riser     {146.5 150.5}             ;# TopMetal1 from xa2's exit to the out bus
-set n1_trunk      {155.0 159.0}             ;# TopMetal1 from xa1b's exit to the n1 bus
+set n1_trunk      {155.0 159.0}             ;# TopMetal1 from xa1d's exit to the n1 bus
 set c1_west       163.0                     ;# Metal5 edge of C1
-set c1_top        104.0
-set c2_centre_x   219.0
-set c2_top        104.0
+set c1_top        156.0
+set c2_gap        6.0                       ;# Metal5 to Metal5, C1 to C2
+set c2_top        156.0
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -182,6 +185,7 @@ set c1_metal5 [expr {$side(xc1) + 1.2}]
 set c2_metal5 [expr {$side(xc2) + 1.2}]
 set c1_x [expr {$c1_west + $c1_metal5 / 2}]
 set c1_y [expr {$c1_top - $c1_metal5 / 2}]
+set c2_centre_x [expr {$c1_west + $c1_metal5 + $c2_gap + $c2_metal5 / 2}]
 set c2_y [expr {$c2_top - $c2_metal5 / 2}]
 place_device sg13g2::cap_cmim XC1 $c1_x $c1_y [list w $side(xc1) l $side(xc1) wmax 100 lmax 100 doports 0]
 place_device sg13g2::cap_cmim XC2 $c2_centre_x $c2_y [list w $side(xc2) l $side(xc2) wmax 100 lmax 100 doports 0]
@@ -212,11 +216,11 @@ paint_box metal6 [expr {$c2_centre_x - 2}] [expr {$c2_top_plate - 2}] [expr {$c2
 via_stack $c2_centre_x [dict get $bus_y out] {via3 via4 via5}
 dict lappend stubs out $c2_centre_x
 
-# n1: both T1 arrays and C1 to a trunk, the trunk up to the bus
+# n1: the T1 arrays and C1 to a trunk, the trunk up to the bus
 lassign $n1_trunk west east
-lassign [array_exit xa1b] - trunk_low -
+lassign [array_exit xa1d] - trunk_low -
 paint_box metal6 $west $trunk_low $east [expr {[dict get $bus_y n1] + $cover}]
-foreach name {xa1a xa1b} {
+foreach name $t1_arrays {
     lassign [array_exit $name] exit_x exit_low exit_high
     paint_box metal6 [expr {$exit_x - 1.0}] $exit_low $east $exit_high
 }
@@ -241,12 +245,12 @@ foreach {net y} $bus_y {
 # Trim words and vss at the west edge
 # ----------------------------------------------------------------------------
 
-# T1: both n1 arrays share a strap per bit
-set strap_low  [expr {[dict get $array_offset xa1b] + [lindex [dict get $array_ports b2] 1]}]
+# T1: the n1 arrays share a strap per bit
+set strap_low  [expr {[dict get $array_offset xa1d] + [lindex [dict get $array_ports b2] 1]}]
 set strap_high [expr {[dict get $array_offset xa1a] + [lindex [dict get $array_ports b0] 3]}]
 foreach {bit x} $t1_strap {
     paint_box metal4 $x $strap_low [expr {$x + $strap_width}] $strap_high
-    foreach name {xa1a xa1b} {
+    foreach name $t1_arrays {
         lassign [dict get $array_ports $bit] - y1 - y2
         set offset [dict get $array_offset $name]
         paint_box metal3 $x [expr {$offset + $y1}] $array_x [expr {$offset + $y2}]
