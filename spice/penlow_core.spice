@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* penlow_core.spice    Penlow biquad core, four OTAs and trim arrays
+* penlow_core.spice    Penlow biquad core, five OTAs and trim arrays
 * ----------------------------------------------------------------------------
 * The fixed MIMs here and the damping resistor length in ota_gd.spice are
 * the output of `make absorb` at tt: node wiring from the extracted core

@@ -110,8 +110,8 @@ def test_error_of_missing_f0_fails():
 
 def test_core_wiring_outside_cells():
     wires = model.core_wires(NETLIST, CORE)
-    assert wires["n1"] == pytest.approx(136e-15)
-    assert wires["out"] == pytest.approx(100e-15)
+    assert wires["n1"] == pytest.approx(132e-15)
+    assert wires["out"] == pytest.approx(90e-15)
 
 
 def test_cells_with_more_wiring_than_core_fail(tmp_path):
@@ -131,6 +131,7 @@ def test_model_core_turns_each_ota():
     assert lines[0].split()[:2] == [".subckt", "penlow_model"]
     assert "ng0 vin vref n1 vss penlow_ota_g" in lines
     assert "ng2 vref out n1 vss penlow_ota_g" in lines
+    assert "ng1b n1 vref out vss penlow_ota_g" in lines
     assert "ngd vref out out vss penlow_ota_d" in lines
     assert "xa1b n1 t1_0 t1_1 t1_2 vss trim_array" in lines
     assert "cwire_n1 n1 vss 1.36e-13" in lines
