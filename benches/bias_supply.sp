@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 * The bias starts from a ramp to the corner's supply, then the supply steps
 * to 1.2, 1.14 and 1.32 V and back, and en falls at 17 us. The tail current
-* is one of eight tail sources on vbn, drains at their working 0.3 V.
+* is one of the ten tail sources on vbn (five OTAs), drains at their working 0.3 V.
 
 .param vdd=1.2
 
@@ -22,20 +22,24 @@ xt4     tail vbn 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt5     tail vbn 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt6     tail vbn 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xt7     tail vbn 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xt8     tail vbn 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xt9     tail vbn 0 0 sg13_lv_nmos w=8u l=1u ng=4
 xs0     sink vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs1     sink vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs2     sink vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xs3     sink vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xs4     sink vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xc0     sink vbn 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc1     sink vbn 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc2     sink vbn 0 0 sg13_lv_nmos w=2u l=8u ng=1
 xc3     sink vbn 0 0 sg13_lv_nmos w=2u l=8u ng=1
+xc4     sink vbn 0 0 sg13_lv_nmos w=2u l=8u ng=1
 
 .control
 set num_threads=1
 save i(vtail) i(vsense)
 tran 10n 20u 0 10n
-let tail = -i(vtail)/8
+let tail = -i(vtail)/10
 meas tran i120  avg tail from=7u  to=8u
 meas tran i114  avg tail from=10u to=11u
 meas tran i132  avg tail from=13u to=14u
