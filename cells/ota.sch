@@ -5,18 +5,18 @@ v {xschem version=3.4.8RC file_version=1.3
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @ldeg=21.0u @symname ldeg=@ldeg"
-template="name=x1 ldeg=21.0u"
+format="@name @pinlist @ldeg=19.31u @symname ldeg=@ldeg"
+template="name=x1 ldeg=19.31u"
 extra="ldeg"
 }
 V {}
 S {}
 E {}
 T {ota.sch    Degenerated split-tail symmetrical OTA} -1740 -330 0 0 0.6 0.6 {}
-T {Gm 178 uS at tt with ldeg 21.0u, out and inputs at 0.7 V} -1740 -240 0 0 0.4 0.4 {}
+T {Gm 178 uS at tt with ldeg 19.31u, out and inputs at 0.7 V} -1740 -240 0 0 0.4 0.4 {}
 T {The bleeds MB1 and MB2 carry 40% of the pair current, so the degenerated load and NMOS mirrors
 run at 16 uA with less noise for the same Gm.} -300 -330 0 0 0.3 0.3 {}
-T {The @ldeg=21.0u token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.
+T {The @ldeg=19.31u token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.
 extra=ldeg keeps a hierarchical netlist from writing it twice. Change the default in format and template together.} -300 -250 0 0 0.3 0.3 {}
 T {cascode and bleed bias} -1620 -70 0 0 0.4 0.4 {}
 T {vcp comes from a column that copies the output branch: RC drops what RP3 drops, MPA stands where MP3 stands,
@@ -205,7 +205,7 @@ C {iopin.sym} -1700 0 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -1700 880 0 1 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=MT1
 l=1u
-w=8u
+w=7u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -213,7 +213,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -460 700 0 1 {name=MT2
 l=1u
-w=8u
+w=7u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -237,8 +237,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 210 0 1 {name=MP1
 l=0.3u
-w=20u
-ng=4
+w=60u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -253,8 +253,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 210 0 0 {name=MP2
 l=0.3u
-w=20u
-ng=4
+w=60u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -269,8 +269,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 210 0 0 {name=MP3
 l=0.3u
-w=20u
-ng=4
+w=60u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -285,8 +285,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -840 210 0 1 {name=MP4
 l=0.3u
-w=20u
-ng=4
+w=60u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -332,16 +332,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 210 0 0 {name=MB1
-l=1u
-w=6.4u
+l=3u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 210 0 1 {name=MB2
-l=1u
-w=6.4u
+l=3u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -372,7 +372,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 210 0 1 {name=MPA
-l=1.6u
+l=2u
 w=2.3u
 ng=1
 m=1
@@ -414,7 +414,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 480 90 0 1 {name=RP1
 w=1e-6
-l=6u
+l=10u
 model=rppd
 body=vss
 spiceprefix=X
@@ -423,7 +423,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -480 90 0 0 {name=RP2
 w=1e-6
-l=6u
+l=10u
 model=rppd
 body=vss
 spiceprefix=X
@@ -432,7 +432,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 860 90 0 0 {name=RP3
 w=1e-6
-l=6u
+l=10u
 model=rppd
 body=vss
 spiceprefix=X
@@ -441,7 +441,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -860 90 0 1 {name=RP4
 w=1e-6
-l=6u
+l=10u
 model=rppd
 body=vss
 spiceprefix=X
@@ -450,7 +450,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 860 770 0 0 {name=RN2
 w=1e-6
-l=20u
+l=12u
 model=rppd
 body=vss
 spiceprefix=X
@@ -459,7 +459,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -860 770 0 1 {name=RN1
 w=1e-6
-l=20u
+l=12u
 model=rppd
 body=vss
 spiceprefix=X
@@ -486,7 +486,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} -1320 90 0 0 {name=RC
 w=1e-6
-l=32u
+l=24u
 model=rppd
 body=vss
 spiceprefix=X

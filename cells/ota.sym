@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @ldeg=21.0u @symname ldeg=@ldeg"
-template="name=x1 ldeg=21.0u"
+format="@name @pinlist @ldeg=19.31u @symname ldeg=@ldeg"
+template="name=x1 ldeg=19.31u"
 extra="ldeg"
 }
 V {}

@@ -85,7 +85,7 @@ set resistor_width 1
 #   row      gates  left groups                                                   right groups
 set floorplan {
     res8     up     {{RD RC RC RB1 RBR RB2 RB1 RBR RB1 RB2 RBR RBR
-                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RC RC RD}
+                       RBR RBR RB1 RB2 RBR RB2 RB1 RBR RB2 RC RD}
                      {RD RP1 RP3 RP4 RP2 RD}}                                    {{MNB}}
     loads    up     {{MB1 MB2} {MBR} {MB2 MB1} {MP1 MP3 MP3 MP1 MP2 MP4 MP4 MP2}}  {{MPA}}
     cascp    down   {{MP1C MP3C MP3C MP1C MP2C MP4C MP4C MP2C}}                     {{MPB MPB2}}

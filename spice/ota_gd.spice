@@ -5,5 +5,5 @@
 * layout/ota.tcl draws the cell ota_gd with the same length.
 
 .subckt ota_gd inp inn out vbn vdd vss
-xota inp inn out vbn vdd vss ota ldeg=19.55u
+xota inp inn out vbn vdd vss ota ldeg=17.302u
 .ends ota_gd
