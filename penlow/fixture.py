@@ -162,9 +162,146 @@ def core_is_flat(environment):
 
 def inner(environment, instance, net, core=CORE):
     """Probe name of a net inside one of the core's OTAs, on the schematic or the extracted core.
-    The cell ota_gd holds the OTA one level down as xota."""
+    The cell ota_gd holds the OTA one level down as xota. On the extracted core a net keeps its
+    flat name (x1/n is x1_n) where the extraction could name it, and is found by its place in the
+    circuit where it could not (the two halves of g1, see recovered_names)."""
     otas = ota_instances(core)
     if instance not in otas:
         raise ngspice.SimulationError(f"{core} holds no OTA instance {instance}")
     path = [instance, "xota", net] if otas[instance].cell == "ota_gd" else [instance, net]
-    return "v(xdut.xcore." + ("_" if core_is_flat(environment) else ".").join(path) + ")"
+    if not core_is_flat(environment):
+        return "v(xdut.xcore." + ".".join(path) + ")"
+    flat = "_".join(path)
+    nets = extracted_nets(environment["SIGNOFF_NETLIST"])
+    if flat not in nets:
+        recovered = recovered_names(environment["SIGNOFF_NETLIST"], core)
+        if net not in recovered.get(instance, {}):
+            raise ngspice.SimulationError(f"the extracted core names no net {flat}, and {net} of {instance} was not found by its place")
+        flat = recovered[instance][net]
+    return f"v(xdut.xcore.{flat})"
+
+
+# ----------------------------------------------------------------------------
+# Nets of OTAs that the extraction left unnamed
+# ----------------------------------------------------------------------------
+# The extraction names a net after the schematic net that LVS matched to it.
+# The two halves of g1 are alike and wired alike, so LVS can match either to
+# either and names neither; their nets come out as net@(x,y) places. Each half
+# is found here as a cluster of devices joined by inner nets, and its nets are
+# named by matching the cluster against an OTA of the same cell whose nets the
+# extraction did name (xg0), with the port nets replaced by the port names.
+
+MOS_ROLES = ("ds", "g", "ds", "b")
+
+
+def _devices(netlist):
+    """Devices of the extracted core as (kind, sizes, [(net, role)])."""
+    try:
+        lines = absorb.subcircuit(netlist, "penlow_core")
+    except absorb.AbsorbError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words[0].startswith("x"):
+            continue
+        plain = [word for word in words if "=" not in word]
+        sizes = tuple(sorted(word for word in words if word.split("=")[0] in ("w", "l", "nf", "ng")))
+        model = plain[-1]
+        if model.startswith("sg13_") and len(plain) == 6:
+            found.append((model, sizes, list(zip(plain[1:5], MOS_ROLES))))
+        elif len(plain) >= 3:
+            nets = plain[1:-1]
+            roles = ["end", "end"] + ["body"] * (len(nets) - 2) if model == "rppd" else [f"pin{index}" for index in range(len(nets))]
+            found.append((model, sizes, list(zip(nets, roles))))
+    return found
+
+
+def extracted_nets(netlist):
+    return {net for _, _, pins in _devices(netlist) for net, _ in pins}
+
+
+def _signatures(devices, label, rounds=12):
+    """Weisfeiler-Lehman colours of the nets of a cluster of devices, starting from label(net)."""
+    colour = {net: label(net) for _, _, pins in devices for net, _ in pins}
+    for _ in range(rounds):
+        device_colour = [hash((model, sizes, tuple(sorted((role, colour[net]) for net, role in pins)))) for model, sizes, pins in devices]
+        around = {net: [] for net in colour}
+        for shade, (_, _, pins) in zip(device_colour, devices):
+            for net, role in pins:
+                around[net].append((role, shade))
+        colour = {net: hash((colour[net], tuple(sorted(around[net])))) for net in colour}
+    return colour
+
+
+def recovered_names(netlist, core=CORE):
+    """{instance: {net: extracted name}} for OTA instances whose inner nets the extraction left
+    unnamed. Those instances must be alike and wired alike, so which cluster is which of them is
+    of no account."""
+    otas = ota_instances(core)
+    devices = _devices(netlist)
+    nets = {net for _, _, pins in devices for net, _ in pins}
+    outer = {net for ota in otas.values() for net in ota.ports.values()}
+    missing = [name for name, ota in otas.items() if not any(net.startswith(name + "_") for net in nets)]
+    if not missing:
+        return {}
+    cells = {otas[name].cell for name in missing}
+    ports = {tuple(sorted(otas[name].ports.items())) for name in missing}
+    if len(cells) != 1 or len(ports) != 1:
+        raise ngspice.SimulationError(f"the unnamed OTAs {missing} are not alike and wired alike, so their nets cannot be told apart")
+    cell = cells.pop()
+    template = next((name for name, ota in otas.items() if ota.cell == cell and name not in missing), None)
+    if template is None:
+        raise ngspice.SimulationError(f"no named {cell} instance to match the unnamed OTAs {missing} against")
+    prefix = template + ("_xota_" if cell == "ota_gd" else "_")
+
+    # clusters of devices joined by nets other than the OTAs' ports
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for _, _, pins in devices:
+        inside = [net for net, _ in pins if net not in outer]
+        for net in inside[1:]:
+            parent[root(net)] = root(inside[0])
+    clusters = {}
+    for device in devices:
+        inside = [net for net, _ in device[2] if net not in outer]
+        if inside:
+            clusters.setdefault(root(inside[0]), []).append(device)
+
+    def port_label(ota):
+        roles = {net: port for port, net in ota.ports.items()}
+        return lambda net: roles.get(net, "inner")
+
+    holding = [group for group in clusters.values() if any(net.startswith(prefix) for _, _, pins in group for net, _ in pins)]
+    if len(holding) != 1:
+        raise ngspice.SimulationError(f"the devices of {template} form {len(holding)} clusters in the extracted core, not one")
+    template_cluster = holding[0]
+    template_colour = _signatures(template_cluster, port_label(otas[template]))
+    named = {}
+    for net, shade in template_colour.items():
+        if net.startswith(prefix):
+            named.setdefault(shade, set()).add(net[len(prefix):])
+    shape = sorted((model, sizes) for model, sizes, _ in template_cluster)
+    candidates = [group for group in clusters.values() if group is not template_cluster
+                  and sorted((model, sizes) for model, sizes, _ in group) == shape
+                  and not any(net.startswith(tuple(name + "_" for name in otas)) for _, _, pins in group for net, _ in pins)]
+    if len(candidates) != len(missing):
+        raise ngspice.SimulationError(f"found {len(candidates)} unnamed clusters shaped like {template}, not {len(missing)} for {missing}")
+    candidates.sort(key=lambda group: min(net for _, _, pins in group for net, _ in pins if net not in outer))
+    found = {}
+    for name, group in zip(missing, candidates):
+        colour = _signatures(group, port_label(otas[name]))
+        found[name] = {}
+        for net, shade in colour.items():
+            if net in outer or shade not in named:
+                continue
+            if len(named[shade]) == 1:
+                found[name][next(iter(named[shade]))] = net
+        if len(set(colour.values())) != len(set(template_colour.values())):
+            raise ngspice.SimulationError(f"{name} does not match {template} net for net")
+    return found

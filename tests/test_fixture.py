@@ -77,3 +77,53 @@ def test_core_with_nothing_on_out_fails():
         nets["out"] = "n1"
     with pytest.raises(ngspice.SimulationError):
         headroom.output_stages(ports)
+
+
+# ----------------------------------------------------------------------------
+# Nets of the unnamed g1 halves
+# ----------------------------------------------------------------------------
+
+EXTRACTED = CASES / "extracted_five.spice"
+
+
+def test_unnamed_halves_found_by_their_place():
+    found = fixture.recovered_names(EXTRACTED, FIVE)
+    assert sorted(found) == ["xg1", "xg1b"]
+    # the half with the lower net names is taken as xg1; its pair device has drain and source swapped
+    assert found["xg1"] == {"dp": "net_41_1", "sp": "net_42_2", "vcp": "net_44_4"}
+    assert found["xg1b"] == {"dp": "net_51_1", "sp": "net_52_2", "vcp": "net_54_4"}
+
+
+def test_inner_probe_on_the_extracted_core():
+    environment = {"SIGNOFF_NETLIST": str(EXTRACTED)}
+    assert fixture.inner(environment, "xg0", "dp", core=FIVE) == "v(xdut.xcore.xg0_dp)"
+    assert fixture.inner(environment, "xgd", "sp", core=FIVE) == "v(xdut.xcore.xgd_xota_sp)"
+    assert fixture.inner(environment, "xg1b", "vcp", core=FIVE) == "v(xdut.xcore.net_54_4)"
+    with pytest.raises(ngspice.SimulationError, match="nt"):
+        fixture.inner(environment, "xg1", "nt", core=FIVE)
+
+
+def test_unlike_halves_fail(tmp_path):
+    # one half with a wider tail no longer matches the named OTA
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(EXTRACTED.read_text().replace("X33 net_42_2 vbn vss vss sg13_lv_nmos w=4u", "X33 net_42_2 vbn vss vss sg13_lv_nmos w=8u"))
+    with pytest.raises(ngspice.SimulationError, match="clusters shaped like"):
+        fixture.recovered_names(netlist, FIVE)
+
+
+def test_miswired_half_fails(tmp_path):
+    # the pair device of one half on the wrong input: same devices, other wiring
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(EXTRACTED.read_text().replace("X32 net_42_2 n1 net_41_1", "X32 net_42_2 vref net_41_1"))
+    with pytest.raises(ngspice.SimulationError, match="net for net"):
+        fixture.recovered_names(netlist, FIVE)
+
+
+def test_fully_named_core_needs_no_recovery(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    text = EXTRACTED.read_text()
+    for half, base in (("xg1", 4), ("xg1b", 5)):
+        for index, net in enumerate(["dp", "sp", "r", "vcp"], 1):
+            text = text.replace(f"net_{base}{index}_{index}", f"{half}_{net}")
+    netlist.write_text(text)
+    assert fixture.recovered_names(netlist, FIVE) == {}
