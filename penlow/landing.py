@@ -4,7 +4,10 @@
 """Where the trim search lands a part, from the ideal biquad with trimmed nodes.
 
 Each node is C(k) = Cnom (a + r k). A part whose untrimmed f0 is off by a factor s has every g
-scaled by s; a Q error e scales the damping gd by 1 / (1 + e). With C1 = 2 C2 nominal:
+scaled by s; a Q error e scales the damping gd by 1 / (1 + e). The OTA's delay makes e depend on the
+code, since it weighs against C1 and C2, so each corner's e is a plane over the two words, fitted to
+its measured trim ladder, and a band either side of it holds the fit's residual and mismatch. With
+C1 = 2 C2 nominal:
 
     w0 = s g / sqrt(C1 C2)      Q = w0 C2 (1 + e) / (s g)
     f3dB = w0 sqrt(1 - 1/(2Q^2) + sqrt((1 - 1/(2Q^2))^2 + 1)) / 2 pi
@@ -20,15 +23,19 @@ import sys
 from . import absorb, search
 
 NOMINAL_HZ = 10e6
-# Untrimmed spread: f0 at the mid code from the trim bench on the extracted core at slow and fast
-# was 8.23 and 12.86 MHz with a = 0.74, r = 0.095 (0.844 and 1.318 of that design's ideal
-# 9.756 MHz), widened by 3% each way for mismatch. The redrawn OTA and the cascoded bias give 8.86
-# and 13.03 MHz (0.886 and 1.303 of the ideal 10 MHz with a = 0.73, r = 0.09), inside it, so the
-# wider spread is kept.
-SPREAD = (-0.186, 0.348)
-# Q errors: the least and greatest over every candidate code at the corners (q_err_min_pct and
-# q_err_max_pct, -2.80% at slow to +4.80% at fast with the redrawn OTA), rounded outward.
-Q_ERRORS = (-0.03, 0.0, 0.05)
+# Untrimmed spread: f0 at the mid code over the ideal 10 MHz from the trim bench on the extracted core
+# with g1 as two OTAs, 9.01 and 13.82 MHz at slow and fast (0.901 and 1.382), widened by 3% each
+# way for mismatch.
+SPREAD = (-0.126, 0.424)
+# Q error of each code as e0 + e1 (T1 - 3) + e2 (T2 - 3), least-squares fits to q_err of every
+# candidate code in the trim ladders at each corner (extracted core, signoff sim of the trim bench).
+# The residual of the fits reaches 2.0%, which the band covers.
+Q_PLANES = {
+    "tt":   (0.0032, -0.0137, 0.0067),
+    "slow": (-0.0094, -0.0118, 0.0065),
+    "fast": (0.0214, -0.0167, 0.0071),
+}
+Q_BAND = (-0.02, 0.0, 0.02)
 STEP = 0.005
 
 
@@ -56,12 +63,27 @@ def response(scale, code, fixed, unit, q_error=0.0):
     return f3db, peaking
 
 
+def plane(corner, offset=0.0):
+    """Q error of each code at a corner, as a function of the code."""
+    e0, e1, e2 = Q_PLANES[corner]
+    return lambda code: e0 + e1 * (code[0] - 3) + e2 * (code[1] - 3) + offset
+
+
 def land(scale, fixed, unit, q_error=0.0):
+    """The code that the search chooses for a part. q_error is one Q error for every code, or a
+    function of the code."""
+    error_of = q_error if callable(q_error) else (lambda code: q_error)
     landings = []
     for code in search.candidates():
-        f3db, peaking = response(scale, code, fixed, unit, q_error)
-        landings.append(search.Landing(code, f3db, peaking, 0.0, attenuation_db(scale, code, fixed, unit, q_error)))
+        error = error_of(code)
+        f3db, peaking = response(scale, code, fixed, unit, error)
+        landings.append(search.Landing(code, f3db, peaking, 0.0, attenuation_db(scale, code, fixed, unit, error)))
     return search.choose(landings)
+
+
+def q_cases():
+    """(label, Q error by code) for every corner's plane and band offset."""
+    return [(f"{corner} {100 * offset:+.0f}%", plane(corner, offset)) for corner in Q_PLANES for offset in Q_BAND]
 
 
 def scales(spread=SPREAD, step=STEP):
@@ -69,17 +91,18 @@ def scales(spread=SPREAD, step=STEP):
     return [1 + spread[0] + step * index for index in range(count + 1)]
 
 
-def worst(fixed, unit, spread=SPREAD, q_errors=Q_ERRORS):
-    """Worst landing error over the spread and Q errors, where it falls, and the least margin of the
-    binding rows over the same landings."""
+def worst(fixed, unit, spread=SPREAD, cases=None):
+    """Worst landing error over the spread and the Q error cases, where it falls, and the least
+    margin of the binding rows over the same landings."""
+    cases = cases or q_cases()
     found = (0.0, None, None)
     least = 1.0
     for scale in scales(spread):
-        for q_error in q_errors:
+        for label, q_error in cases:
             chosen = land(scale, fixed, unit, q_error)
             least = min(least, chosen.margin)
             if chosen.error > found[0]:
-                found = (chosen.error, scale, q_error)
+                found = (chosen.error, scale, label)
     return (*found, least)
 
 
@@ -90,12 +113,12 @@ def ranges(fixed, unit):
 
 
 def table(fixed, unit, spread, out):
-    out.write("| untrimmed f0 | Q error | code | f0 (MHz) | error | peaking (dB) | at 40 MHz (dB) | margin |\n")
+    out.write("| untrimmed f0 | Q errors | code | f0 (MHz) | error | peaking (dB) | at 40 MHz (dB) | margin |\n")
     out.write("|---:|---:|---:|---:|---:|---:|---:|---:|\n")
     for scale in scales(spread, 0.02):
-        for q_error in Q_ERRORS:
+        for label, q_error in q_cases():
             chosen = land(scale, fixed, unit, q_error)
-            out.write(f"| {100 * (scale - 1):+.0f}% | {100 * q_error:+.1f}% | {chosen.code[0]}{chosen.code[1]} "
+            out.write(f"| {100 * (scale - 1):+.0f}% | {label} | {chosen.code[0]}{chosen.code[1]} "
                       f"| {chosen.f0 / 1e6:.2f} | {100 * chosen.error:.2f}% | {chosen.peak_db:.2f} "
                       f"| {chosen.atten_db:.1f} | {chosen.margin:.2f} |\n")
 
@@ -106,9 +129,9 @@ def choice(spread, out):
     for fixed in (0.70, 0.71, 0.72, 0.73, 0.74, 0.75, 0.76):
         for unit in (0.085, 0.09, 0.095, 0.10):
             up, down = ranges(fixed, unit)
-            error, scale, q_error, least = worst(fixed, unit, spread)
+            error, scale, label, least = worst(fixed, unit, spread)
             out.write(f"| {fixed:.2f} | {unit:.3f} | {100 * up:.1f}% | {100 * down:.1f}% | {100 * error:.2f}% "
-                      f"| {100 * (scale - 1):+.1f}%, {100 * q_error:+.1f}% | {least:.3f} |\n")
+                      f"| {100 * (scale - 1):+.1f}%, {label} | {least:.3f} |\n")
 
 
 def main(argv=None):
@@ -122,22 +145,24 @@ def main(argv=None):
     spread = (args.low, args.high)
     out = sys.stdout
     if args.worst:
-        error, scale, q_error, least = worst(args.fixed, args.unit, spread)
+        error, scale, label, least = worst(args.fixed, args.unit, spread)
         out.write(f"worst_landing_pct = {100 * error:.4g}\n")
         out.write(f"worst_scale_pct = {100 * (scale - 1):.4g}\n")
         out.write(f"least_margin = {least:.4g}\n")
         return 0
     out.write("<!-- Generated by python3 -m penlow.landing; do not edit by hand. -->\n\n")
-    errors = ", ".join(f"{100 * q_error:+.1f}%" for q_error in Q_ERRORS)
+    planes = "; ".join(f"{corner} {100 * e0:+.2f}% {100 * e1:+.2f}%/T1 {100 * e2:+.2f}%/T2" for corner, (e0, e1, e2) in Q_PLANES.items())
+    band = ", ".join(f"{100 * offset:+.0f}%" for offset in Q_BAND)
     out.write(f"Landing over an untrimmed spread of {100 * spread[0]:+.1f}% to {100 * spread[1]:+.1f}% "
-              f"with Q errors of {errors}, from the ideal biquad and the search's own choice rule. "
+              f"with the Q error of each code on the plane that each corner's trim ladder measured ({planes}, "
+              f"about the mid code), moved by {band}, from the ideal biquad and the search's own choice rule. "
               "The margin is the least of the binding rows' margins (f0, peaking, attenuation at 40 MHz), "
               "each as a share of its window.\n\n")
     out.write("Fractions a and r against the worst landing and the least margin:\n\n")
     choice(spread, out)
-    error, scale, q_error, least = worst(args.fixed, args.unit, spread)
+    error, scale, label, least = worst(args.fixed, args.unit, spread)
     out.write(f"\nLandings at a = {args.fixed}, r = {args.unit} (worst {100 * error:.2f}% at "
-              f"{100 * (scale - 1):+.1f}%, Q error {100 * q_error:+.1f}%, least margin {least:.3f}):\n\n")
+              f"{100 * (scale - 1):+.1f}%, Q errors {label}, least margin {least:.3f}):\n\n")
     table(args.fixed, args.unit, spread, out)
     return 0
 

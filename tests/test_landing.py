@@ -48,3 +48,28 @@ def test_trim_ranges_of_plan_fractions():
     up, down = landing.ranges(0.68, 0.085)
     assert up == pytest.approx(0.375, abs=1e-3)
     assert down == pytest.approx(0.2667, abs=1e-3)
+
+
+def test_q_error_plane_follows_the_code():
+    # fast: +2.14% at the mid code, 1.67% less for each T1 step and 0.71% more for each T2 step
+    error = landing.plane("fast")
+    assert error((3, 3)) == pytest.approx(0.0214)
+    assert error((0, 3)) == pytest.approx(0.0214 + 3 * 0.0167)
+    assert error((3, 5)) == pytest.approx(0.0214 + 2 * 0.0071)
+    assert landing.plane("slow", 0.02)((3, 3)) == pytest.approx(-0.0094 + 0.02)
+
+
+def test_code_dependent_q_error_moves_the_choice():
+    # one Q error for every code against a function that gives it only to low T1 codes
+    uniform = landing.land(1.2, 0.73, 0.09, 0.08)
+    low_only = landing.land(1.2, 0.73, 0.09, lambda code: 0.08 if code[0] < 3 else 0.0)
+    assert landing.land(1.2, 0.73, 0.09, lambda code: 0.08) == uniform
+    assert low_only.code[0] >= 3
+    assert low_only.error <= uniform.error + 1e-12
+
+
+def test_worst_names_its_case():
+    error, scale, label, least = landing.worst(0.73, 0.09)
+    assert 0 < error < 0.05
+    assert label.split()[0] in landing.Q_PLANES
+    assert least > 0
