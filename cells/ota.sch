@@ -13,31 +13,33 @@ V {}
 S {}
 E {}
 T {ota.sch    Degenerated split-tail symmetrical OTA} -1740 -330 0 0 0.6 0.6 {}
-T {Gm 178 uS at tt with ldeg 19.31u, out and inputs at 0.7 V} -1740 -240 0 0 0.4 0.4 {}
-T {The bleeds MB1 and MB2 carry 40% of the pair current, so the degenerated load and NMOS mirrors
-run at 16 uA with less noise for the same Gm.} -300 -330 0 0 0.3 0.3 {}
+T {Gm 180.8 uS at tt with ldeg 19.31u, out and inputs at 0.7 V} -1740 -240 0 0 0.4 0.4 {}
+T {The bleeds MB1 and MB2 carry 15% of the pair current, so the load mirrors run at 22 uA (17 uA at ss, 0 C):
+enough for a 200 mV input at DC, little enough for the noise. The mirrors are wide and degenerated so that they
+stay matched at twice that current, where g0 and g2 sit with a 200 mV step.} -300 -330 0 0 0.3 0.3 {}
 T {The @ldeg=19.31u token in format writes the ldeg default on the .subckt line of a top_is_subckt netlist.
 extra=ldeg keeps a hierarchical netlist from writing it twice. Change the default in format and template together.} -300 -250 0 0 0.3 0.3 {}
 T {cascode and bleed bias} -1620 -70 0 0 0.4 0.4 {}
 T {vcp comes from a column that copies the output branch: RC drops what RP3 drops, MPA stands where MP3 stands,
 and MPB is one MP3C finger near its current density, so xo sits on the same VSG. MPA's gate is on vcp, which holds
-it just out of saturation, and MP3 gets its VSD. At ff, 1.14 V, 85 C with out at 0.75 V the column RP3, MP3, MP3C
-holds about 38, 158 and 194 mV, which leaves MP3C 40 mV above its saturation voltage.} -1740 -170 0 0 0.3 0.3 {}
+it just out of saturation, and MP3 gets its VSD. At ff, 1.14 V, 85 C with out at 0.75 V this leaves MP3C 28 mV
+above its saturation voltage (headroom bench, extracted), and MP1 to MP4 about 135 mV at tt.} -1740 -170 0 0 0.3 0.3 {}
 T {tail, 4 unit fingers,
-30 uA} 490 735 0 0 0.2 0.2 {}
+26 uA; narrow fingers
+for the current} 490 735 0 0 0.2 0.2 {}
 T {as MT1} -490 735 0 1 0.2 0.2 {}
 T {narrow, keeps dp 0.1 V
 above triode at 1.14 V} 470 535 0 1 0.2 0.2 {}
 T {as M1} -470 535 0 0 0.2 0.2 {}
-T {short, keeps dp high
-and its pole fast; wide
-for a low VDSAT} 470 245 0 1 0.2 0.2 {}
+T {short, keeps dp high;
+wide, so it stays matched
+to MP3 at twice I_L} 470 245 0 1 0.2 0.2 {}
 T {eight fingers of MPB's
 size, wide for a low VDSAT} 470 365 0 1 0.2 0.2 {}
 T {as MP1} -470 245 0 0 0.2 0.2 {}
 T {as MP1C} -470 365 0 0 0.2 0.2 {}
 T {mirror of MP1 to out} 870 245 0 0 0.2 0.2 {}
-T {cascode for Go, keeps 40 mV over
+T {cascode for Go, keeps 28 mV over
 VDSAT at ff, 1.14 V, 85 C, out 0.75 V} 870 365 0 0 0.2 0.2 {}
 T {mirror of MP2 to nt} -870 245 0 1 0.2 0.2 {}
 T {as MP3C} -870 365 0 1 0.2 0.2 {}
@@ -46,11 +48,10 @@ at fast} -870 565 0 1 0.2 0.2 {}
 T {small for a fast nt} -870 685 0 1 0.2 0.2 {}
 T {as MN1C, for Go} 870 565 0 0 0.2 0.2 {}
 T {as MN1} 870 685 0 0 0.2 0.2 {}
-T {bleed, 40% of the
-pair current, 12 uA} 170 245 0 0 0.2 0.2 {}
+T {bleed, 15% of the
+pair current, 4 uA} 170 245 0 0 0.2 0.2 {}
 T {as MB1} -170 245 0 1 0.2 0.2 {}
-T {bleed reference,
-MB1 over 1.6} -1550 245 0 0 0.2 0.2 {}
+T {bleed reference} -1550 245 0 0 0.2 0.2 {}
 T {one bias unit
 7.5 uA} -1570 685 0 1 0.2 0.2 {}
 T {column sink, 1.7 uA; long, so
@@ -61,27 +62,27 @@ vcp, gives MP3 its
 VSD, 0.15 to 0.18 V} -1330 245 0 1 0.2 0.2 {}
 T {replica of one MP3C
 finger, sets vcp} -1330 365 0 1 0.2 0.2 {}
-T {RP3's drop at the
-column's 3.4 uA} -1280 135 0 0 0.2 0.2 {}
+T {with MPA, puts MP1 to MP4
+near 0.13 V of VSD} -1280 135 0 0 0.2 0.2 {}
 T {as MPB, feeds MNB} -1070 365 0 0 0.2 0.2 {}
 T {sets vcn, VDS of
 MN1 and MN2
 near 0.2 V} -1070 685 0 0 0.2 0.2 {}
 T {degeneration, l set per instance
 by ldeg, dGm/dldeg about -4.5 uS/um} 15 635 0 0 0.2 0.2 {}
-T {1.6 k, cuts load noise and
-flicker; 6 um, so it drops
-38 mV at ff, 85 C} 465 150 0 1 0.2 0.2 {}
+T {2.6 k, sets the mirror ratio and
+cuts load noise and flicker;
+drops 57 mV at tt} 465 150 0 1 0.2 0.2 {}
 T {as RP1} -465 150 0 0 0.2 0.2 {}
 T {as RP1} 875 150 0 0 0.2 0.2 {}
 T {as RP1} -875 150 0 1 0.2 0.2 {}
-T {5.2 k mirror
-degeneration} 875 830 0 0 0.2 0.2 {}
+T {3.1 k, short enough that n1
+can fall 100 mV with 40 uA in it} 875 830 0 0 0.2 0.2 {}
 T {as RN2} -875 830 0 1 0.2 0.2 {}
 T {cuts bleed noise} 175 150 0 0 0.2 0.2 {}
 T {as RB1} -175 150 0 1 0.2 0.2 {}
-T {1.6 times RB1, as MB1
-is 1.6 times MBR} -1545 150 0 0 0.2 0.2 {}
+T {sets the bleed reference
+with MBR} -1545 150 0 0 0.2 0.2 {}
 N 480 700 540 700 {}
 N -480 700 -540 700 {}
 N 480 500 420 500 {}
