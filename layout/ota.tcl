@@ -135,6 +135,7 @@ proc read_devices {ldeg} {
             rppd         {set entry [dict create type r plus $a minus $b]}
             default      {error "$name has a model that no generator here draws"}
         }
+        if {[regexp {\mm=(\S+)} $line -> count] && $count != 1} {error "$name has m=$count, and only m=1 is drawn"}
         foreach {- key value unit} [regexp -all -inline {\m(w|l|ng)=([0-9.e+-]+)(u?)} $line] {
             dict set entry $key [expr {$unit eq "u" || $key eq "ng" ? $value : $value * 1e6}]
         }
