@@ -103,6 +103,7 @@ signoff/pending with its figure.
 |---|---|---:|---:|---:|---|
 | 1 | the OTA of 1.17 (replica cascode bias, 6 um load resistors), extracted | 1.57% short | 3.30% short | 1.59% short | missed, 500 ns at every corner |
 | 2 to 7 | the sizings of 5.6, schematic | see 5.6 | | | the compression rows met only by attempts 4 and 5, which break the MP3C or noise rows |
+| 8 | the built OTA with g1 as two OTAs (5.6), extracted | 0.96% | 1.21% | 0.98% | static compression at 200 mV within 1% at tt and fast only; settling as in signoff/pending |
 
 The figures are step.compression_200m_pct from `signoff run signoff/penlow.toml` (tt and fast)
 and `signoff sim signoff/penlow.toml step --corner slow --samples 0`. Before it, with the old OTA
@@ -124,6 +125,7 @@ the row step_settle_100m_ends now runs every corner at the ends and stays in sig
 |---|---|---|---|
 | 1 | the OTA of 1.17, extracted | 500 ns at fast, 0 C, 1.14 V; 157.9 ns at tt, 85 C, 1.14 V | missed |
 | 2 to 7 | the sizings of 5.6, schematic | +100 mV within 1% at ff, 1.14 V, 0 C only with a lower vcp (attempt 7) | each breaks a noise or MP3C row |
+| 8 | the built OTA with g1 as two OTAs (5.6), extracted | static compression at most 0.88% at the ends (ff, 1.14 V, 0 C) | settling as in signoff/pending |
 
 ### 5.4 f0 held over supply and temperature (9.5 to 10.5 MHz at every corner)
 
@@ -156,22 +158,31 @@ mp3c_margin_high hold 60 and 24 mV.
 
 | attempt | change | tt | slow | fast | noise tt / ss 85 C | MP3C | result |
 |---|---|---|---|---|---|---|---|
-| 1 | the OTA of 1.17, four OTAs (present design) | 4.59 / 1.66 | 6.40 / 3.43 | 2.61 / 1.67 | 233 / 275 | 86 / 38 (extracted) | 200 mV rows missed; +100 mV reads 1.09% at ff, 1.14 V, 0 C |
+| 1 | the OTA of 1.17, four OTAs (the design before this change) | 4.59 / 1.66 | 6.40 / 3.43 | 2.61 / 1.67 | 233 / 275 | 86 / 38 (extracted) | 200 mV rows missed; +100 mV reads 1.09% at ff, 1.14 V, 0 C |
 | 2 | four OTAs; bleeds MB1, MB2 1.6 um, RN1, RN2 6 um, RP1 to RP4 4 um with RC 21 um, MP1 to MP4 60 um, MPA 2 um long | 0.51 / 1.39 | 0.81 / 1.53 | 0.32 / 1.60 | 265 / 313 | 82 / 34 | +200 mV missed (n1 reaches 0.91 V); noise breaks trim_ends_noise, 285 uVrms at fast |
 | 3 | g1 built from two OTAs in parallel, C1 doubled with four T1 arrays; OTA unchanged | 2.75 / -0.21 | 3.68 / -1.51 | 0.60 / 0.45 | 259 / 303 | as 1 | -200 mV missed; noise breaks trim_ends_noise |
 | 4 | as 3, with bleeds 1.6 um, RN 10 um, MPA 3.2 um long, RP 10 um, RC 53 um | 0.72 / 0.76 | 0.97 / 0.89 | 0.14 / 0.80 | 258 / 293 | -12 / -57 (RC 64 um) | compression met; MP3C rows broken |
 | 5 | as 3, with bleeds 1.6 um, RN 10 um, MP1 to MP4 40 um, RP 6 um | 0.73 / 0.76 | 0.97 / 0.55 | 0.17 / 0.96 | 275 / 324 | 96 / 49 | compression met; noise breaks trim_ends_noise |
 | 6 | as 3, with RP 14 um, RC 75 um, RN 14 um | 0.78 / 2.18 | 1.54 / 1.86 | -0.67 / 2.25 | 239 / 281 | 51 / 4 | compression and MP3C rows missed |
 | 7 | four OTAs, MPA 2.4 um long alone | 4.38 / 1.26 | 6.24 / 2.96 | 2.32 / 1.37 | 233 / 275 | 40 / -7 | +100 mV 0.90% at ff, 1.14 V, 0 C; MP3C row broken |
+| 8 | as 3, with the sizes that a coordinate search over twelve sizes found with all four budgets weighed: bleeds 15% (MB1, MB2 2.4/3 um), MP1 to MP4 60 um with RP 10 um, RN 12 um, tails 7 um, RC 24 um, MPA 2 um, ldeg 19.31 um | 0.96 / 0.84 | 1.21 / 0.60 | 0.49 / 0.98 | 243 / 286 | 76 / 28 | built; 200 mV missed at slow |
+
+Attempt 8 is the OTA that was built, and its figures are from the extracted core and bias: the
+transfer bench at code 33 and the trim bench's noise (`signoff sim signoff/penlow.toml transfer
+--corner tt,slow,fast`, likewise trim), and the headroom bench for MP3C. The search ran on the
+schematic with the scratch decks above and scored the compression at the three corners and at
+ff, 1.14 V, 0 C, the noise at tt and at ss, 85 C, 1.14 V, the MP3C margins and the supply
+current. Its best point still compresses 1.14% at -200 mV at slow and 1.10% at +200 mV at fast on
+the schematic: every size that moved one below 1% moved the other over, because the balance of
+the PMOS and NMOS mirror paths at twice the load current differs between ss and ff.
 
 The load mirrors MP1 to MP4 carry about half of the output noise power (.noise at tt, attempt 3),
 the tails and the NMOS mirror about an eighth each. Every step that holds the mirror devices in
 saturation at twice the load current (more VSD for MP1 to MP4, a lower vcp, a shorter RP) either
 raises their noise or takes the room that MP3C needs at ff, 1.14 V, 85 C, and doubling g1 adds a
-third OTA's noise on out. At 0.65 mA no sizing tried met the compression, noise and MP3C rows
-together, so the present OTA stays, and the rows above stay in signoff/pending with their figures.
-Larger node capacitors with a larger Gm would lower the noise, at more current than the 0.65 mA
-budget allows.
+third OTA's noise on out. The load current at slow is 16.9 uA against the 20.5 uA that a 250 mV
+knee asks, because more of it broke the noise at ss, 85 C, 1.14 V. Larger node capacitors with a
+larger Gm would lower the noise, at more current than the 0.65 mA budget leaves (0.567 mA now).
 
 ## 6. Layout
 
