@@ -265,35 +265,39 @@ specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24), the 
      - The bleed share alone cannot widen the linear range, because the PMOS columns leave
        saturation before the higher knee helps.
      - moderate
-     - Not mended. Seven sizings were tried (doc/failures.md, 5.6), including cut bleeds with
-       shorter RN and RP, a lower vcp, and g1 built from two OTAs. Those that met the
-       compression at the three corners broke trim_ends_noise or the MP3C margin rows.
-     - transfer_compression_200m, hd3_200m, step_settle_200m and step_settle_100m_ends, listed
-       in signoff/pending with their figures
+     - g1 is built from two OTAs with C1 doubled, and the OTA's bleeds take 15% of the pair
+       current. MP1 to MP4 are 60 um wide with 10 um RP, so the degenerated mirrors stay matched
+       at twice the load current, RN is 12 um and the tails 7 um. Eight sizings were tried
+       (doc/failures.md, 5.6). The built one compresses 0.96%, 1.21% and 0.98% at 200 mV at tt,
+       slow and fast (transfer bench, extracted), against 4.59%, 6.40% and 2.61% before.
+     - transfer_compression_200m, met at tt and fast and listed at slow in signoff/pending;
+       hd3_200m; step_settle_200m and step_settle_100m_ends
    * - R31
      - A cascoded PMOS column cannot hold n1 at 0.91 V at 1.14 V and 85 C, and at 0 C only with
        RP under about 45 mV.
      - serious
-     - The 200 mV compression is gated at the three corners only and printed at the ends. The
-       column margins are printed, not gated. Building g1 from two OTAs halves n1's swing and met
-       the compression on the schematic (attempts 4 and 5), at a noise or margin cost.
-     - transfer_compression_200m_ends (stretch); headroom bench at both signs
+     - n1 now moves half as far as out, so it reaches 0.80 V at a 200 mV input. The 200 mV
+       compression is gated at the three corners only and printed at the ends, and the column
+       margins are printed, not gated.
+     - transfer_compression_200m_ends (stretch); headroom.column_margin_p200_mv and
+       column_margin_m200_mv
    * - R32
      - Dropping an output cascode of g0 or g2 puts their Go into the DC gain.
      - serious
-     - Every OTA keeps its output cascodes. No attempt removed one.
+     - Every OTA keeps its output cascodes. Go is 0.52 uS (ota_char, drawn OTA at tt).
      - dc_gain and dc_gain_mismatch; ota_go
    * - R33
      - Without bleeds the noise reaches 314 to 325 uVrms at ss, 85 C, 1.14 V.
      - serious
-     - A noise budget of 280 uVrms at the three corners is a row. Attempts 2 and 5 of
-       doc/failures.md (5.6) read 313 and 324 uVrms there, so neither was taken.
-     - noise_budget; trim_ends_noise
+     - The bleeds stay at 15%, and the load current at slow stays at 16.9 uA, under the 20.5 uA
+       that R34 budgets, because more of it broke the noise at ss, 85 C, 1.14 V in the attempts
+       of doc/failures.md (5.6). A noise budget of 280 uVrms at the three corners is a row.
+     - noise_budget; trim_ends_noise (286 uVrms at ss, 85 C, 1.14 V, trim bench, extracted)
    * - R34
      - The supply budget assumed +15%, and the load-current budget named no Gm.
      - moderate
-     - The supply current at tt is held to 0.65 mA, and the load current is budgeted with Gm at
-       slow (at least 20.5 uA).
+     - The supply current at tt is held to 0.65 mA (0.567 mA with five OTAs). The load current
+       at slow falls short of its budget, as R33 says.
      - supply_current_budget
    * - R35
      - Static compression does not follow from the column margins.
@@ -366,3 +370,22 @@ independent review yet, and each is listed so that the next review can take it u
    * - penlow.extracted and its make step are gone
      - It stood in while the bias had no layout. The sign-off's own table now says which netlist
        each row used, and the datasheet reads that from its values.
+   * - g1 is two OTAs in parallel, C1 is 8 pF nominal with four T1 arrays, and the OTA has
+       15% bleeds, 60 um load mirrors with 10 um RP, 12 um RN and 7 um tails
+     - R29 to R35. The core was re-absorbed: C1 fixed 5435 fF, C2 fixed 175 fF, ldeg of gd
+       17.302 um (tau 1408 ps). The supply current is 0.567 mA at tt. The core measures
+       532.5 by 260.1 um.
+   * - The benches read the OTA instances from the core netlist, and find the nets of the two
+       g1 halves by their place in the circuit
+     - The extraction names a net after the schematic net that LVS matched to it, and LVS
+       cannot tell two alike OTAs wired alike apart, so their nets come out as places.
+       penlow.fixture matches each half against xg0 (tests/test_fixture.py).
+   * - The landing model takes each corner's Q error as a plane over the two words
+     - With tau at 1.4 ns the Q error runs from -4% to +9% over the codes, falling with T1.
+       One Q error for every code put the fastest parts 14% off in the model, though every
+       trim bench landed within 2.5%. The planes are fitted to the trim ladders at each corner
+       and widened by 2% (doc/landing_table.md).
+   * - The planted fault on the OTA's output mirrors at half width is not caught, and a fault
+       on the output-side mirror resistors at twice their length is added
+     - The degenerated mirrors keep 0.84 of Gm with the half-width devices, which the trim takes
+       up; the old fault stays as a listed miss in signoff/pending.
