@@ -109,7 +109,9 @@ rules: layout
 signoff: netlists model layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
+	  started=$$(date +%s); \
 	  signoff run $$config || exit 1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - started )) s"; \
 	done
 
 # ----------------------------------------------------------------------------

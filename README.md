@@ -5,26 +5,28 @@ sg13_lv devices for the receive channel of an ultrasound imaging chip. It sits b
 low-noise amplifier and a 40 MS/s ADC, whose 1 pF sampling capacitor hangs directly on its output.
 The core is the Tow-Thomas OTA-C biquad (*Continuous-Time Active Filter Design*, chapter 9, "Two
 Integrator Loop OTA-C Filters", section 9.6.1) with every OTA parasitic absorbed into a grounded
-capacitor or into the damping OTA (section 9.11.2). Two 3-bit capacitor arrays trim f0 over more
-than +/-25%. A cascoded constant-gm bias holds the OTAs' tail current within 0.52% over the supply
+capacitor or into the damping OTA (section 9.11.2). The forward integrator g1 is two OTAs in
+parallel with C1 doubled, so the inner node n1 moves half as far as the output and the filter
+takes 200 mV either side of its common level. Two 3-bit capacitor arrays trim f0 over more than
++/-25%. A cascoded constant-gm bias holds the OTAs' tail current within 0.52% over the supply
 range, and an enable input en stops every current of the macro. The core and the bias are drawn in
 Magic, and every row of the whole filter runs on their extraction.
 
 ```
               +------+                 +------+
    vin  ----->| g0   |---+        +--->| g1   |---+
-   vref ----->|      |   |        |    +------+   |
-              +------+   v        |               v
+   vref ----->|      |   |        |    | (x2) |   |
+              +------+   v        |    +------+   v
                          n1 ------+               out ----+------------> out (ADC, 1 pF)
               +------+   ^                         |      |
    vref ----->| g2   |---+                         |   +------+
    out  ----->|      |   |                         +-->| gd   |--+  output tied
-              +------+  C1 + 2 arrays (T1)      vref ->|      |  |  to its inn
+              +------+  C1 + 4 arrays (T1)      vref ->|      |  |  to its inn
                          |                C2 + array  +------+  |
                         vss                  (T2)        ^------+
                                               |
                                              vss
-   en ---> bias (cascoded constant-gm, rppd, start-up) ---> vbn, the eight tail sources
+   en ---> bias (cascoded constant-gm, rppd, start-up) ---> vbn, the ten tail sources
 ```
 
 ## 1. Results
@@ -276,22 +278,24 @@ Wake-up takes at most 0.37, 0.47 and 0.30 us at tt, slow and fast, against 2 us.
 
 ### 3.1 Parasitic absorption
 
-With G1 and G2 the conductance at n1 and out, and tau each OTA's excess delay, the biquad's
-denominator is, to first order in tau,
+g1 is k OTAs in parallel (k = 2), each of Gm g, and C1 is k times the 4 pF of a single g1, so f0,
+Q and the DC gain stay those of k = 1 while n1 moves 1/k as far as out. With G1 and G2 the
+conductance at n1 and out, and tau each OTA's excess delay, the biquad's denominator is, to first
+order in tau,
 
-    C1 (C2 - tau gd) s^2 + ((gd + G2) C1 + G1 (C2 - tau gd) - 2 tau g^2) s + g^2 + (gd + G2) G1
+    C1 (C2 - tau gd) s^2 + ((gd + G2) C1 + G1 (C2 - tau gd) - 2 tau k g^2) s + k g^2 + (gd + G2) G1
 
 Both node capacitors are grounded cap_cmim. Each fixed MIM is its node's share a of the nominal
 capacitance less the node's parasitics (OTA output and input capacitance, the wiring that Magic
 extracts, the arrays' residual and, on out, the 1 pF load). The damping OTA's Gm is solved so that
 Q = 0.7071 with the delay term, and set by the length of its degeneration resistor
-(*Continuous-Time Active Filter Design*, section 9.11.2, for the absorption; the delay term is the
-project's own). `make absorb` extracts the core, runs ota_char on the OTA schematic and on the
-drawn OTA, and runs `python3 -m penlow.absorb`. The values in spice/penlow_core.spice and
-spice/ota_gd.spice come from its last run at tt, after the OTA's cascode bias was redrawn: n1
-wiring 126.0 fF, out 120.5 fF, Gm 180.1 uS, Go 0.41 uS, Co 25.8 fF and Ci 19.0 fF from the OTA
-schematic, tau 933 ps from the drawn OTA; C1 fixed 2662 fF, C2 fixed 219 fF, gd 186.5 uS (ldeg
-19.55 um).
+(*Continuous-Time Active Filter Design*, section 9.11.2, for the absorption; the delay term and the
+split g1 are the project's own). `make absorb` extracts the core, runs ota_char on the OTA
+schematic and on the drawn OTA, and runs `python3 -m penlow.absorb`, which counts the OTAs from n1
+to out in the core netlist. The values in spice/penlow_core.spice and spice/ota_gd.spice come from
+its last run at tt: n1 wiring 191.3 fF, out 135.8 fF, Gm 180.8 uS, Go 0.53 uS, Co 26.8 fF and Ci
+19.1 fF from the OTA schematic, tau 1408 ps from the drawn OTA; C1 fixed 5435 fF, C2 fixed 175 fF,
+gd 189.8 uS (ldeg 17.302 um).
 
 ### 3.2 Trim
 
@@ -299,10 +303,12 @@ Each node is C(k) = Cnom (a + r k). The -3 dB frequency follows C1 alone to firs
 f0 and T2 holds Q. The search takes, among codes with abs(k1 - k2) <= 3, the code with the most
 margin on the three binding rows together (f0 within 5%, peaking within 0.5 dB, attenuation at
 40 MHz above 20 dB, each as a share of its window); the stretch peaking row decides only between
-codes tied on that margin. The fractions a = 0.73 and r = 0.09 (a 180 fF unit on out, two on n1)
+codes tied on that margin. The fractions a = 0.73 and r = 0.09 (a 180 fF unit on out, four on n1)
 were chosen from the landing table in doc/landing_table.md, generated by `make landing` over the
 untrimmed spread that the trim bench measured on the extracted core at slow and fast, widened by
-3% for mismatch, with the Q errors that the same runs measured over every candidate code. Each
+3% for mismatch. The OTA's delay makes the Q error of a code fall with T1 and rise with T2 (from
+-4% to +9% over the codes at fast), so the landing model takes each corner's Q error as a plane
+over the two words, fitted to that corner's trim ladder and widened by 2% either way. Each
 trimmed bench searches its own code in the same run. One operating point is solved first, and its
 node voltages seed every code of the AC ladder as .nodeset, so a search of 44 codes takes a few
 seconds.
@@ -330,21 +336,21 @@ The following table lists the blocks, each in its own file.
 
 | block | file | content |
 |---|---|---|
-| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration, PMOS bleeds carrying about 40% of the pair current, degenerated wide-swing cascode mirrors whose PMOS cascodes take vcp from a replica of the output column (RC for RP3, MPA for MP3, MPB one MP3C finger); Gm 180.1 uS at tt (ota_char, schematic) |
+| ota | cells/ota.sch | symmetrical OTA, split-tail rppd degeneration (26 uA a side at tt), PMOS bleeds carrying 15% of the pair current, wide-swing cascode mirrors 60 um wide and degenerated by 10 um rppd so that they stay matched at twice the load current, PMOS cascodes that take vcp from a replica of the output column (RC for RP3, MPA for MP3, MPB one MP3C finger); Gm 180.8 uS and 107 uA at tt (ota_char, schematic) |
 | ota_gd | spice/ota_gd.spice | the damping OTA: the OTA with its absorbed degeneration length |
 | bias | cells/bias.sch | constant-gm beta multiplier with rppd, both mirrors cascoded so that the tail current ignores the supply; a start-up branch whose pull-up MS1 is turned off by MS8 once the bias is live; en and its power-down devices |
 | trim_array | cells/trim_array.sch | seven 180 fF cap_cmim units (1, 2, 4), one sg13_lv switch per unit |
-| penlow_core | spice/penlow_core.spice | four OTAs, three arrays, two fixed MIMs; the schematic of the drawn core |
+| penlow_core | spice/penlow_core.spice | five OTAs (g1 as two), five arrays (four on n1), two fixed MIMs; the schematic of the drawn core |
 | penlow | spice/penlow.spice | core and bias |
 
 The layout is drawn by one Magic script per cell, each placing the kit's own device generators:
 
 | cell | script | matching |
 |---|---|---|
-| ota, ota_gd | layout/ota.tcl | pair and tails common-centroid (ABBA), mirrors side by side in mirrored order, the replica column beside the output column, each MOS unit in its own guard ring so every finger sees the same edge, resistors in equal segments with dummy resistors at the row ends; sizes read from the OTA netlist, ldeg of ota_gd from spice/ota_gd.spice |
+| ota, ota_gd | layout/ota.tcl | pair and tails common-centroid (ABBA), mirrors side by side in mirrored order, the replica column beside the output column, each MOS unit in its own guard ring so every finger sees the same edge, resistors in equal segments with dummy resistors at the row ends; rows, groups and unit order from one floorplan table, devices, nets and sizes from the OTA netlist, ldeg of ota_gd from spice/ota_gd.spice |
 | trim_array | layout/trim_array.tcl | seven units of one size in a row, the bits spread symmetrically about the middle (b2 b1 b2 b0 b2 b1 b2), a dummy unit on vss at each end so every unit in use has a unit on either side; each switch below its unit |
 | bias | layout/bias.tcl | one row of single-finger units, each in its own guard ring; the mirror halves and their cascodes interleaved about the middle of their groups with a dummy at each end, R1 in the middle of RC's rppd segments with a dummy segment at either end, the start-up and power-down devices beside them; sizes read from the bias netlist |
-| penlow_core | layout/penlow_core.tcl | the four OTAs in one row, g0 and g2 side by side and drawn alike, the three arrays stacked, each fixed MIM one cap_cmim of its absorbed size, ports labelled on metal |
+| penlow_core | layout/penlow_core.tcl | the five OTAs in one row, g0 beside g2 and the two halves of g1 side by side, all drawn alike, the five arrays stacked so that every T1 array has an array above it, each fixed MIM one cap_cmim of its absorbed size, ports labelled on metal |
 
 layout/extblock.py adds the rppd EXTBlock layer that Magic leaves off, and layout/snapshot.py
 draws doc/layout.png, doc/ota_layout.png and doc/bias_layout.png. `python3 -m penlow.rules`
