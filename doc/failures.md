@@ -72,6 +72,8 @@ switched side. Absorption takes it out of the fixed MIMs, so it costs only a 0.9
 | 4.13 | The first full run on the extracted core (`.ci/run`, 2026-12-24) marked every whole-filter row "met on the schematic", and named bias and trim_array as simulated from their netlists | the sign-off marks a row so whenever one cell of its bench has no layout; the bias is kept a schematic leaf, and the trim array had no layout key in signoff/penlow.toml | the trim array got its layout key (the stab bench now loads the extracted array: 84.1 deg at tt against 83.9); the bias stays a schematic, so the marking stays, listed in signoff/pending with a 'tool:' reason, and `python3 -m penlow.extracted` reads each run's cells file and fails unless the core it used is the extracted one; once the bias was drawn (layout/bias.tcl) the marking went, and that check and the pending row with it |
 | 4.14 | The step rows timed settling to the output's own final level, so a 200 mV step that settled 7.4% short at slow read as settled in 253 ns (R24) | step_figures took the last tenth of the window as the target | settling, overshoot and compression are measured against the ideal step, the DC gain times the input step from the level at rest; the 200 mV row then misses (section 5.3) |
 | 4.15 | The held bench failed at slow_passives_fast (ss, rppd and MIM at bcs), 1.14 V and 0 C: the operating point at the chosen code 65 converged only by ngspice's transient fallback (crossing copy of signoff/penlow.toml, `signoff sim ... held --corner slow_passives_fast`) | each end solved its operating point from zero at the held code, where gmin and source stepping fail; the search solves it at code 00, which converges there | each end now solves code 00 first and seeds the held code's AC run with it, as the search does |
+| 4.16 | With g1 as two OTAs, the landing model put the fastest parts (+42.4%) 14.1% off 10 MHz, so trim_landing (5%) failed, though every trim bench landed within 2.5% | the model gave every code the same Q error, the greatest that any code showed (+9% at fast); the delay makes the Q error fall by 1.2 to 1.7% for each T1 step and rise by 0.7% for each T2 step, and the codes that fast parts take have small errors | each corner's Q error is a plane over the two words, fitted to its trim ladder and widened by 2% (penlow/landing.py); worst landing 4.44% |
+| 4.17 | The planted fault ota_output_mirror_half was no longer caught: its copy trimmed to 9.95 to 10.24 MHz at the three corners | the 10 um RP now sets the mirrors' ratio, so half-width output devices leave 0.84 of Gm, which the trim takes up | the fault stays, listed in signoff/pending, and ota_output_resistors_double (RP3 and RP4 at twice their length, 0.58 of Gm) is added, which the f0 row catches (7.05 MHz at slow with code 00) |
 
 ## 5. Rows missed and their attempts
 
@@ -203,6 +205,8 @@ larger Gm would lower the noise, at more current than the 0.65 mA budget leaves 
 | 6.13 | 217 M2.c1 and 255 V2.c1 errors in the bias | the Metal2 stubs ended flush with their vias | stubs reach 0.15 um past each via |
 | 6.14 | 26 V1.a errors at the bias's resistor heads | the script's own Via1 overlapped the Via1 that the rppd generator draws in each head | no script via on a resistor head; the top head drops on Metal4 past the bottom head's Metal2 |
 | 6.15 | 4 M1.b errors in MS1 and MS8 (0.15/4 um) | with a 0.15 um finger the generator's stripe contacts sit 0.145 um from the long gate's contact bar | MS1 and MS8 drawn at 0.3/8 um, the same W/L, before 2.9 set MS1 to 0.3/4 um |
+| 6.16 | With the bleeds at 0.8/1 um (0.4 um fingers) and RC in four 6 um segments, the OTA gave 44 CntB.a1, 42 CntB.b and 88 CntB.h1 errors and 8 M1.d and M1.b errors (`signoff run signoff/penlow_core.toml --only drc,lvs`) | the 0.4 um fingers left the gate contacts too little metal, and RC's units, 2 um shorter than the other 8 um segments of their row, broke the guard-ring contact bars where they abut | bleeds drawn 2.4/3 um (same current on the schematic), RC as three 8 um segments (24 um) |
+| 6.17 | The extracted core named no net inside xg1 or xg1b, so the step, hd3, headroom and hd3_large benches stopped with "no such vector xdut.xcore.xg1_dp" | the extraction names a net after the schematic net that LVS matched to it, and LVS cannot tell two alike OTAs wired alike apart | penlow.fixture finds each half's nets by matching it against xg0, which the extraction names (6.17 in tests/test_fixture.py) |
 
 ## 7. Model
 
