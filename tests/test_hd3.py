@@ -17,8 +17,10 @@ def output(tone, third_dbc, time):
     return 0.7 + tone.peak * np.sin(omega * time) + third * np.sin(3 * omega * time) + kick
 
 
-def test_row_tone_is_unchanged():
-    assert (hd3.ROW.peak, hd3.START, hd3.STOP) == (0.1, pytest.approx(2e-6), pytest.approx(4e-6))
+def test_row_tone_window():
+    # two periods of 2 MHz to settle, two measured
+    assert (hd3.ROW.peak, hd3.START, hd3.STOP) == (0.1, pytest.approx(1e-6), pytest.approx(2e-6))
+    assert hd3.STEP == pytest.approx(1e-9)
 
 
 @pytest.mark.parametrize("level", [-30.0, -45.0])

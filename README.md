@@ -400,12 +400,13 @@ and cascode-column gates that it drives). The benches of signoff/penlow.toml are
 | bench | kind | figures |
 |---|---|---|
 | trim | command, python3 -m penlow.trim | code, f0_mhz, peak_db, dc_gain_db, atten_40m_db, noise_uvrms, f0_mid_mhz, range_up_pct, range_down_pct, q_err_pct and the least, mid-code and greatest Q errors |
-| hd3 | command, python3 -m penlow.hd3 | code, hd3_dbc (100 mV peak), hd3_200m_dbc (200 mV peak, same code), tail_vds_min_mv; at vcm 0.65 and 0.75 V for the common-level rows |
+| hd3 | command, python3 -m penlow.hd3 | code, hd3_dbc (100 mV peak), tail_vds_min_mv; at vcm 0.65 and 0.75 V for the common-level rows |
+| hd3_large | command, python3 -m penlow.hd3 --large | code, hd3_200m_dbc (200 mV peak), tail_vds_min_200m_mv; a bench of its own, so that the many runs of the 100 mV tone do not carry it |
 | func | command, python3 -m penlow.func | code, gain_2m_db, rej_40m_db, idd_ma |
 | step | command, python3 -m penlow.step | code, overshoot, 1% settling and static compression of 100 mV and 200 mV steps against the ideal step, each size stepped up from rest and back and down from rest and back: each sign (overshoot_100m_up_pct, ..._down_pct) and the worse of the two under the row names (overshoot_100m_pct, settle_100m_ns, compression_100m_pct, the compression of larger magnitude with its sign); cas_vsd_min_mv, cas_vds_min_mv |
 | startup | deck benches/startup.sp, post python3 -m penlow.settle | settle_us (later of the ramp and zero-current starts), settle_ramp_us, settle_held_us, bias_ua |
 | stab | command, python3 -m penlow.tian | pm_deg, unity_mhz (Tian probe, code 000 load) |
-| supply | deck benches/bias_supply.sp | itail_ua and itail_change_pct (one of eight replica tails, supply stepped to 1.2, 1.14 and 1.32 V), bias_live_ua, ioff_na |
+| supply | deck benches/bias_supply.sp | itail_ua and itail_change_pct (one of ten replica tails, supply stepped to 1.2, 1.14 and 1.32 V), bias_live_ua, ioff_na |
 | powerdown | command, python3 -m penlow.powerdown | idd_off_na, wake_us and the wake-up from each of the four charge states |
 | headroom | command, python3 -m penlow.headroom | mp3c_margin_mv (MP3C of every OTA on out), cas_margin_min_mv (every cascode of every OTA), from replicas held at the filter's operating point; column_margin_p200_mv and column_margin_m200_mv, the least margin of MP1 to MP4C, MN1 to MN2C, MT1 and MT2 of every OTA with vsig held at +200 and -200 mV, printed with its device on stderr |
 | transfer | command, python3 -m penlow.transfer | code (33), dc_gain_db from the slope at rest, static compression at -200, -100, +100 and +200 mV (compression_m200_pct .. compression_p200_pct), and compression_100m_pct and compression_200m_pct, the larger magnitude of the two signs; one dc sweep of vsig over +/-250 mV in 5 mV steps, written to transfer.txt and transfer_compression.txt |
@@ -422,16 +423,19 @@ instances from spice/penlow_core.spice, every instance of ota or ota_gd with its
 OTA added to the core needs no edit to them. `make datasheet` runs the transfer bench at the three
 corners beside the records and curves, and penlow/plots.py draws doc/transfer.png from it.
 
-Three faults are planted, each a patch that the sign-off applies to a copy.
+Four faults are planted, each a patch that the sign-off applies to a copy.
 tests/faults/bias_startup_open.patch leaves the bias start-up injector's drain unconnected, with
 en tied high as in every bench; the startup row of signoff/penlow.toml catches it, because the
 zero-current start then stays dead and the bench reports the run's length.
-tests/faults/ota_output_mirror_half.patch draws the output devices of the OTA's load mirrors (MP3
-and MP4) at half width, which takes Gm to 0.71 of its value. The f0 row catches it at slow, where
-code 000 reaches only 8.44 MHz. In a copy with that change, the model bench read gm_us 127.2 uS
-against 180.1 uS and the model's mid-code f0 7.36 MHz against 10.72 MHz at tt.
-tests/faults/array_msb_unit_missing.patch leaves one MSB unit of an array out of the core's layout
-script, and the lvs check of signoff/penlow_core.toml catches it.
+tests/faults/ota_output_resistors_double.patch draws RP3 and RP4, the output-side resistors of the
+OTA's load mirrors, at twice the length of RP1 and RP2. The degenerated mirrors then copy about 0.6
+of the signal current, Gm falls to 0.58 of its value, and the f0 row catches it at slow, where code
+00 reaches only 7.05 MHz. tests/faults/ota_output_mirror_half.patch draws the output devices of the
+load mirrors (MP3 and MP4) at half width. With the 10 um mirror resistors that leaves 0.84 of Gm,
+which the trim takes up (9.95 to 10.24 MHz at the three corners in a patched copy), so it is no
+longer caught and stands in signoff/pending as a listed miss. tests/faults/array_msb_unit_missing.patch
+leaves one MSB unit of an array out of the core's layout script, and the lvs check of
+signoff/penlow_core.toml catches it.
 
 ## 5. Status
 
