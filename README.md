@@ -37,37 +37,36 @@ The table below gives every row of the specification as the sign-off measured it
 extracted core and bias: the core drawn by layout/penlow_core.tcl and the bias drawn by
 layout/bias.tcl, each extracted by Magic through the sign-off (capacitance, flat). The figures
 come from the run `signoff run signoff/penlow.toml` inside `.ci/run` on a clean clone of commit
-47371a0, 2026-12-24, with HOME empty. It ended in SIGNOFF OPEN: every row of the specification
-is met, and the four rows that failed are the project's own, each listed in signoff/pending
-(section 5). Every netlist of that run is headed "extracted by Magic", and spec/values.csv names
-each row's netlist "configured", which with every cell drawn is the extraction; the sign-off's
-table no longer marks any row "on the schematic". Trimmed rows are taken at the code that each
-run's own search chose (T1 word in the tens, T2 in the units): 44 at tt, 22 at slow and 67 at
-fast. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and MIM at wcs) and fast (ff,
-1.32 V, 85 C, rppd and MIM at bcs). doc/datasheet.md gives the same run's figures with their
-least, typical and greatest values.
+ad1f3e1, 2026-12-25, with HOME empty. It ended in SIGNOFF OPEN: every row of the specification
+is met, and the three rows and one planted fault that failed are the project's own, each listed
+in signoff/pending (section 5). Trimmed rows are taken at the code that each run's own search
+chose (T1 word in the tens, T2 in the units): 45 at tt, 22 at slow and 77 at fast. The corners
+are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 C,
+rppd and MIM at bcs). doc/datasheet.md gives the same run's figures with their least, typical
+and greatest values. The later commits change the hd3 bench's window and step (section 4) and
+the documents; the hd3 figures below are from the run named.
 
 | row | limit | tt | slow | fast |
 |---|---|---:|---:|---:|
-| f0 after trim (MHz) | 9.5 to 10.5 | 9.79 | 9.82 | 10.06 |
-| f0, 20 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.63 to 10.39 | | |
-| peaking (dB) | <= 0.5 | 0.00 | 0.00 | 0.01 |
-| peaking, 20 mismatch samples (dB) | <= 0.5 | <= 0.24 | | |
-| DC gain (dB) | -0.5 to 0.5 | -0.04 | -0.04 | -0.05 |
-| DC gain, 20 mismatch samples (dB) | -0.5 to 0.5 | -0.23 to 0.11 | | |
-| attenuation at 40 MHz (dB) | >= 20 | 24.6 | 24.6 | 24.8 |
-| HD3, 100 mV peak at 2 MHz (dBc) | <= -34 | -49.5 | -47.6 | -49.3 |
-| output noise, 1 kHz to 20 MHz (uVrms, from .noise) | <= 300 | 229 | 227 | 245 |
-| supply current (mA) | <= 0.8 at tt | 0.454 | | |
-| 2 MHz tone gain from a supply ramp (dB) | -0.5 to 0.5 | -0.10 | -0.10 | -0.08 |
-| 40 MHz tone rejection (dB) | >= 20 | 24.7 | 24.7 | 24.9 |
-| trim range up, code 000 against 011 (%) | >= 25 | 42.0 | 41.8 | 42.2 |
-| trim range down, code 111 against 011 (%) | >= 25 | 28.1 | 28.0 | 28.2 |
-| bias settling, ramp and zero-current starts, 0 C / 85 C (us) | <= 5 | 1.16 / 1.03 | 1.33 / 1.17 | 1.03 / 0.75 |
-| damping OTA phase margin (deg) | >= 60 | 83.3 | 83.9 | 82.5 |
-| model f0 against transistors at the mid code (%) | <= 3 | 0.24 | 0.19 | 0.36 |
-| peaking, stretch (dB) | <= 0.2 | 0.00 | 0.00 | 0.01 |
-| f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 10.75 | 8.86 | 13.03 |
+| f0 after trim (MHz) | 9.5 to 10.5 | 10.02 | 10.03 | 9.76 |
+| f0, 20 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.65 to 10.17 | | |
+| peaking (dB) | <= 0.5 | 0.02 | 0.00 | 0.00 |
+| peaking, 20 mismatch samples (dB) | <= 0.5 | <= 0.25 | | |
+| DC gain (dB) | -0.5 to 0.5 | -0.03 | -0.02 | -0.03 |
+| DC gain, 20 mismatch samples (dB) | -0.5 to 0.5 | -0.20 to 0.13 | | |
+| attenuation at 40 MHz (dB) | >= 20 | 25.1 | 24.5 | 24.8 |
+| HD3, 100 mV peak at 2 MHz (dBc) | <= -34 | -57.3 | -54.7 | -60.4 |
+| output noise, 1 kHz to 20 MHz (uVrms, from .noise) | <= 300 | 243 | 245 | 255 |
+| supply current (mA) | <= 0.8 at tt | 0.566 | | |
+| 2 MHz tone gain from a supply ramp (dB) | -0.5 to 0.5 | -0.05 | -0.09 | -0.08 |
+| 40 MHz tone rejection (dB) | >= 20 | 25.2 | 24.6 | 24.9 |
+| trim range up, code 000 against 011 (%) | >= 25 | 44.7 | 44.1 | 45.5 |
+| trim range down, code 111 against 011 (%) | >= 25 | 29.1 | 28.8 | 29.4 |
+| bias settling, ramp and zero-current starts, 0 C / 85 C (us) | <= 5 | 1.17 / 1.04 | 1.33 / 1.19 | 1.03 / 0.81 |
+| damping OTA phase margin (deg) | >= 60 | 80.0 | 81.0 | 78.7 |
+| model f0 against transistors at the mid code (%) | <= 3 | 0.61 | 0.51 | 0.93 |
+| peaking, stretch (dB) | <= 0.2 | 0.02 | 0.00 | 0.00 |
+| f0 at mid code before trim, stretch (MHz) | 8.8 to 11.2 | 11.06 | 9.01 | 13.82 |
 
 The stretch rows gate nothing. The untrimmed row cannot hold at fast, because rppd and cap_cmim
 each move 10% at their corners.
@@ -81,62 +80,62 @@ for the landing model's two rows.
 
 | row | limit | worst | where |
 |---|---|---:|---|
-| OTA output conductance, ota_char on the drawn OTA (uS) | <= 1.5 | 0.56 | fast |
-| OTA output capacitance, ota_char on the drawn OTA (fF) | <= 40 | 35.9 | slow |
-| worst trim landing over the untrimmed spread (%), landing model | <= 5 | 4.46 | |
-| least margin of f0, peaking and attenuation over the landings, landing model | >= 0 | 0.108 | |
-| HD3 at the ends (dBc) | <= -34 | -46.8 | fast, 85 C, 1.14 V |
-| HD3, 20 mismatch samples at slow (dBc) | <= -34 | -44.5 | slow, sample 11 |
-| f0 after trim at the ends (MHz) | 9.5 to 10.5 | 9.64 to 10.40 | tt 85 C 1.32 V; slow 85 C 1.14 V |
-| peaking at the ends (dB) | <= 0.5 | 0.30 | slow, 85 C, 1.14 V |
-| DC gain at the ends (dB) | -0.5 to 0.5 | -0.08 | fast, 85 C, 1.14 V |
-| attenuation at 40 MHz at the ends (dB) | >= 20 | 21.5 | fast, 0 C, 1.14 V |
-| output noise at the ends (uVrms) | <= 300 | 270 | slow, 85 C, 1.14 V |
-| trim range up / down at the ends (%) | >= 25 | 41.5 / 28.0 | slow, 85 C |
-| 2 MHz tone gain at the ends (dB) | -0.5 to 0.5 | -0.18 | fast, 0 C, 1.14 V |
-| 40 MHz tone rejection at the ends (dB) | >= 20 | 21.6 | fast, 0 C, 1.14 V |
-| supply current at typical process, at the ends (mA) | <= 0.8 | 0.564 | tt, 85 C, 1.32 V |
-| 100 mV step, overshoot (%) | <= 12 | 5.2 | fast |
-| 100 mV step, 1% settling (ns) | <= 150 | 109.1 | tt and fast |
-| 100 mV step, 1% settling at the ends (ns) | <= 150 | **500, missed** | fast, 0 C, 1.14 V; also 157.9 at tt and 158.9 at fast, 85 C, 1.14 V |
-| 200 mV step, overshoot (%) | <= 20 | 5.3 | slow |
-| 200 mV step, 1% settling (ns) | <= 400 | **500, missed** | every corner |
+| OTA output conductance, ota_char on the drawn OTA (uS) | <= 1.5 | 0.75 | fast |
+| OTA output capacitance, ota_char on the drawn OTA (fF) | <= 40 | 33.0 | slow |
+| worst trim landing over the untrimmed spread (%), landing model | <= 5 | 4.44 | |
+| least margin of f0, peaking and attenuation over the landings, landing model | >= 0 | 0.112 | |
+| HD3 at the ends (dBc) | <= -34 | -54.1 | slow, 0 C, 1.32 V |
+| HD3, 20 mismatch samples at slow (dBc) | <= -34 | -51.7 | slow, sample 19 |
+| f0 after trim at the ends (MHz) | 9.5 to 10.5 | 9.70 to 10.23 | slow 85 C 1.14 V; fast 85 C 1.14 V |
+| peaking at the ends (dB) | <= 0.5 | 0.14 | slow, 0 C, 1.32 V |
+| DC gain at the ends (dB) | -0.5 to 0.5 | -0.05 | fast, 85 C, 1.14 V |
+| attenuation at 40 MHz at the ends (dB) | >= 20 | 22.5 | fast, 85 C, 1.14 V |
+| output noise at the ends (uVrms) | <= 300 | 286 | slow, 85 C, 1.14 V |
+| trim range up / down at the ends (%) | >= 25 | 43.9 / 28.8 | slow, 85 C |
+| 2 MHz tone gain at the ends (dB) | -0.5 to 0.5 | -0.16 | fast, 85 C, 1.14 V |
+| 40 MHz tone rejection at the ends (dB) | >= 20 | 22.5 | fast, 85 C, 1.14 V |
+| supply current at typical process, at the ends (mA) | <= 0.8 | 0.706 | tt, 85 C, 1.32 V |
+| 100 mV step, overshoot, worse sign (%) | <= 12 | 5.8 | tt |
+| 100 mV step, 1% settling, worse sign (ns) | <= 150 | 112.0 | tt |
+| 100 mV step, 1% settling at the ends (ns) | <= 150 | **163.0, missed** | fast, 0 C, 1.14 V (every other end at most 116) |
+| 200 mV step, overshoot, worse sign (%) | <= 20 | 10.8 | slow |
+| 200 mV step, 1% settling, worse sign (ns) | <= 400 | **500, missed** | slow (191 at tt, 195 at fast) |
+| static compression at +/-100 mV, DC transfer (%) | <= 1 | 0.40 | fast |
+| static compression at +/-100 mV at the ends (%) | <= 1 | 0.88 | fast, 0 C, 1.14 V |
+| static compression at +/-200 mV, DC transfer (%) | <= 1 | **1.21, missed** | slow (0.96 at tt, 0.98 at fast) |
+| static compression at +/-200 mV at the ends, stretch (%) | (<= 1) | 2.30 | fast, 85 C, 1.14 V (7 of 12 over) |
+| HD3, 200 mV peak at 2 MHz (dBc) | <= -30 | -39.3 | slow |
+| supply current at tt, budget (mA) | <= 0.65 | 0.566 | tt |
+| output noise, budget (uVrms) | <= 280 | 255 | fast |
 | tail current over 1.14 to 1.32 V (%) | <= 2 | 0.52 | fast, 85 C |
-| supply current with en low (nA) | <= 1000 at tt | 42 | tt (slow 2, fast 1548, printed) |
-| wake-up from en (us) | <= 2 | 0.47 | slow |
-| f0 held at the ends, least (MHz) | >= 9.5 | **9.48, missed** | tt, 85 C, 1.14 V (code 44) |
-| f0 held at the ends, greatest (MHz) | <= 10.5 | **10.51, missed** | fast, 0 C, 1.32 V (code 64) |
-| HD3, common level 0.65 and 0.75 V (dBc) | <= -34 | -47.3 | slow, 0.75 V |
-| HD3, common level 0.65 and 0.75 V at ff, 1.14 V, 85 C (dBc) | <= -34 | -43.9 | 0.75 V |
-| MP3C margin at ff, 1.14 V, 85 C, common level 0.70 V (mV) | >= 60 | 85.5 | |
-| MP3C margin at ff, 1.14 V, 85 C, common level 0.75 V (mV) | >= 24 | 37.8 | |
-| output offset, sigma of 20 mismatch samples at tt (mV) | <= 8 | 5.68 | |
+| supply current with en low (nA) | <= 1000 at tt | 50 | tt |
+| wake-up from en (us) | <= 2 | 0.53 | slow |
+| f0 held at the ends, least (MHz) | >= 9.5 | 9.56 | fast (code 77) |
+| f0 held at the ends, greatest (MHz) | <= 10.5 | 10.26 | tt (code 44) |
+| HD3, common level 0.65 and 0.75 V (dBc) | <= -34 | -54.0 | slow, 0.75 V |
+| HD3, common level 0.65 and 0.75 V at ff, 1.14 V, 85 C (dBc) | <= -34 | -49.2 | 0.75 V |
+| MP3C margin at ff, 1.14 V, 85 C, common level 0.70 V (mV) | >= 60 | 75.8 | |
+| MP3C margin at ff, 1.14 V, 85 C, common level 0.75 V (mV) | >= 24 | 28.1 | |
+| output offset, sigma of 20 mismatch samples at tt (mV) | <= 8 | 5.74 | |
 
-The step rows take 100 mV and 200 mV steps with 1 ns edges through the 200 ohm source, and
-measure settling and overshoot against the ideal step, the DC gain times the input step. At DC
-g0 and g2 each carry the whole step as their differential voltage, and one load mirror of each
-runs out of current (the bleeds take about 40% of the pair current), so the output settles short
-of the ideal step by the static compression: for 200 mV 1.57%, 3.30% and 1.59% at tt, slow and
-fast, and for 100 mV 0.47%, 0.35% and 0.69%, rising to 1.08% at ff, 1.14 V, 0 C
-(step.compression_100m_pct and compression_200m_pct). The step rows that then miss are listed
-with their figures (doc/failures.md, 5.3 and 5.5); their limits stay.
+The transfer bench sweeps vin from -250 to +250 mV about the common level at code 33 and gives
+the static compression at each level against the slope at rest. At 200 mV it reads the following
+(extracted, same run); a negative figure is an expansion.
 
-The CI run above stepped the input upward from rest only. The step bench also steps each size
-down from rest and back, and its rows take the worse sign. In one run at tt on the extracted core
-(`signoff sim signoff/penlow.toml step --corner tt --samples 0`), a 200 mV step down settles
-4.83% short of the ideal step against 1.57% up, and at tt, 85 C, 1.14 V a 100 mV step down takes
-171.5 ns against 157.8 ns up. The transfer bench measures the same static compression from one
-DC sweep at code 33, 4.68% at -200 mV and 1.57% at +200 mV at tt, and its rows hold it within
-1% at 100 mV and 200 mV either side. The held rows miss by the
-landing error of the 3-bit word (section 3.2).
+| level | tt | slow | fast |
+|---|---:|---:|---:|
+| -200 mV (%) | 0.96 | 1.21 | 0.49 |
+| -100 mV (%) | 0.08 | 0.12 | -0.09 |
+| +100 mV (%) | 0.33 | 0.22 | 0.40 |
+| +200 mV (%) | 0.84 | 0.60 | 0.98 |
 
-The drawn core, signoff/penlow_core.toml, ends in SIGNOFF PASS in the same CI run: zero DRC
-errors, an LVS match of ota, ota_gd, trim_array and penlow_core, pex, and core_f0 (9.79 MHz at
-tt on the extracted core). Its planted fault is caught. The drawn bias, signoff/bias.toml, ends in
-SIGNOFF PASS too: zero DRC errors, an LVS match, pex (bias.area_um2 5783.6) and the locked
-start-up row, 1.32 us at worst, on the extracted bias loaded by the tail, bleed and cascode-column
-gates that it drives; the sign-off notes those 32 load devices of the bench as kit devices in no
-layout, which they are by intent. The project's rules script found 0 violations on each of the five GDS.
+Before g1 was split and the OTA resized, the same sweep on the schematic read 4.59, 6.40 and
+2.61% at -200 mV and 1.66, 3.43 and 1.67% at +200 mV (doc/failures.md, 5.6). The step rows step
+each size up from rest and back and down from rest and back, and judge the worse sign. The
+headroom bench prints the least saturation margin of every load-column device and tail with the
+input held at +200 and -200 mV: -145 and -156 mV at ff, 1.14 V, 85 C, both in the damping OTA
+gd (MN1 in triode at +200 mV, MN1C starved at -200 mV), whose output conductance only adds to the
+damping. These margins are a design aid and gate nothing.
 
 ### 1.3 Crossings
 
@@ -202,14 +201,13 @@ held 9.62 to 10.24 MHz at fast_passives_slow, both within 9.5 to 10.5 MHz.
 
 ### 1.4 Layout
 
-The core measures 427.6 um by 208.1 um, 0.0890 mm2 (pex figure penlow_core.area_um2, 88975 um2);
-each OTA cell 104.9 um by 113.6 um (11915 um2) and each trim array 3363 um2. The bias measures
-242.7 um across and 5784 um2 (bias.area_um2). Magic's extraction in the CI run gives 2465 fF of
-wiring capacitance in the core (penlow_core.wiring_fF) and 456 fF in the bias (bias.wiring_fF),
-and per node of the core, summing every extracted capacitor on it: n1 126.0 fF, out 120.5 fF,
-vref 82.2 fF, vbn 136.3 fF, vin 19.2 fF. The absorption counts n1 and out into the fixed MIMs.
-doc/layout.png and doc/bias_layout.png, written by `make layout-picture`, show the core and the
-bias:
+The core measures 521.9 um by 258.5 um, 0.1349 mm2 (pex figure penlow_core.area_um2, 134901 um2);
+each OTA cell 102.8 um by 112.0 um (11509 um2) and each trim array 3363 um2. The bias measures
+242.7 um across and 5784 um2 (bias.area_um2). Magic's extraction in the CI run gives 3506 fF of
+wiring capacitance in the core (penlow_core.wiring_fF), and per node of the core, summing every
+extracted capacitor on it: n1 191.3 fF, out 135.9 fF, vref 99.7 fF, vbn 164.6 fF, vin 18.6 fF.
+The absorption counts n1 and out into the fixed MIMs. doc/layout.png and doc/bias_layout.png,
+written by `make layout-picture`, show the core and the bias:
 
 ![core layout](doc/layout.png)
 
@@ -223,15 +221,12 @@ CI run, at the mid code.
 
 | figure | tt | slow | fast |
 |---|---:|---:|---:|
-| f0 of the model (MHz) | 10.72 | 8.84 | 12.99 |
-| f0 of the extracted core and bias (MHz) | 10.75 | 8.86 | 13.03 |
-| model against extracted (%) | 0.24 | 0.19 | 0.36 |
+| f0 of the model (MHz) | 11.00 | 8.96 | 13.69 |
+| f0 of the extracted core and bias (MHz) | 11.06 | 9.01 | 13.82 |
+| model against extracted (%) | 0.61 | 0.51 | 0.93 |
 
 The model's long records (HD3 against amplitude and frequency, two-tone IM3, an output spectrum
-sampled at 40 MS/s) are in doc/records.md, made by `make datasheet` on 2026-12-24 on the circuit
-of commit 47371a0. At the hd3 row's point, 100 mV at 2 MHz, the model reads -51.1, -48.7 and
--50.1 dBc against the extracted core's -49.5, -47.6 and -49.3 dBc, at the codes 44, 22 and 67
-that the CI run chose too.
+sampled at 40 MS/s) are in doc/records.md, made by `make datasheet`.
 
 ### 1.6 Datasheet
 
@@ -249,7 +244,7 @@ The top cell `penlow` (spice/penlow.spice) has these ports.
 |---|---|---|---|
 | vin | in | 0.7 V +/-50 mV DC | signal, from a 200 ohm source |
 | vref | in | as vin | reference, the other input of every OTA |
-| out | out | vin plus the offset | lowpass output, loaded by the ADC's 1 pF; offset sigma 5.68 mV at tt |
+| out | out | vin plus the offset | lowpass output, loaded by the ADC's 1 pF; offset sigma 5.74 mV at tt |
 | t1_0 .. t1_2 | in | 0 or vdd | trim word of n1, binary, 1 = capacitor switched in; sets f0 |
 | t2_0 .. t2_2 | in | 0 or vdd | trim word of out, binary; holds Q |
 | en | in | 0 or vdd | 1 runs the filter, 0 stops every current (section 2.1) |
@@ -264,15 +259,15 @@ flow or logic fault applies.
 ### 2.1 Power-down
 
 With en low the bias pulls vbn to vss and its PMOS gates to vdd and opens its start-up branch,
-pull-up included, so the tails of the four OTAs and every bias branch stop, and out is left at
+pull-up included, so the tails of the five OTAs and every bias branch stop, and out is left at
 high impedance. When en rises the bias restarts through its own start-up branch. The powerdown
 bench (penlow/powerdown.py) starts the whole macro with en low and n1 and out set by .ic to
 either rail, in all four combinations, where the stopped filter leaves them floating; it reads
 the supply current over 0.5 to 0.95 us, raises en with a 1 ns edge at 1 us, and times until out
 is within 1% of its settled level and the supply current within 2% of its own. In the CI run (extracted) the supply current
-with en low reads 42 nA at tt, where its row holds at most 1 uA, 2.1 nA at slow and 1548 nA at
+with en low reads 50 nA at tt, where its row holds at most 1 uA, 2.4 nA at slow and 1876 nA at
 fast, where ff leakage at 85 C and 1.32 V takes it over 1 uA (printed; the row is set at tt).
-Wake-up takes at most 0.37, 0.47 and 0.30 us at tt, slow and fast, against 2 us.
+Wake-up takes at most 0.43, 0.53 and 0.37 us at tt, slow and fast, against 2 us.
 
 ## 3. Design
 
@@ -317,17 +312,13 @@ In use a part is trimmed once, at test, at 1.2 V and 27 C, toward 10.1 MHz, and 
 held. 10.1 MHz is the centre of the window that the held code's drift leaves, because f0 falls
 from cold to hot and most of that fall lies above 27 C. The held bench (penlow/held.py) does this
 on each corner's process and passives: it searches the code at 1.2 V and 27 C and measures f0 at
-that code at both supply ends and both temperature ends. In the CI run (extracted) the code chosen was 44 at tt (9.79 MHz), 22 at slow
-(9.78 MHz) and 64 at fast (10.27 MHz). Held, f0 spans 9.48 to 10.01, 9.50 to 10.01 and 9.87 to
-10.51 MHz, a drift of 5.4, 5.2 and 6.3% of the trimmed f0, lowest at 85 C and 1.14 V and highest
-at 0 C and 1.32 V. The tail current moves at most 0.52% over the supply, but the OTA's own Gm
-moves 1.55% at tt (doc/failures.md, 1.18), so 1.7 to 1.9% of the drift is the supply. The 3-bit
-word lands 3.1% under the aim at tt and slow and 1.7% over it at fast, so f0_held_low misses at
-tt by 0.02 MHz and f0_held_high at fast by 0.01 MHz; landed on 10.1 MHz the same drift would stay
-within 9.70 to 10.33 MHz. Both rows are listed in signoff/pending until a fine trim word cuts the
-landing error. At passives against transistors, run once on scratch copies of the configuration,
-code 67 held 9.87 to 10.35 MHz at slow_passives_fast and code 22 held 9.62 to 10.24 MHz at
-fast_passives_slow. The specification's own rows trim at each corner's supply and temperature,
+that code at both supply ends and both temperature ends. In the CI run (extracted) the code chosen was
+44 at tt, 22 at slow and 77 at fast. Held, f0 spans 9.72 to 10.26, 9.70 to 10.23 and 9.56 to
+10.11 MHz, a drift of 5.4, 5.3 and 5.6% of the trimmed f0, lowest at 85 C and 1.14 V and highest
+at 0 C and 1.32 V, so both held rows are met. The tail current moves at most 0.52% over the
+supply. The landing stays a matter of the 3-bit word's step: fast lands at the end of the
+ladder, code 77, 0.06 MHz above the row's limit at 85 C and 1.14 V, and the fine trim word that
+comes next is meant to cut that error. The specification's own rows trim at each corner's supply and temperature,
 and the trim bench searches there.
 
 ### 3.3 Blocks
@@ -391,7 +382,16 @@ doc/records.md) and `make datasheet` (the records and the datasheet's curves, ab
 2026-12-24), all outside CI.
 
 `.ci/run` installs what it uses, runs `make check`, prints signoff/pending, the list of every
-row not met and every part not built yet, and its wall time (2061 s on 8 cores for the run of 2026-12-24 on commit 47371a0). The three
+row not met and every part not built yet, and its wall time. `make check` prints each
+configuration's time as well. The run of 2026-12-25 on commit ad1f3e1 took 3304 s on 8 cores:
+bias.toml 9 s, penlow.toml 3183 s (its rows 2529 s, its three faults 654 s) and penlow_core.toml
+99 s. That is over the 1800 s that CI aims at. The five OTAs make every run of the whole filter
+slower than the four did, and the rows added for the linear range add runs. The sign-off's own
+pool runs one thread a run on every core, in the order of the rows, so the func runs (344 s each
+on average, 15 of them) start first. The hd3 bench was then cut to two settling and two measured
+periods at a 1 ns step, which moved the third harmonic by 0.003 dB at tt and takes a quarter of the
+6495 s that its 43 runs took; no whole CI run has been timed with it. The func bench keeps its
+0.4 ns step, because a 1 ns step moved its 40 MHz rejection by 0.35 dB at tt. The three
 configurations are signoff/penlow.toml (the whole filter, every row, on the extracted core and
 bias), signoff/penlow_core.toml (the drawn core: drc, lvs, pex and core_f0) and signoff/bias.toml
 (the drawn bias: drc, lvs, pex and the start-up of the extracted bias loaded by the tail, bleed
@@ -440,21 +440,24 @@ signoff/penlow_core.toml catches it.
 ## 5. Status
 
 Every row of the specification is met at every corner on the extracted core and bias in the CI
-run of commit 47371a0 (2026-12-24, 2061 s): signoff/penlow.toml ends in SIGNOFF OPEN, and
-signoff/penlow_core.toml and signoff/bias.toml end in SIGNOFF PASS; both planted faults of the
-whole filter and the core's layout fault are caught. Only SIGNOFF PASS is signed off, so the whole
-filter is not signed off yet. Four rows of the project's own fail, and signoff/pending lists each
-with its figure and reason:
+run of commit ad1f3e1 (2026-12-25, 3304 s): signoff/penlow.toml ends in SIGNOFF OPEN, and
+signoff/penlow_core.toml and signoff/bias.toml end in SIGNOFF PASS. Only SIGNOFF PASS is signed
+off, so the whole filter is not signed off yet. Three rows of the project's own and one planted
+fault fail, and signoff/pending lists each with its figure and reason:
 
-- f0_held_low (9.48 MHz at tt) and f0_held_high (10.51 MHz at fast): a code chosen at 1.2 V and
-  27 C and held over the supply and temperature ends, missed by the 3-bit word's landing error;
-  the fine trim word that comes next is meant to close them (doc/failures.md, 5.4).
-- step_settle_200m (500 ns at every corner) and step_settle_100m_ends (500 ns at fast, 0 C,
-  1.14 V): measured against the ideal step, the output settles short where the load mirrors of
-  g0 and g2 run out of current; mending them needs a wider linear range in the OTA, which has not
-  been tried (doc/failures.md, 5.3 and 5.5).
+- transfer_compression_200m (1.21% at slow) and step_settle_200m (500 ns at slow): the static
+  error at 200 mV is about 1% at the three corners, but the balance of the PMOS and NMOS mirror
+  paths at twice the load current differs between ss and ff, and a higher knee at slow broke the
+  noise at ss, 85 C, 1.14 V. Eight attempts are recorded (doc/failures.md, 5.6), so these rows
+  may be marked out of reach once reviewed.
+- step_settle_100m_ends (163 ns at fast, 0 C, 1.14 V): a +100 mV step settles 0.88% short of the
+  ideal step there and enters the 1% band late.
+- The planted fault ota_output_mirror_half is no longer caught, because the degenerated mirrors
+  hold 0.84 of Gm with half-width output devices; ota_output_resistors_double takes its place.
 
-The crossings of section 1.3 list the other near misses. The stretch rows are printed and gate
-nothing. doc/failures.md keeps the failures met on the way, and the plan's reviews (R1 to R28),
-their cases and the changes since are in doc/design_review.rst; R16 to R20 and R28 belong to the
-fine word and the tuning loop, which are not built yet.
+The 200 mV compression at the supply and temperature ends is a stretch row, printed and gating
+nothing; it reaches 2.30% at ff, 1.14 V, 85 C, where a cascoded PMOS column cannot hold n1 at its
+top. The CI run takes longer than the 1800 s aimed at (section 4). doc/failures.md keeps the
+failures met on the way, and the plan's reviews (R1 to R35), their cases and the changes since are
+in doc/design_review.rst; R16 to R20 and R28 belong to the fine word and the tuning loop, which are
+not built yet.
