@@ -296,7 +296,7 @@ specification: the tuning plan (R16 to R20), the drawn filter (R21 to R24), the 
    * - R34
      - The supply budget assumed +15%, and the load-current budget named no Gm.
      - moderate
-     - The supply current at tt is held to 0.65 mA (0.567 mA with five OTAs). The load current
+     - The supply current at tt is held to 0.65 mA (0.566 mA with five OTAs). The load current
        at slow falls short of its budget, as R33 says.
      - supply_current_budget
    * - R35
@@ -373,8 +373,8 @@ independent review yet, and each is listed so that the next review can take it u
    * - g1 is two OTAs in parallel, C1 is 8 pF nominal with four T1 arrays, and the OTA has
        15% bleeds, 60 um load mirrors with 10 um RP, 12 um RN and 7 um tails
      - R29 to R35. The core was re-absorbed: C1 fixed 5435 fF, C2 fixed 175 fF, ldeg of gd
-       17.302 um (tau 1408 ps). The supply current is 0.567 mA at tt. The core measures
-       532.5 by 260.1 um.
+       17.302 um (tau 1408 ps). The supply current is 0.566 mA at tt. The core measures
+       521.9 by 258.5 um.
    * - The benches read the OTA instances from the core netlist, and find the nets of the two
        g1 halves by their place in the circuit
      - The extraction names a net after the schematic net that LVS matched to it, and LVS

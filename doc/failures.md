@@ -184,7 +184,7 @@ saturation at twice the load current (more VSD for MP1 to MP4, a lower vcp, a sh
 raises their noise or takes the room that MP3C needs at ff, 1.14 V, 85 C, and doubling g1 adds a
 third OTA's noise on out. The load current at slow is 16.9 uA against the 20.5 uA that a 250 mV
 knee asks, because more of it broke the noise at ss, 85 C, 1.14 V. Larger node capacitors with a
-larger Gm would lower the noise, at more current than the 0.65 mA budget leaves (0.567 mA now).
+larger Gm would lower the noise, at more current than the 0.65 mA budget leaves (0.566 mA now).
 
 ## 6. Layout
 
