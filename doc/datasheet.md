@@ -21,7 +21,7 @@ stops every current of the macro.
 | feature | value |
 |---|---|
 | response | second-order Butterworth lowpass, f0 = 10 MHz +/-5% after trim |
-| supply | 1.14 to 1.32 V, 0.567 mA at 1.2 V and 27 C, 50 nA with en low |
+| supply | 1.14 to 1.32 V, 0.566 mA at 1.2 V and 27 C, 50 nA with en low |
 | temperature | 0 to 85 C |
 | input | single-ended, biased at 0.7 V, from a 200 ohm source; static compression within 1% to 100 mV either side, about 1% at 200 mV |
 | load | 1 pF cap_cmim (the ADC's sampling capacitor) |
