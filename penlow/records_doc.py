@@ -136,7 +136,7 @@ def write(done, broken, out):
     out.write("# Penlow records\n\n")
     out.write(
         "These records hold the figures that take too long for CI. They run on the Verilog-A model of the biquad\n"
-        "(model/penlow_ota.va), whose four OTAs are set at each corner from ota_char on the extracted OTA cells and\n"
+        "(model/penlow_ota.va), whose five OTAs are set at each corner from ota_char on the extracted OTA cells and\n"
         "whose MIMs and trim arrays are the kit's cells, as the model bench builds it. Each record takes the\n"
         "trim code that the search chose on the extracted core at the same corner, so it sits at the code of\n"
         "the datasheet's rows. Every tone is read over whole periods after 2 us of settling, so each spectrum\n"

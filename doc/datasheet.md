@@ -266,10 +266,10 @@ tt, and the other corners print it.
 
 ## 5. Typical curves
 
-The curves below were drawn by `make datasheet` (penlow/plots.py) from the curves and records
-benches run at tt, slow and fast on 2026-12-24, on commit 47371a0's circuit. Each run searched its
-own trim code on the extracted core and bias, and chose 44 at tt, 22 at slow and 67 at fast,
-the codes that the sign-off run's trim bench chose at the same corners.
+The curves below were drawn by `make datasheet` (penlow/plots.py) from the curves, records and
+transfer benches run at tt, slow and fast on 2026-12-25, on the circuit of commit ad1f3e1. Each
+run searched its own trim code on the extracted core and bias, and chose 45 at tt, 22 at slow and
+77 at fast, the codes that the sign-off run's trim bench chose at the same corners.
 
 The frequency response of the extracted core at each corner's code, with the model at the same
 code dashed:
@@ -282,7 +282,7 @@ runs from 0 to 7 and holds Q:
 ![f0 per trim code](f0_codes.png)
 
 The output noise density from .noise at each corner's code (extracted core and bias). Integrated
-from 1 kHz to 20 MHz it gives 229, 227 and 245 uVrms:
+from 1 kHz to 20 MHz it gives 243, 245 and 255 uVrms:
 
 ![output noise density](noise.png)
 
@@ -292,7 +292,8 @@ part is extrapolated:
 
 ![HD3 against amplitude](hd3_amplitude.png)
 
-Steps of 100 mV and 200 mV with 1 ns edges through the 200 ohm source, on the extracted core:
+Steps of 100 mV and 200 mV with 1 ns edges through the 200 ohm source, up and down from rest, on
+the extracted core:
 
 ![step response](step.png)
 
@@ -429,5 +430,6 @@ present circuit and is not part of CI.
 
 The model carries the long records: HD3 against amplitude and frequency, two-tone IM3 and an
 output spectrum sampled as the ADC samples it, at three corners, in doc/records.md (`make
-records`). At the hd3 row's point it reads 0.8 to 1.6 dB better than the extracted core (doc/records.md, section 6), because
-it holds no nonlinearity of the OTAs' output stages.
+records`). At the hd3 row's point it reads 0.9 to 1.3 dB worse than the extracted core (doc/records.md, section 6). With
+the OTA before its resizing it read 0.8 to 1.6 dB better; the cause of the change has not been
+looked into.

@@ -3,7 +3,7 @@
 # Penlow records
 
 These records hold the figures that take too long for CI. They run on the Verilog-A model of the biquad
-(model/penlow_ota.va), whose four OTAs are set at each corner from ota_char on the extracted OTA cells and
+(model/penlow_ota.va), whose five OTAs are set at each corner from ota_char on the extracted OTA cells and
 whose MIMs and trim arrays are the kit's cells, as the model bench builds it. Each record takes the
 trim code that the search chose on the extracted core at the same corner, so it sits at the code of
 the datasheet's rows. Every tone is read over whole periods after 2 us of settling, so each spectrum
@@ -18,9 +18,9 @@ Each corner was run by the command in the table below, on the date given.
 
 | corner | command | date | code | f0, extracted (MHz) | f0, model (MHz) |
 |---|---|---|---:|---:|---:|
-| tt | `signoff sim signoff/penlow.toml records --corner tt --samples 0 --out build/signoff/penlow.sim.records-tt` | 2026-12-24 | 44 | 9.79 | 9.77 |
-| slow | `signoff sim signoff/penlow.toml records --corner slow --samples 0 --out build/signoff/penlow.sim.records-slow` | 2026-12-24 | 22 | 9.82 | 9.80 |
-| fast | `signoff sim signoff/penlow.toml records --corner fast --samples 0 --out build/signoff/penlow.sim.records-fast` | 2026-12-24 | 67 | 10.06 | 10.04 |
+| tt | `signoff sim signoff/penlow.toml records --corner tt --samples 0 --out build/signoff/penlow.sim.records-tt` | 2026-12-25 | 45 | 10.02 | 9.96 |
+| slow | `signoff sim signoff/penlow.toml records --corner slow --samples 0 --out build/signoff/penlow.sim.records-slow` | 2026-12-25 | 22 | 10.03 | 9.97 |
+| fast | `signoff sim signoff/penlow.toml records --corner fast --samples 0 --out build/signoff/penlow.sim.records-fast` | 2026-12-25 | 77 | 9.76 | 9.71 |
 
 The code gives the T1 word in the tens and the T2 word in the units.
 
@@ -30,14 +30,14 @@ The table below gives the model's HD3 at the output for a 2 MHz tone of each pea
 
 | amplitude (mV peak) | tt (dBc) | slow (dBc) | fast (dBc) | note |
 |---|---:|---:|---:|---:|
-| 25 | -75.4 | -73.0 | -74.5 |  |
-| 50 | -63.3 | -60.9 | -62.4 |  |
-| 75 | -56.2 | -53.8 | -55.3 |  |
-| 100 | -51.1 | -48.7 | -50.1 | row point |
-| 150 | -43.8 | -41.3 | -42.8 | extrapolated |
-| 200 | -38.5 | -35.8 | -37.3 | extrapolated |
-| 250 | -34.1 | -31.2 (over -34) | -32.9 (over -34) | extrapolated |
-| 300 | -30.3 (over -34) | -27.3 (over -34) | -29.0 (over -34) | extrapolated |
+| 25 | -80.3 | -78.0 | -83.7 |  |
+| 50 | -68.2 | -65.9 | -71.6 |  |
+| 75 | -61.1 | -58.7 | -64.5 |  |
+| 100 | -56.0 | -53.6 | -59.5 | row point |
+| 150 | -48.7 | -46.1 | -52.2 | extrapolated |
+| 200 | -43.2 | -40.4 | -46.9 | extrapolated |
+| 250 | -38.6 | -35.4 | -42.6 | extrapolated |
+| 300 | -34.4 | -30.5 (over -34) | -38.9 | extrapolated |
 
 ## 3. HD3 against frequency
 
@@ -47,16 +47,16 @@ gain at 3f less its gain at f. The table below gives the model's HD3 for a 100 m
 
 | tone (MHz) | tt (dBc) | slow (dBc) | fast (dBc) | gain at 3f against f, tt (dB) |
 |---|---:|---:|---:|---:|
-| 0.5 | -64.1 | -61.6 | -63.1 | -0.0 |
-| 1 | -57.7 | -55.3 | -56.9 | -0.0 |
-| 1.5 | -53.9 | -51.4 | -52.9 | -0.2 |
-| 2 | -51.1 | -48.7 | -50.1 | -0.6 |
-| 3 | -48.1 | -45.6 | -47.0 | -2.3 |
-| 4 | -47.2 | -44.7 | -46.1 | -5.0 |
-| 5 | -47.4 | -45.0 | -46.3 | -7.8 |
-| 6 | -48.2 | -45.7 | -47.1 | -10.4 |
-| 7 | -49.3 | -46.9 | -48.2 | -12.5 |
-| 8 | -50.8 | -48.4 | -49.7 | -14.2 |
+| 0.5 | -78.7 | -75.7 | -81.3 | 0.0 |
+| 1 | -67.4 | -64.8 | -70.5 | 0.0 |
+| 1.5 | -60.6 | -58.1 | -63.9 | -0.1 |
+| 2 | -56.0 | -53.6 | -59.5 | -0.4 |
+| 3 | -50.9 | -48.5 | -54.5 | -2.2 |
+| 4 | -49.2 | -46.6 | -52.7 | -5.0 |
+| 5 | -49.0 | -46.3 | -52.4 | -8.1 |
+| 6 | -49.6 | -46.8 | -53.0 | -10.8 |
+| 7 | -50.7 | -47.9 | -54.1 | -13.0 |
+| 8 | -52.4 | -49.4 | -55.7 | -14.8 |
 
 ## 4. Two-tone IM3
 
@@ -66,20 +66,20 @@ the worse of the two, with the lower and the upper product in parentheses.
 
 | tones (MHz) | each (mV peak) | together (mV peak) | tt (dBc) | slow (dBc) | fast (dBc) |
 |---|---:|---:|---:|---:|---:|
-| 1.9 and 2.1 | 25 | 50 | -74.6 (-77.4 / -74.6) | -72.2 (-75.0 / -72.2) | -73.5 (-76.8 / -73.5) |
-| 1.9 and 2.1 | 50 | 100 | -62.4 (-65.2 / -62.4) | -60.0 (-62.8 / -60.0) | -61.3 (-64.6 / -61.3) |
-| 1.9 and 2.1 | 100 | 200 | -49.8 (-52.6 / -49.8) | -47.2 (-50.0 / -47.2) | -48.7 (-51.8 / -48.7) |
-| 4.9 and 5.1 | 25 | 50 | -66.0 (-67.1 / -66.0) | -63.6 (-64.7 / -63.6) | -64.6 (-66.0 / -64.6) |
-| 4.9 and 5.1 | 50 | 100 | -53.8 (-55.0 / -53.8) | -51.4 (-52.6 / -51.4) | -52.5 (-53.9 / -52.5) |
-| 4.9 and 5.1 | 100 | 200 | -41.4 (-42.6 / -41.4) | -38.9 (-40.1 / -38.9) | -40.0 (-41.3 / -40.0) |
+| 1.9 and 2.1 | 25 | 50 | -85.4 (-89.9 / -85.4) | -83.4 (-88.0 / -83.4) | -89.1 (-93.8 / -89.1) |
+| 1.9 and 2.1 | 50 | 100 | -73.2 (-77.7 / -73.2) | -71.1 (-75.8 / -71.1) | -77.0 (-81.6 / -77.0) |
+| 1.9 and 2.1 | 100 | 200 | -60.2 (-64.5 / -60.2) | -57.8 (-62.2 / -57.8) | -64.5 (-69.2 / -64.5) |
+| 4.9 and 5.1 | 25 | 50 | -72.2 (-74.3 / -72.2) | -70.7 (-72.9 / -70.7) | -76.4 (-78.6 / -76.4) |
+| 4.9 and 5.1 | 50 | 100 | -60.0 (-62.1 / -60.0) | -58.5 (-60.7 / -58.5) | -64.3 (-66.5 / -64.3) |
+| 4.9 and 5.1 | 100 | 200 | -47.4 (-49.5 / -47.4) | -45.6 (-47.9 / -45.6) | -51.9 (-54.1 / -51.9) |
 
 The table below gives the input third-order intercept, from the 50 mV points: the tone level
 raised by half the magnitude of IM3.
 
 | tones centred on (MHz) | tt (mV peak) | slow (mV peak) | fast (mV peak) |
 |---|---:|---:|---:|
-| 2 | 1819 | 1581 | 1708 |
-| 5 | 1108 | 964 | 1026 |
+| 2 | 3377 | 3000 | 4202 |
+| 5 | 1584 | 1449 | 2027 |
 
 ## 5. Output spectrum
 
@@ -93,18 +93,18 @@ harmonic below 20 MHz.
 
 | figure | tt | slow | fast |
 |---|---:|---:|---:|
-| tone at the output (mV peak) | 99.37 | 99.43 | 99.53 |
-| SFDR (dB) | 51.1 | 48.6 | 50.1 |
+| tone at the output (mV peak) | 99.94 | 99.64 | 99.45 |
+| SFDR (dB) | 55.9 | 53.5 | 59.4 |
 | largest spur (MHz) | 6.035 | 6.035 | 6.035 |
-| largest bin neither DC nor a harmonic (dBc) | -111.5 | -163.1 | -96.0 |
-| HD2 at 4.023 MHz (dBc) | -93.0 | -97.8 | -80.8 |
-| HD3 at 6.035 MHz (dBc) | -51.1 | -48.6 | -50.1 |
-| HD4 at 8.047 MHz (dBc) | -108.1 | -126.9 | -99.3 (unresolved) |
-| HD5 at 10.059 MHz (dBc) | -90.3 | -85.6 | -88.1 |
-| HD6 at 12.070 MHz (dBc) | -131.1 (unresolved) | -153.1 | -127.2 (unresolved) |
-| HD7 at 14.082 MHz (dBc) | -127.9 (unresolved) | -121.6 | -124.7 (unresolved) |
-| HD8 at 16.094 MHz (dBc) | -165.7 (unresolved) | -185.0 (unresolved) | -149.3 (unresolved) |
-| HD9 at 18.105 MHz (dBc) | -168.3 (unresolved) | -158.2 | -148.7 (unresolved) |
+| largest bin neither DC nor a harmonic (dBc) | -128.8 | -176.8 | -186.5 |
+| HD2 at 4.023 MHz (dBc) | -100.4 | -102.5 | -172.6 |
+| HD3 at 6.035 MHz (dBc) | -55.9 | -53.5 | -59.4 |
+| HD4 at 8.047 MHz (dBc) | -117.9 | -133.7 | -210.2 (unresolved) |
+| HD5 at 10.059 MHz (dBc) | -93.9 | -88.5 | -100.8 |
+| HD6 at 12.070 MHz (dBc) | -139.7 (unresolved) | -158.2 | -236.2 (unresolved) |
+| HD7 at 14.082 MHz (dBc) | -131.6 (unresolved) | -123.4 | -141.9 |
+| HD8 at 16.094 MHz (dBc) | -171.1 (unresolved) | -186.1 (unresolved) | -232.0 (unresolved) |
+| HD9 at 18.105 MHz (dBc) | -170.1 (unresolved) | -159.7 | -184.5 |
 
 ## 6. Model against the extracted core
 
@@ -113,9 +113,9 @@ transient at the same corner and code. The table below sets it beside the model.
 
 | corner | code | extracted (dBc) | model (dBc) | model less extracted (dB) | model f0 against extracted (%) |
 |---|---:|---:|---:|---:|---:|
-| tt | 44 | -49.5 | -51.1 | -1.6 | 0.20 |
-| slow | 22 | -47.6 | -48.7 | -1.0 | 0.23 |
-| fast | 67 | -49.3 | -50.1 | -0.8 | 0.22 |
+| tt | 45 | -57.3 | -56.0 | +1.3 | 0.54 |
+| slow | 22 | -54.7 | -53.6 | +1.1 | 0.62 |
+| fast | 77 | -60.4 | -59.5 | +0.9 | 0.48 |
 
 ## 7. Failures
 
@@ -125,8 +125,4 @@ on the extracted core and on the model.
 The following points lie over -34 dBc. The limit does not cover them, and they are listed for
 information:
 
-- tt: model HD3 at 300 mV and 2 MHz, -30.3 dBc.
-- slow: model HD3 at 250 mV and 2 MHz, -31.2 dBc.
-- slow: model HD3 at 300 mV and 2 MHz, -27.3 dBc.
-- fast: model HD3 at 250 mV and 2 MHz, -32.9 dBc.
-- fast: model HD3 at 300 mV and 2 MHz, -29.0 dBc.
+- slow: model HD3 at 300 mV and 2 MHz, -30.5 dBc.
