@@ -139,65 +139,56 @@ damping. These margins are a design aid and gate nothing.
 
 ### 1.3 Crossings
 
-Every block's shortest bench (trim, hd3, func, startup, step, supply, headroom and powerdown) was
-run once outside CI at both supply ends and both temperature ends on every corner, and at
-passives against transistors: ss with rppd and MIM at bcs (slow_passives_fast), and ff with them
-at wcs (fast_passives_slow). doc/crossings.md, written by `python3 -m penlow.crossings --jobs 2`
-on 2026-12-24 (40 runs, about 70 minutes, none failed to run), holds every figure with its
-command; all are extracted, on the core and bias of commit f5057d6, whose cells, layout and
-netlists commit 47371a0 leaves unchanged. Each trimmed bench searches its own code at each point. The worst of each:
+Every block's shortest bench (trim, hd3, func, startup, step, transfer, supply, headroom and
+powerdown) was run once outside CI at both supply ends and both temperature ends on every corner,
+and at passives against transistors: ss with rppd and MIM at bcs (slow_passives_fast), and ff with
+them at wcs (fast_passives_slow). doc/crossings.md, written by `python3 -m penlow.crossings --jobs
+2` on 2026-12-25 (45 runs, about 75 minutes beside other work; three points of one bench failed to
+run, below), holds every
+figure with its command; all are extracted, on the core and bias of commit ce93ee7, whose
+circuit, layout and benches are those of the CI run but for the hd3 bench's shorter window.
+Each trimmed bench searches its own code at each point. The worst of each:
 
 | figure | limit | worst | where |
 |---|---|---:|---|
-| f0 after trim (MHz) | 9.5 to 10.5 | 9.618 / 10.400 | fast_passives_slow 85 C 1.14 V / slow 85 C 1.14 V |
-| peaking (dB) | <= 0.5 | 0.304 | slow, 85 C, 1.14 V |
-| DC gain (dB) | -0.5 to 0.5 | -0.076 | fast, 85 C, 1.14 V |
-| attenuation at 40 MHz (dB) | >= 20 | 21.54 | fast, 0 C, 1.14 V |
-| output noise (uVrms) | <= 300 | 269.7 | slow, 85 C, 1.14 V |
-| trim range up / down (%) | >= 25 | 41.54 / 28.01 | slow 85 C 1.32 V / slow 85 C 1.14 V |
-| HD3 (dBc), common level 0.65 to 0.75 V | <= -34 | -43.9 | fast, 85 C, 1.14 V, 0.75 V |
-| 2 MHz tone gain (dB) | -0.5 to 0.5 | -0.181 | fast, 0 C, 1.14 V |
-| 40 MHz tone rejection (dB) | >= 20 | 21.57 | fast, 0 C, 1.14 V |
-| supply current (mA), any corner | (0.8 at tt) | 0.662 | fast, 85 C, 1.32 V |
-| bias settling (us) | <= 5 | 1.33 | slow, 0 C, 1.14 V |
-| tail current over 1.14 to 1.32 V (%) | <= 2 | 0.79 | slow_passives_fast, 85 C (1.32 V run) |
-| MP3C margin (mV), common level 0.70 / 0.75 V | >= 60 / >= 24 | 72.0 / 24.5 | slow_passives_fast, 85 C, 1.14 V |
-| supply current with en low (nA) | (1000 at tt) | 1548 | fast, 85 C, 1.32 V |
-| wake-up (us) | <= 2 | 0.47 | slow, 0 C, 1.14 V |
-| 100 mV step overshoot / 1% settling | 12%, 150 ns | 9.06% / 500 ns | slow 85 C 1.14 V / fast 0 C 1.14 V and fast_passives_slow 1.14 V |
-| 200 mV step overshoot / 1% settling | 20%, 400 ns | 9.07% / 500 ns | slow 85 C 1.14 V / nearly every point |
+| f0 after trim (MHz) | 9.5 to 10.5 | 9.70 / 10.37 | slow 85 C 1.14 V / fast_passives_slow 0 C 1.32 V |
+| peaking (dB) | <= 0.5 | 0.29 | fast_passives_slow, 0 C, 1.32 V |
+| DC gain (dB) | -0.5 to 0.5 | -0.05 | fast, 85 C, 1.14 V |
+| attenuation at 40 MHz (dB) | >= 20 | 21.6 | slow_passives_fast, 0 C, 1.14 V |
+| output noise (uVrms) | <= 300 | 286 | slow, 85 C, 1.14 V |
+| trim range up / down (%) | >= 25 | 43.9 / 28.8 | slow 85 C |
+| HD3 (dBc), common level 0.65 to 0.75 V | <= -34 | -49.0 | slow_passives_fast, 85 C, 1.14 V, 0.75 V |
+| 2 MHz tone gain (dB) | -0.5 to 0.5 | -0.17 | fast_passives_slow, 0 C, 1.14 V |
+| 40 MHz tone rejection (dB) | >= 20 | 21.6 | slow_passives_fast, 0 C, 1.14 V |
+| supply current (mA), any corner | (0.8 at tt) | 0.83 | fast, 85 C, 1.32 V |
+| bias settling (us) | <= 5 | 1.33 | slow, 0 C, 1.32 V |
+| tail current over 1.14 to 1.32 V (%) | <= 2 | 0.79 | slow_passives_fast, 85 C |
+| static compression at +/-100 mV (%) | <= 1 | 1.20 | fast_passives_slow, 0 C, 1.14 V |
+| static compression at +/-200 mV (%) | (<= 1 at the corners) | 2.98 | fast_passives_slow, 85 C, 1.14 V |
+| 100 mV step overshoot / 1% settling | 12%, 150 ns | 10.1% / 300 ns | fast_passives_slow 0 C 1.32 V / 0 C 1.14 V |
+| 200 mV step overshoot / 1% settling | 20%, 400 ns | 22.3% / 500 ns | fast_passives_slow 0 C 1.32 V / several ends |
+| MP3C margin (mV), common level 0.75 V | >= 24 at fast | 14.7 | slow_passives_fast, 85 C, 1.14 V |
+| least cascode margin at rest (mV) | (printed) | 2.8 | fast, 85 C, 1.32 V |
+| column margins at +200 / -200 mV (mV) | (printed) | -157 / -176 | slow_passives_fast 85 C 1.14 V / fast 85 C 1.32 V |
+| supply current with en low (nA) | (1000 at tt) | 1877 | fast_passives_slow, 85 C, 1.32 V |
+| wake-up (us) | <= 2 | 0.55 | slow, 85 C, 1.14 V |
 
-The misses and near misses, each kept as a row or listed here:
+The misses and near misses, none of them on a row that runs there:
 
-- The 100 mV step never enters the 1% band about the ideal step at fast, 0 C, 1.14 V (1.08%
-  short) and at fast_passives_slow, 1.14 V, 0 C and 85 C (1.41% and 1.17% short), and takes
-  157.9 ns at tt, 85 C, 1.14 V, 158.9 ns at fast, 85 C, 1.14 V and 188 ns at fast_passives_slow,
-  1.32 V, against 150 ns. The three corners' ends are now the row step_settle_100m_ends, which
-  is listed in signoff/pending with the cause (doc/failures.md, 5.5); the passives corners stand
-  only here, since the configuration's corners are the locked three.
-- The 200 mV step reads 500 ns at nearly every point, as at the corners (step_settle_200m,
-  pending).
-- MP3C keeps 24.5 mV with the common level at 0.75 V at slow_passives_fast, 85 C, 1.14 V, 0.5 mV
-  over the 24 mV that mp3c_margin_high asks at fast, where that row runs; HD3 there reads -44.9 dBc.
-- Another cascode, MN1C on the diode side of the NMOS mirror, sits 8.9 mV under its saturation
-  voltage at fast, 85 C, 1.32 V with the common level at 0.70 V (6.6 mV at fast_passives_slow),
-  where the headroom bench prints it as cas_margin_min_mv and no row holds it. HD3 at that point
-  reads -49.3 dBc. The device was named from the replica log of one run of the headroom bench
-  at that point (`signoff sim signoff/penlow.toml headroom --corner fast --samples 0 --at
-  vdd=1.32 --at temp=85`, 2026-12-24).
-- The supply current with en low reaches 1548 nA at fast, 85 C, 1.32 V: leakage, over the 1 uA
-  that the idd_off row holds at tt, where it reads 42 nA. The other corners print it.
-- The Q error over the candidate codes reaches -3.28% at fast_passives_slow, 85 C, 1.14 V and
-  +5.21% at fast, 0 C, 1.32 V (trim.q_err_min_pct and q_err_max_pct), beyond the -3% to +5% that
-  the landing model (penlow/landing.py) takes from the corners. Every crossing still landed within
-  9.5 to 10.5 MHz; the landing rows judge the model at the corners' Q errors only.
-- f0 after trim, 9.618 MHz at fast_passives_slow, 85 C, 1.14 V, and the 40 MHz attenuation,
-  21.54 dB at fast, 0 C, 1.14 V, are inside their limits and nearer to them than the corners
-  themselves; the latter is at a corner's end and so inside the row trim_ends_attenuation.
-
-At passives against transistors the held bench was run once on scratch copies of
-signoff/penlow.toml (extracted): code 67 held 9.87 to 10.35 MHz at slow_passives_fast and code 22
-held 9.62 to 10.24 MHz at fast_passives_slow, both within 9.5 to 10.5 MHz.
+- At fast_passives_slow (ff with rppd and MIM at wcs), 0 C, 1.14 V, a 100 mV step compresses
+  1.20% and never enters the 1% band (read as the 300 ns window); at 0 C, 1.32 V a 200 mV step
+  overshoots 22.3% against the 20% that the corners hold. The passives corners are not among the
+  configuration's locked three, so these stand here.
+- MP3C keeps 14.7 mV with the common level at 0.75 V at slow_passives_fast, 85 C, 1.14 V, under
+  the 24 mV that mp3c_margin_high asks at fast, where that row runs; HD3 there reads -49.0 dBc.
+- The 200 mV step settles short (500 ns) at several ends, as its stretch row at the ends prints.
+- The supply current reaches 0.83 mA at fast, 85 C, 1.32 V; the specification sets it at tt.
+  With en low it reaches 1877 nA at fast_passives_slow, 85 C, 1.32 V (leakage; the row holds 1 uA
+  at tt, where it reads 50 nA).
+- The powerdown bench did not run at ss, 0 C, 1.32 V, nor at slow_passives_fast, 0 C, at either
+  supply: for one charge state of n1 and out with en low the operating point converged only by
+  ngspice's transient fallback, which the bench rejects. The wake row runs at slow (1.14 V, 0 C),
+  where it is met. Those three points are untested, and doc/failures.md (4.18) keeps them open.
 
 ### 1.4 Layout
 
