@@ -74,7 +74,7 @@ switched side. Absorption takes it out of the fixed MIMs, so it costs only a 0.9
 | 4.15 | The held bench failed at slow_passives_fast (ss, rppd and MIM at bcs), 1.14 V and 0 C: the operating point at the chosen code 65 converged only by ngspice's transient fallback (crossing copy of signoff/penlow.toml, `signoff sim ... held --corner slow_passives_fast`) | each end solved its operating point from zero at the held code, where gmin and source stepping fail; the search solves it at code 00, which converges there | each end now solves code 00 first and seeds the held code's AC run with it, as the search does |
 | 4.16 | With g1 as two OTAs, the landing model put the fastest parts (+42.4%) 14.1% off 10 MHz, so trim_landing (5%) failed, though every trim bench landed within 2.5% | the model gave every code the same Q error, the greatest that any code showed (+9% at fast); the delay makes the Q error fall by 1.2 to 1.7% for each T1 step and rise by 0.7% for each T2 step, and the codes that fast parts take have small errors | each corner's Q error is a plane over the two words, fitted to its trim ladder and widened by 2% (penlow/landing.py); worst landing 4.44% |
 | 4.17 | The planted fault ota_output_mirror_half was no longer caught: its copy trimmed to 9.95 to 10.24 MHz at the three corners | the 10 um RP now sets the mirrors' ratio, so half-width output devices leave 0.84 of Gm, which the trim takes up | the fault stays, listed in signoff/pending, and ota_output_resistors_double (RP3 and RP4 at twice their length, 0.58 of Gm) is added, which the f0 row catches (7.05 MHz at slow with code 00) |
-| 4.18 | The powerdown bench did not run at ss, 0 C, 1.32 V and at slow_passives_fast, 0 C, 1.14 and 1.32 V in the crossings (doc/crossings.md) | for one charge state of n1 and out with en low, the operating point converged only by the transient fallback, which the bench rejects; with five OTAs the stopped filter's floating nodes give gmin and source stepping one more path to lose | not mended: those three points are untested, and the wake row, which runs at the three corners, is met |
+| 4.18 | The powerdown bench did not run at ss, 0 C, 1.32 V and at slow_passives_fast, 0 C, 1.14 and 1.32 V in the crossings (doc/crossings.md) | for one charge state of n1 and out with en low, the operating point converged only by the transient fallback, which the bench rejects; why the direct solution fails there has not been looked into | not mended: those three points are untested, and the wake row, which runs at the three corners, is met |
 
 ## 5. Rows missed and their attempts
 
