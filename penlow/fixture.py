@@ -2,6 +2,7 @@
 # fixture.py    Testbench around the whole filter
 # ----------------------------------------------------------------------------
 
+import functools
 import re
 from pathlib import Path
 from typing import NamedTuple
@@ -217,6 +218,8 @@ def _devices(netlist):
     return found
 
 
+# Read once a bench: every probe of a run asks for the same netlist
+@functools.lru_cache(maxsize=None)
 def extracted_nets(netlist):
     return {net for _, _, pins in _devices(netlist) for net, _ in pins}
 
@@ -234,6 +237,7 @@ def _signatures(devices, label, rounds=12):
     return colour
 
 
+@functools.lru_cache(maxsize=None)
 def recovered_names(netlist, core=CORE):
     """{instance: {net: extracted name}} for OTA instances whose inner nets the extraction left
     unnamed. Those instances must be alike and wired alike, so which cluster is which of them is
