@@ -235,7 +235,7 @@ The top cell `penlow` (spice/penlow.spice) has these ports.
 |---|---|---|---|
 | vin | in | 0.7 V +/-50 mV DC | signal, from a 200 ohm source |
 | vref | in | as vin | reference, the other input of every OTA |
-| out | out | vin plus the offset | lowpass output, loaded by the ADC's 1 pF; offset sigma 5.74 mV at tt |
+| out | out | vin plus the offset | lowpass output, loaded by the ADC's 1 pF; offset sigma at most 8 mV at tt |
 | t1_0 .. t1_2 | in | 0 or vdd | trim word of n1, binary, 1 = capacitor switched in; sets f0 |
 | t2_0 .. t2_2 | in | 0 or vdd | trim word of out, binary; holds Q |
 | en | in | 0 or vdd | 1 runs the filter, 0 stops every current (section 2.1) |

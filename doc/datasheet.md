@@ -79,7 +79,7 @@ The top cell `penlow` (spice/penlow.spice) has the following ports.
 |---|---|---|---|
 | vin | input | 0.7 V +/-50 mV DC | signal input |
 | vref | input | as vin | reference, the other input of every OTA |
-| out | output | vin plus the offset | lowpass output, drives the 1 pF load; offset sigma 5.68 mV at tt |
+| out | output | vin plus the offset | lowpass output, drives the 1 pF load; offset sigma at most 8 mV at tt |
 | t1_0, t1_1, t1_2 | input | 0 or vdd | trim word of n1, binary, bit 0 first, 1 switches its units in |
 | t2_0, t2_1, t2_2 | input | 0 or vdd | trim word of out, the same coding |
 | en | input | 0 or vdd | 1 runs the filter, 0 stops every current |
@@ -388,7 +388,8 @@ ADC must take the source's common level.
 The benches drive the trim pins and en with static 0 or vdd levels through 1 kohm. The supply
 takes 0.566 mA at 1.2 V and 27 C. From a 1 us supply ramp the bias settles to 2% within
 1.33 us at every corner and at both temperature ends. The output offset (out less vin) has a
-sigma of 5.74 mV over 20 mismatch samples at tt, which the ADC sees as a DC level.
+sigma of at most 8 mV at tt, the offset row's limit (5.74 mV over its 20 mismatch samples),
+which the ADC sees as a DC level.
 
 ## 9. Model
 
